@@ -4,9 +4,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test signoff pending clean
+.PHONY: test unit signoff pending clean
 
-test: signoff pending
+PYTHON ?= python3
+
+test: unit signoff pending
+
+# run the measurement tests
+unit:
+	$(PYTHON) -m pytest -q tests
 
 # run every configuration, whole
 signoff:

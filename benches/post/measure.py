@@ -1,0 +1,84 @@
+"""Okemira waveform measurements."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+SETTLE_S = 0.3e-6
+IF_PERIOD_S = 0.5e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveform(path, columns):
+    """Read an ngspice wrdata file as time plus the named value columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"waveform file {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"waveform file {path} is garbled: {error}") from error
+
+    # wrdata repeats the time column before every vector
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"waveform file {path} has shape {data.shape}, expected {2 * columns} columns")
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"waveform file {path} has a bad time axis or values")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def window(time, start=SETTLE_S, length=IF_PERIOD_S):
+    """Mask of the samples in [start, start + length)."""
+    stop = start + length
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"waveform spans {time[0]:.3g} to {time[-1]:.3g} s, not the window {start:.3g} to {stop:.3g} s")
+    return (time >= start) & (time < stop)
+
+
+def resample(time, value, start, length, points):
+    """Values on a uniform grid of the window, end point excluded."""
+    window(time, start, length)
+    grid = start + length * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start=SETTLE_S, length=IF_PERIOD_S):
+    """Peak amplitude of one tone over a whole number of its periods, by a DFT of the resampled window."""
+    samples = int(np.count_nonzero(window(time, start, length)))
+    if samples < 16:
+        raise MeasureError("too few samples in the window")
+    points = max(samples, int(math.ceil(length * frequency * 16)))
+    grid, v = resample(time, value, start, length, points)
+    phasor = np.mean(v * np.exp(-2j * math.pi * frequency * grid)) * 2
+    return float(abs(phasor))
+
+
+def average(time, value, start=SETTLE_S, length=IF_PERIOD_S):
+    """Mean of a waveform over the window."""
+    samples = int(np.count_nonzero(window(time, start, length)))
+    _, v = resample(time, value, start, length, max(samples, 16))
+    return float(np.mean(v))
+
+
+def ratio_db(numerator, denominator):
+    """Amplitude ratio in dB."""
+    if not (numerator > 0 and denominator > 0):
+        raise MeasureError(f"cannot take dB of {numerator} over {denominator}")
+    return 20 * math.log10(numerator / denominator)
+
+
+def dbm(amplitude, resistance=100.0):
+    """Power in dBm of a differential peak amplitude referred to a resistance."""
+    if not amplitude > 0:
+        raise MeasureError(f"cannot take dBm of amplitude {amplitude}")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+def main_fail(error):
+    print(f"measure: {error}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,84 @@
+"""Tests of the waveform measurements."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+import measure  # noqa: E402
+
+
+def grid(stop=0.8e-6, step=10e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+def test_tone_reads_known_amplitude():
+    time = grid()
+    value = 0.25 * np.sin(2 * math.pi * 2e6 * time + 0.3) + 0.05 * np.cos(2 * math.pi * 2.45e9 * time)
+    assert measure.tone(time, value, 2e6) == pytest.approx(0.25, rel=1e-3)
+    assert measure.tone(time, value, 2.45e9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_tone_catches_factor_of_two():
+    time = grid()
+    value = 0.1 * np.sin(2 * math.pi * 2e6 * time)
+    assert measure.tone(time, 2 * value, 2e6) == pytest.approx(0.2, rel=1e-3)
+    assert measure.tone(time, 2 * value, 2e6) != pytest.approx(0.1, rel=0.1)
+
+
+def test_ratio_db_reads_forty_db():
+    assert measure.ratio_db(10e-3, 100e-6) == pytest.approx(40.0, abs=1e-9)
+    assert measure.ratio_db(100e-6, 10e-3) == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_ratio_db_from_waveforms_reads_forty_db():
+    time = grid(stop=1.3e-6, step=1e-9)
+    ripple = 10e-3 * np.sin(2 * math.pi * 1e6 * time)
+    output = 100e-6 * np.sin(2 * math.pi * 1e6 * time + 1.0)
+    supply = measure.tone(time, ripple, 1e6, start=0.3e-6, length=1e-6)
+    leak = measure.tone(time, output, 1e6, start=0.3e-6, length=1e-6)
+    assert measure.ratio_db(supply, leak) == pytest.approx(40.0, abs=0.01)
+
+
+def test_dbm_of_minus_thirty():
+    amplitude = math.sqrt(2 * 100 * 1e-6)
+    assert measure.dbm(amplitude) == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_average_of_offset_sine():
+    time = grid()
+    value = 3e-3 + 1e-3 * np.sin(2 * math.pi * 2e6 * time)
+    assert measure.average(time, value) == pytest.approx(3e-3, rel=1e-4)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(tmp_path / "absent.txt", 1)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1\n1e-9 not-a-number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(path, 1)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(path, 1)
+
+
+def test_short_waveform_fails():
+    time = grid(stop=0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.zeros_like(time), 2e6)
+
+
+def test_zero_amplitude_has_no_db():
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_db(0.0, 1e-3)
