@@ -1,0 +1,37 @@
+"""Convert bench figures: gain, power and transformer transfer."""
+
+import os
+import sys
+
+import measure
+
+RF_HZ = 2.45e9
+IF_HZ = 2e6
+
+
+def figures(path, vdd):
+    time, (rf, intermediate, supply, gm_current, quad_current) = measure.read_waveform(path, 5)
+    rf_amplitude = measure.tone(time, rf, RF_HZ)
+    if_amplitude = measure.tone(time, intermediate, IF_HZ)
+    return {
+        "rf_dbm": measure.dbm(rf_amplitude),
+        "if_mv": if_amplitude * 1e3,
+        "gain_db": measure.ratio_db(if_amplitude, rf_amplitude),
+        "power_mw": measure.average(time, supply) * vdd * 1e3,
+        "xfmr_ratio": measure.tone(time, quad_current, RF_HZ) / measure.tone(time, gm_current, RF_HZ),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = figures(os.path.join(folder, "convert.txt"), vdd)
+    except (KeyError, ValueError, measure.MeasureError) as error:
+        measure.main_fail(error)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

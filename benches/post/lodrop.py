@@ -1,0 +1,29 @@
+"""Lodrop bench figure: gain at 300 mV LO less gain at 150 mV LO."""
+
+import os
+
+import measure
+
+RF_HZ = 2.45e9
+IF_HZ = 2e6
+
+
+def gain_db(path):
+    time, (rf, intermediate) = measure.read_waveform(path, 2)
+    return measure.ratio_db(measure.tone(time, intermediate, IF_HZ), measure.tone(time, rf, RF_HZ))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        high = gain_db(os.path.join(folder, "lodrop_300.txt"))
+        low = gain_db(os.path.join(folder, "lodrop_150.txt"))
+    except measure.MeasureError as error:
+        measure.main_fail(error)
+    print(f"gain_300_db = {high:.4f}")
+    print(f"gain_150_db = {low:.4f}")
+    print(f"drop_db = {high - low:.4f}")
+
+
+if __name__ == "__main__":
+    main()

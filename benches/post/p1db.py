@@ -1,0 +1,71 @@
+"""P1db bench figure: input power at which the gain has fallen by 1 dB."""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+RF_HZ = 2.45e9
+IF_HZ = 2e6
+LEVELS_DBM = [-30, -24, -20, -18, -16, -14, -12, -10]
+FIRST_WINDOW_S = 0.3e-6
+STEP_START_S = 0.8e-6
+STEP_S = 0.6e-6
+HOLD_S = 0.1e-6
+LEVEL_TOLERANCE_DB = 1.5
+
+
+def windows():
+    """Start of each step's window, one per level."""
+    starts = [FIRST_WINDOW_S]
+    for k in range(1, len(LEVELS_DBM)):
+        starts.append(STEP_START_S + (k - 1) * STEP_S + HOLD_S)
+    return starts
+
+
+def curve(path):
+    """Measured pin power and gain at every step."""
+    time, (rf, intermediate) = measure.read_waveform(path, 2)
+    powers, gains = [], []
+    for level, start in zip(LEVELS_DBM, windows()):
+        rf_amplitude = measure.tone(time, rf, RF_HZ, start=start)
+        if_amplitude = measure.tone(time, intermediate, IF_HZ, start=start)
+        power = measure.dbm(rf_amplitude)
+        if abs(power - level) > LEVEL_TOLERANCE_DB:
+            raise measure.MeasureError(f"step {level} dBm reads {power:.2f} dBm at the pins")
+        powers.append(power)
+        gains.append(measure.ratio_db(if_amplitude, rf_amplitude))
+    return np.array(powers), np.array(gains)
+
+
+def compression_point(powers, gains):
+    """Input power at 1 dB below the first step's gain, or None if not reached."""
+    if np.any(np.diff(powers) <= 0):
+        raise measure.MeasureError("pin power does not rise from step to step")
+    drop = gains[0] - gains
+    for k in range(1, len(drop)):
+        if drop[k] >= 1.0:
+            fraction = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
+            return powers[k - 1] + fraction * (powers[k] - powers[k - 1])
+    return None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        powers, gains = curve(os.path.join(folder, "p1db.txt"))
+    except measure.MeasureError as error:
+        measure.main_fail(error)
+    for power, gain in zip(powers, gains):
+        print(f"step at {power:.2f} dBm: gain {gain:.3f} dB")
+    point = compression_point(powers, gains)
+    if point is None:
+        print(f"no 1 dB compression up to {powers[-1]:.2f} dBm, which is printed as a lower bound")
+        point = powers[-1]
+    print(f"ip1db_dbm = {point:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+"""Synthetic bench waveforms with known figures, written as ngspice wrdata files."""
+
+import math
+
+import numpy as np
+
+RF_HZ = 2.45e9
+LO_HZ = 2.448e9
+IF_HZ = 2e6
+
+
+def write_wrdata(path, time, columns):
+    """Write columns the way wrdata does, with the time before every vector."""
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, data, fmt="%.9e")
+
+
+def amplitude_of_dbm(power_dbm):
+    """Differential peak amplitude of a power referred to 100 ohm."""
+    return math.sqrt(2 * 100 * 10 ** (power_dbm / 10) * 1e-3)
+
+
+def soft_compression_db(power_dbm, knee_dbm):
+    """Gain loss of a soft knee: 10 log10(1 + 10^((P - knee) / 10))."""
+    return 10 * np.log10(1 + 10 ** ((np.asarray(power_dbm) - knee_dbm) / 10))
+
+
+def conversion(path, gain_db, rf_dbm=-30.0, supply_ma=6.5, ratio=0.75, stop=0.8e-6, step=10e-12):
+    """Convert bench waveforms: RF tone, IF tone, supply current and the two RF currents."""
+    time = np.arange(0, stop + step / 2, step)
+    rf_amplitude = amplitude_of_dbm(rf_dbm)
+    if_amplitude = rf_amplitude * 10 ** (gain_db / 20)
+    rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
+    intermediate = if_amplitude * np.sin(2 * math.pi * IF_HZ * time + 0.7)
+    supply = supply_ma * 1e-3 + 0.2e-3 * np.sin(2 * math.pi * LO_HZ * 2 * time)
+    gm_current = 2e-3 * np.sin(2 * math.pi * RF_HZ * time)
+    quad_current = ratio * 2e-3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
+    write_wrdata(path, time, [rf, intermediate, supply, gm_current, quad_current])
+
+
+def two_tone(path, gain_db, stop=0.8e-6, step=10e-12):
+    """RF and IF tones only, as the lodrop bench writes them."""
+    time = np.arange(0, stop + step / 2, step)
+    rf_amplitude = amplitude_of_dbm(-30.0)
+    rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
+    intermediate = rf_amplitude * 10 ** (gain_db / 20) * np.cos(2 * math.pi * IF_HZ * time)
+    write_wrdata(path, time, [rf, intermediate])
+
+
+def ripple(path, ripple_v, leak_v, stop=1.3e-6, step=100e-12):
+    """Supply ripple at 1 MHz and its differential leak to the IF output."""
+    time = np.arange(0, stop + step / 2, step)
+    supply = 1.2 + ripple_v * np.sin(2 * math.pi * 1e6 * time)
+    intermediate = leak_v * np.sin(2 * math.pi * 1e6 * time + 2.0) + 1e-3 * np.sin(2 * math.pi * LO_HZ * time)
+    write_wrdata(path, time, [supply, intermediate])
+
+
+def compression(path, levels, starts, gain_db, knee_dbm, rf_scale=1.0, expand=False, stop=5e-6, step=20e-12):
+    """Stepped RF with a soft-knee gain loss, as the p1db bench writes it."""
+    time = np.arange(0, stop + step / 2, step)
+    rf_amplitude = np.zeros_like(time)
+    if_amplitude = np.zeros_like(time)
+    edges = list(starts[1:]) + [stop + 1]
+    begin = 0.0
+    for level, edge in zip(levels, edges):
+        mask = (time >= begin) & (time < edge)
+        loss = soft_compression_db(level, knee_dbm)
+        gain = gain_db + loss if expand else gain_db - loss
+        rf_amplitude[mask] = amplitude_of_dbm(level)
+        if_amplitude[mask] = amplitude_of_dbm(level) * 10 ** (gain / 20)
+        begin = edge
+    rf = rf_scale * rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
+    intermediate = if_amplitude * np.sin(2 * math.pi * IF_HZ * time)
+    write_wrdata(path, time, [rf, intermediate])
