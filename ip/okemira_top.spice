@@ -3,12 +3,12 @@
 
 * signal path
 xgm rfp rfn dp dn vbgm vss okemira_gm
-xxfmr dp dn vdd sp sn itail okemira_xfmr
+xxfmr dp dn vdd sp sn itailp itailn okemira_xfmr
 xquad sp sn gp gn op on vss okemira_quad
 xlobuf vdd vss lop lon gp gn vblo vbqg okemira_lobuf
 xifamp vdd vss op on ifp ifn cmc vbif okemira_ifamp
 xcmfb vdd vss ifp ifn cmref cmc okemira_cmfb
-xbias vdd vss vbgm vblo vbqg vbif cmref itail okemira_bias
+xbias vdd vss vbgm vblo vbqg vbif cmref itailp itailn okemira_bias
 
 * estimated wire loads
 * RF drains to the primary, about 60 um of Metal5 each
@@ -26,6 +26,7 @@ xwon on vss cparasitic c=12f
 * IF outputs to the pins and the CMFB sense
 xwifp ifp vss cparasitic c=10f
 xwifn ifn vss cparasitic c=10f
-* tail sink to the secondary centre tap
-xwtail itail vss cparasitic c=8f
+* tail sinks to the secondary centre taps
+xwtailp itailp vss cparasitic c=8f
+xwtailn itailn vss cparasitic c=8f
 .ends okemira_top

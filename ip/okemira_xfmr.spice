@@ -1,5 +1,5 @@
 * Okemira transformer model
-.subckt okemira_xfmr p1 p2 pct s1 s2 sct
+.subckt okemira_xfmr p1 p2 pct s1 s2 sctp sctn
 
 * primary half-windings
 * 1.053 nH, so the primary is 4 nH differential with the halves coupled at 0.9
@@ -15,11 +15,17 @@ rp2 p2loss p2 3.08
 * 1.053 nH, so the secondary is 4 nH differential with the halves coupled at 0.9
 ls1 s1 s1loss 1.053n
 * 3.08 ohm, Q of 10 at 2.45 GHz
-rs1 s1loss sct 3.08
+rs1 s1loss sctp 3.08
 * 1.053 nH, matches ls1
-ls2 sct s2loss 1.053n
+ls2 sctn s2loss 1.053n
 * 3.08 ohm, matches rs1
 rs2 s2loss s2 3.08
+
+* split centre tap
+* Each half of the secondary keeps its own tail sink at the IF, so the two
+* switch pairs never share one tail. The 10.2 pF bridge is 6.4 ohm at 2.45 GHz
+* and 16 kohm at 1 MHz.
+xcbridge sctp sctn cap_cmim w=82u l=82u
 
 * coupling
 * Every pair of windings is coupled, or ngspice treats the missing pairs as
