@@ -2,26 +2,30 @@
 .subckt okemira_bias vdd vss vbgm vblo vbqg vbif cmref itailp itailn
 
 * constant-gm reference
-xpleft ngate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ 10 uA at 1 uA/um, matches xpdiode
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ mirror master, 0.53 V at slow keeps the stack under 1.08 V
-xnref ngate ngate vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 1 uA/um, 0.38 V at slow
-xnwide pgate ngate degen vss sg13_lv_nmos w=40u l=0.5u ng=8 $ four times xnref, sets the gm ratio
-xrdegen degen vss vss rppd w=1u l=26u $ about 6.8 kohm for 10 uA at tt, the drop across it reads the reference current
+xpleft ngate pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ 20 uA at 1 uA/um, matches xpdiode
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ mirror master at 1 uA/um, about 0.5 V at slow
+* The NMOS pair runs dense because an L = 0.5 um device at ff and 85 C leaks 13 nA/um with its gate at 0.
+* At 2.5 uA/um the wide device leaks under 0.4 % of its current in the zero-current state.
+xnref ngate ngate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ 10 uA/um
+xnwide pgate ngate degen vss sg13_lv_nmos w=8u l=0.5u ng=4 $ four fingers of xnref, sets the gm ratio
+xrdegen degen vss vss rppd w=1u l=21u $ about 5.5 kohm for 20 uA at tt
 
 * start-up
-* The pull-up is very long so that the sense branch stays below 1 % of the reference current.
-xpsense sense vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 $ weak pull-up, about 0.07 uA
-xnsense sense ngate vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ same as xnref, so it sinks far more than the pull-up once the reference runs
+* The weak pull-up is four kit-length devices in series, so the sense branch stays near 1 % of the reference current.
+xpsense1 sense1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ minimum width at the longest kit length
+xpsense2 sense2 vss sense1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ same as xpsense1
+xpsense3 sense3 vss sense2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ same as xpsense1
+xpsense4 sense vss sense3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ same as xpsense1
+xnsense sense ngate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ same as xnref, so it sinks far more than the pull-up once the reference runs
 xnkick pgate sense kick vss sg13_lv_nmos w=1u l=0.5u ng=1 $ start-up leg, off with its gate below its source in operation
-* The leg current reads as the drop from kick to ngate. Its geometry matches xrdegen, so that drop over the one across xrdegen is the leg fraction at any corner.
-xrkick kick ngate vss rppd w=1u l=26u $ same as xrdegen
+xrkick kick ngate vss rppd w=1u l=21u $ same as xrdegen, limits the kick current
 
 * gate bias replicas
 xpgm vbgm pgate vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 $ 120 uA for the transconductor replica
 xngm vbgm vbgm vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one tenth of a transconductor device
 xcgm vbgm vss cap_cmim w=20u l=20u $ 0.6 pF holds vbgm against RF through the gate feeds
-xplo vblo pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 $ 100 uA for the LO buffer replica
-xnlo vblo vblo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one tenth of an LO buffer device
+xplo vblo pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 $ 100 uA for the LO buffer replica
+xnlo vblo vblo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of an LO buffer device, a tenth of its current
 xclo vblo vss cap_cmim w=20u l=20u $ 0.6 pF holds vblo against LO feedthrough
 
 * quad gate common mode
@@ -43,13 +47,20 @@ xntailn itailn tailgate vss vss sg13_lv_nmos w=148u l=0.13u ng=37 $ same as xnta
 
 * IF sink bias
 xpif vbif pgate vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 $ 25 uA for the IF sink replica
-xnif vbif vbif vss vss sg13_lv_nmos w=2u l=1u ng=1 $ one tenth of an IF sink
+xnif vbif vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ one tenth of an IF sink
 
 * common-mode reference
 xrdrain vdd draincopy vss rppd w=1u l=38u $ 24 times R_L, so 25 uA gives the 0.27 V quad load drop
-xndrain draincopy vbif vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 25 uA, same as xnif
-xnpair vdd draincopy pairsource vss sg13_lv_nmos w=1u l=0.5u ng=1 $ IF pair replica at 25 uA/um
-xnpairsink pairsource vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 50 uA, the replica current plus the shift current
-xpshift cmref pgate vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 $ 25 uA shift current
-xrshift cmref pairsource vss rppd w=1u l=63u $ about 16 kohm for the 0.4 V shift
+xndrain draincopy vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 25 uA, same as xnif
+* The divider current does not follow the reference current, so the replica's
+* share of its sink rises at the hot corners. At 7/60 of the pair width it
+* matches the pair's current density at 1.08 V and 85 C, where the margin is least.
+xnpair vdd draincopy pairsource vss sg13_lv_nmos w=7u l=0.5u ng=7 $ IF pair replica with its 1 um fingers
+xnpairsink pairsource vbif vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 50 uA, the replica current plus the divider current
+* Place cmref 0.56 of the way from the pair source to vdd, about 0.4 V above the
+* source at every corner (0.36 to 0.44 V). A reference current in one resistor
+* would span 0.26 to 0.53 V, because the constant-gm current times a resistor
+* follows the mobility.
+xrtop vdd cmref vss rppd w=1u l=49.5u $ 12.6 kohm, upper leg of the divider
+xrshift cmref pairsource vss rppd w=1u l=63u $ 16 kohm, lower leg, 25 uA at tt
 .ends okemira_bias

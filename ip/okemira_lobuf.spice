@@ -8,8 +8,8 @@ xrbiasp vblo gatep vss rppd w=0.5u l=19u $ about 10 kohm, far above the 50 ohm L
 xrbiasn vblo gaten vss rppd w=0.5u l=19u $ same as xrbiasp
 
 * common-source pair
-xmp drainp gatep vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ ten times the vblo replica, 1 mA
-xmn drainn gaten vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ same as xmp
+xmp drainp gatep vss vss sg13_lv_nmos w=20u l=0.13u ng=10 $ ten fingers of the vblo replica, 1 mA
+xmn drainn gaten vss vss sg13_lv_nmos w=20u l=0.13u ng=10 $ same as xmp
 * The load is as large as the headroom allows because the gate load of about 110 fF per side sets a pole near 2.5 GHz.
 xrloadp vdd drainp vss rppd w=3u l=8u $ about 580 ohm, 3 um wide for 1 mA
 xrloadn vdd drainn vss rppd w=3u l=8u $ same as xrloadp

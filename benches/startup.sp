@@ -1,0 +1,57 @@
+Okemira bias start-up
+
+.include ip/okemira_top.spice
+
+* Run the held case first, then the ramp. Both take their start voltage and
+* the PMOS gate state from these parameters, which alterparam changes between runs.
+.param vstart={vdd}
+.param pgatestart={vdd}
+
+* supply
+vdd vdd 0 pwl(0 {vstart} 10u {vdd})
+
+* idle RF and LO sources, 100 ohm differential
+rrfp rfp 0 50
+rrfn rfn 0 50
+rlop lop 0 50
+rlon lon 0 50
+
+* device under test and IF load
+xdut vdd 0 rfp rfn lop lon ifp ifn okemira_top
+rload ifp ifn 10k
+cload ifp ifn 1p
+
+* designed state for the operating point
+.nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)=0.75 v(xdut.xbias.sense)=0
+
+* zero-current state of the reference and start-up nodes
+* In the ramp run every value is zero, which is the state at vdd = 0 anyway.
+.ic v(xdut.xbias.ngate)=0 v(xdut.xbias.degen)=0 v(xdut.xbias.sense)=0 v(xdut.xbias.kick)=0
++ v(xdut.xbias.pgate)={pgatestart}
+
+.option method=gear reltol=1e-4
+.save @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids] @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
+
+.control
+* reference current at the designed state
+op
+let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
+
+* held run, released from the zero-current state
+tran 20n 30u
+let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
+let leg = @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
+let designed = 0*reference + op1.reference
+wrdata startup_held.txt reference leg designed
+
+* ramp run from vdd = 0
+alterparam vstart=0
+alterparam pgatestart=0
+reset
+tran 20n 30u
+let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
+let leg = @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
+let designed = 0*reference + op1.reference
+wrdata startup_ramp.txt reference leg designed
+.endc
+.end

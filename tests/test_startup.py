@@ -1,0 +1,105 @@
+"""Tests of the startup bench figures on synthetic runs."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+POST = os.path.join(ROOT, "benches", "post", "startup.py")
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
+import startup_waveforms  # noqa: E402
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(folder):
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def test_known_answer(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", ratio=1.004, delay_s=0.5e-6, tau_s=0.2e-6,
+                               start=2e-3, leg_fraction=3e-3)
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", ratio=0.997, leg_fraction=1e-3)
+    result = figures(tmp_path)
+    assert result["ramp_ratio"] == pytest.approx(0.997, abs=1e-6)
+    assert result["held_ratio"] == pytest.approx(1.004, abs=1e-6)
+    assert result["current_ratio"] == pytest.approx(1.004, abs=1e-6)
+    assert result["held_start"] == pytest.approx(2e-3, rel=1e-3)
+
+    # 90 % of 1.004 from 0.002 is reached at delay + tau ln((1.004 - 0.002) / (1.004 - 0.9))
+    expected = 0.5 + 0.2 * math.log((1.004 - 0.002) / (1.004 - 0.9))
+    assert result["held_time_us"] == pytest.approx(expected, rel=5e-3)
+    assert result["leg_fraction"] == pytest.approx(3e-3, rel=1e-6)
+    assert result["reference_ua"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_held_time_catches_factor_of_two(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", tau_s=0.4e-6)
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    expected = 0.5 + 0.4 * math.log((1 - 1e-3) / 0.1)
+    assert figures(tmp_path)["held_time_us"] == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("ramp, held, worse", [(0.97, 1.01, 0.97), (1.01, 0.97, 0.97),
+                                               (1.03, 0.99, 1.03), (0.99, 1.03, 1.03)])
+def test_current_ratio_picks_the_worse_run(tmp_path, ramp, held, worse):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", ratio=ramp)
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", ratio=held)
+    assert figures(tmp_path)["current_ratio"] == pytest.approx(worse, abs=1e-6)
+
+
+@pytest.mark.parametrize("ramp_leg, held_leg", [(0.02, 1e-4), (1e-4, 0.02)])
+def test_leg_fraction_picks_the_larger_run(tmp_path, ramp_leg, held_leg):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", leg_fraction=ramp_leg)
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", leg_fraction=held_leg)
+    assert figures(tmp_path)["leg_fraction"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_held_run_that_never_starts_reads_the_run_length(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", ratio=5e-3, start=1e-4)
+    result = figures(tmp_path)
+    assert result["held_time_us"] == pytest.approx(30.0, abs=0.03)
+    assert result["held_ratio"] == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_missing_run_fails(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_garbled_run_fails(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    (tmp_path / "startup_held.txt").write_text("0.0 1e-6 0.0 oops\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_wrong_columns_fail(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    time = np.arange(0, 30e-6, 20e-9)
+    startup_waveforms.write_wrdata(tmp_path / "startup_held.txt", time, [time, time])
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_negative_reference_fails(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", ratio=-1.0)
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_operating_points_that_differ_fail(tmp_path):
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", level=20e-6)
+    startup_waveforms.held_run(tmp_path / "startup_held.txt", level=10e-6)
+    assert run_post(tmp_path).returncode != 0
