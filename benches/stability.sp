@@ -1,8 +1,8 @@
 Okemira IF common-mode loop stability
 
-* The whole circuit with the common-mode loop broken at cmc. The blocks are
-* wired as in the top level so that the IF amplifier sees its real quad,
-* bias and load. RF and LO are idle, which leaves the quad balanced.
+* The top level is copied here with cmc split in two, so that the loop can be
+* broken between the CMFB output and the IF amplifier's cmc input. Keep every
+* line below the same as in the top level, wire loads included.
 
 * supply
 vdd vdd 0 {vdd}
@@ -13,7 +13,7 @@ rrfn rfn 0 50
 rlop lop 0 50
 rlon lon 0 50
 
-* blocks as in the top level
+* signal path
 xgm rfp rfn dp dn vbgm 0 okemira_gm
 xxfmr dp dn vdd sp sn itailp itailn okemira_xfmr
 xquad sp sn gp gn op on 0 okemira_quad
@@ -22,34 +22,57 @@ xifamp vdd 0 op on ifp ifn cmcin vbif okemira_ifamp
 xcmfb vdd 0 ifp ifn cmref cmcout okemira_cmfb
 xbias vdd 0 vbgm vblo vbqg vbif cmref itailp itailn okemira_bias
 
+* estimated wire loads
+xwdp dp 0 cparasitic c=15f
+xwdn dn 0 cparasitic c=15f
+xwsp sp 0 cparasitic c=10f
+xwsn sn 0 cparasitic c=10f
+xwgp gp 0 cparasitic c=20f
+xwgn gn 0 cparasitic c=20f
+xwop op 0 cparasitic c=12f
+xwon on 0 cparasitic c=12f
+xwifp ifp 0 cparasitic c=10f
+xwifn ifn 0 cparasitic c=10f
+xwtailp itailp 0 cparasitic c=8f
+xwtailn itailn 0 cparasitic c=8f
+
 * IF load
 rload ifp ifn 10k
 cload ifp ifn 1p
 
-* loop break with voltage and current injection
+* loop break
+* The voltage source closes the loop at DC. The current source pushes into the
+* CMFB output, so cmcin is the driven side and cmcout the driving side.
 vinj cmcin cmcout dc 0 ac 1
 iinj 0 cmcout dc 0 ac 0
 
 .option method=gear reltol=1e-4
 
 .control
-* inject voltage, then current
+* inject voltage
 ac dec 40 10k 10g
-let vout = v(cmcout)
-let vin = v(cmcin)
+let vdriven = v(cmcin)
+let vdriving = v(cmcout)
+
+* inject current
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 10k 10g
 
-* combine both injections by the double-injection formula
-let tv = -ac1.vout/ac1.vin
-let ib = -i(vinj)
-let ia = 1 - ib
-let ti = ia/ib
+* combine both by the double-injection formula
+* Tv = -v(driving)/v(driven) and Ti = i(into the CMFB output)/i(into cmcin).
+* For a negative loop the result is a positive real number at low frequency.
+let tv = -ac1.vdriving/ac1.vdriven
+let idriven = -i(vinj)
+let idriving = 1 - idriven
+let ti = idriving/idriven
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+
+* read the low-frequency gain and sign, then the first crossover
 meas ac dc_gain_db find loop_db at=10k
+meas ac dc_phase_deg find loop_deg at=10k
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
 let phase_margin_deg = 180 + phase_at_crossover

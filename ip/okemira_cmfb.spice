@@ -21,11 +21,14 @@ xmt tail bias vss vss sg13_lv_nmos w=16u l=1u ng=8
 * wide and long for weak inversion, low offset and headroom above the tail
 xma mirror cms tail vss sg13_lv_nmos w=20u l=1u ng=4
 xmr cmc cmref tail vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xma
-* a third of the width of the IF amplifier cmc sources, so cmc sits near their gate voltage
-xml mirror mirror vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xmo cmc mirror vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ same as xml
+* A third of the width of the IF amplifier's cmc sources at about their current
+* density, so cmc sits near their gate voltage when the loop is balanced.
+xml mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
+xmo cmc mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ same as xml
 
 * loop compensation
-* 1.35 pF puts the loop crossover near 100 MHz, below the output and sense poles
-xcc cmc vdd cap_cmim w=30u l=30u
+* The output common-mode pole near 200 MHz costs about 25 degrees at an 80 MHz
+* crossover, so the series rppd adds a zero near 200 MHz to give it back.
+xcc cmc comp cap_cmim w=54u l=54u $ 4.4 pF sets the crossover near 80 MHz
+xrz comp vdd vss rppd w=4u l=3u $ about 200 ohm for the zero
 .ends okemira_cmfb
