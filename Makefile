@@ -1,12 +1,17 @@
 # Okemira build and checks
 
 SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/okemira.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt slow fast
 
-.PHONY: test unit signoff pending clean
+.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias corners clean
 
-PYTHON ?= python3
+# convert at the typical corner
+convert:
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/make/convert
 
 test: unit signoff pending
 
@@ -25,6 +30,34 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# refresh the copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# sweep the transformer transfer at the three capacitor cases
+xfmr-sweep:
+	@set -e; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) xfmr_sweep --corner $$corner --out build/make/xfmr_sweep_$$corner; \
+	done
+
+# read the gate over pin ratio of the transconductor
+gate-input:
+	@set -e; for corner in tt slow; do \
+		$(SIGNOFF) sim $(CONFIG) gatein --corner $$corner --out build/make/gatein_$$corner; \
+	done
+
+# read the switch noise with the LO frozen
+quad-noise:
+	$(SIGNOFF) sim $(CONFIG) quadnoise --corner tt --out build/make/quadnoise
+
+# read the IF pair headroom at the corners and the hot crossings
+if-bias:
+	@set -e; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) ifbias --corner $$corner --out build/make/ifbias_$$corner; \
+	done
+	$(SIGNOFF) sim $(CONFIG) ifbias --corner fast --at vdd=1.08 --out build/make/ifbias_fast_low
+	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08,temp=85 --out build/make/ifbias_slow_hot
 
 clean:
 	rm -rf build spec

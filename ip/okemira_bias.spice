@@ -21,8 +21,8 @@ xnkick pgate sense kick vss sg13_lv_nmos w=1u l=0.5u ng=1 $ start-up leg, off wi
 xrkick kick ngate vss rppd w=1u l=21u $ same as xrdegen, limits the kick current
 
 * gate bias replicas
-xpgm vbgm pgate vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 $ 120 uA for the transconductor replica
-xngm vbgm vbgm vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one tenth of a transconductor device
+xpgm vbgm pgate vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13 $ 65 uA, the transconductor runs 19 times this at its higher drain voltage
+xngm vbgm vbgm vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one finger of a transconductor device
 xcgm vbgm vss cap_cmim w=20u l=20u $ 0.6 pF holds vbgm against RF through the gate feeds
 xplo vblo pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 $ 100 uA for the LO buffer replica
 xnlo vblo vblo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of an LO buffer device, a tenth of its current

@@ -2,25 +2,20 @@
 .subckt okemira_gm rfp rfn dp dn vbgm vss
 
 * input coupling
-* 3.0 pF keeps gate over pin above 0.95 against the gate load
-xcinp rfp gatep cap_cmim w=45u l=45u
-* 3.0 pF, matches the other side
-xcinn rfn gaten cap_cmim w=45u l=45u
+xcinp rfp gatep cap_cmim w=45u l=45u $ 3.0 pF keeps gate over pin above 0.95 against the gate load
+xcinn rfn gaten cap_cmim w=45u l=45u $ same as xcinp
 
 * gate bias
-* About 5.4 kohm, high against the 50 ohm source so its noise and loading stay small
-xrbiasp vbgm gatep vss rppd w=1u l=20u
-* About 5.4 kohm, matches the other side
-xrbiasn vbgm gaten vss rppd w=1u l=20u
+xrbiasp vbgm gatep vss rppd w=1u l=20u $ about 5.4 kohm, light against the 50 ohm source
+xrbiasn vbgm gaten vss rppd w=1u l=20u $ same as xrbiasp
 
 * common-source pair
-* 1.2 mA at 30 uA/um for about 11 mS
-xmp dp gatep vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* 1.2 mA at 30 uA/um for about 11 mS
-xmn dn gaten vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* The fingers are 4 um wide like the replica in the bias block, which runs at a
+* lower drain voltage, so each device carries 19 times the replica current.
+xmp dp gatep vss vss sg13_lv_nmos w=56u l=0.13u ng=14 $ 1.2 mA at 21 uA/um for 12 mS
+xmn dn gaten vss vss sg13_lv_nmos w=56u l=0.13u ng=14 $ same as xmp
 
 * primary tuning
-* 0.79 pF, tuned jointly with the secondary for the most quad current at 2.45 GHz
-xcpri dp dn cap_cmim w=23u l=23u
+xcpri dp dn cap_cmim w=23u l=23u $ 0.79 pF, tuned with the secondary for the most quad current at 2.45 GHz
 
 .ends okemira_gm

@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while designing the blocks, with its cause and
+the fix now in the netlist.
+
+Bias and start-up
+-----------------
+
+Start-up pull-up longer than the kit allows
+   The start-up sense branch used one PMOS of L = 80 um to keep its current
+   near 0.07 uA. The kit's longest lv PMOS is 10 um. The pull-up is now four
+   devices of L = 10 um in series, and the sense branch carries 0.6 to 1.0 %
+   of the reference current over the corners.
+
+Reference leakage at the fast hot corner
+   At ff and 85 C an NMOS of L = 0.5 um leaks about 13 nA/um with its gate at
+   zero. The wide reference device ran at 0.25 uA/um, so in the zero-current
+   state it still carried 5 % of its designed current and held_start read
+   0.05. The reference now runs at 20 uA with its NMOS pair at 10 and
+   2.5 uA/um, and held_start reads at most 0.004.
+
+Leakage starts the reference at 85 C
+   With the start-up leg cut open, leakage alone starts the reference from the
+   zero-current state in 0.3 to 2.9 us at 85 C, inside the 5 us of the
+   held_time_us row. The planted open-leg fault is therefore caught by the
+   -40 C runs only (30 us, never started, at tt and slow). The rows still run
+   at both ends.
+
+LO buffer current low
+   The LO buffer replica had 2 um fingers against 5 um fingers in the buffer
+   and was fed 80 uA, so the buffer drew 1.8 mA against 2.0 mA. The buffer
+   devices now have 2 um fingers like the replica, which is fed 100 uA.
+
+IF amplifier and common-mode loop
+---------------------------------
+
+IF pair short of headroom
+   The IF pair ran at 24 uA/um, so its saturation voltage was 0.26 V and
+   Vds - Vdsat read 0.164 V at tt against the 0.19 V that the fast corner
+   needs. The pair is now 60 um wide (4.3 uA/um) with a 7 um replica in the
+   bias block, and the source resistor rose to about 1.1 kohm to keep the IF
+   gain near 1.7. The margin reads 0.21 to 0.27 V at every corner and at both
+   crossings at 1.08 V and 85 C.
+
+Common-mode shift spread with the reference current
+   The 0.4 V shift above the IF pair's common source was the reference
+   current in one rppd. That product follows mobility, so the shift spanned
+   0.26 to 0.53 V over the corners. A divider of two rppd from the replica
+   source to vdd now sets it, and it reads 0.38, 0.40 and 0.445 V at slow, tt
+   and fast. The shift is therefore not exactly fixed: it grows slightly with
+   the supply, which is the direction that helps the output swing.
+
+IF sinks near triode at the fast crossing
+   At ff, 1.08 V and 85 C the IF sinks had 11 mV of saturation margin. They are
+   now twice as wide, with the replicas scaled to match, and keep at least
+   0.11 V.
+
+Common-mode loop phase margin
+   The loop had 39 degrees of phase margin at tt and -40 C, lost to the
+   output common-mode pole near 200 MHz. The compensation capacitor is now
+   4.4 pF with 200 ohm of rppd in series, which adds a zero near 180 MHz. The
+   margin reads 72 to 84 degrees over the corners and both temperature ends.
+
+Output swing by the slope reading
+   Read as the point where the small-signal slope has fallen 1 dB, the output
+   swings 151 mV per side at tt and 121 mV at ff, 1.08 V and 85 C, short of
+   the 170 mV of the architecture. Read as 1 dB of fundamental compression, it
+   is 240 and 206 mV. The headroom (R_L drop plus the pair's Vgs, about 0.71 V
+   at the hot crossing) is shared by the pair and the PMOS common-mode
+   sources, which leave saturation together. The p1db row is the binding
+   figure.

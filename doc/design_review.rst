@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, before any design work,
+and again after the split secondary tap and the held start-up run were added.
+They worked each case by hand and ran no simulation. The table keeps what they
+showed, the fix now in the design, and the test or run that covers it. The last
+column says whether that test exists and has been run.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - Slow corner, LO 200 mV. Windings of 4 nH tuned each on its own to
+       2.45 GHz and coupled at k = 0.7 split into peaks near 1.9 and 4.3 GHz,
+       so only 0.3 of the transconductor current reaches the quad and the gain
+       falls to about 7 to 8 dB.
+     - serious
+     - The primary and secondary are tuned together as one network (primary
+       MIM in the transconductor, secondary MIM in the quad).
+     - ``make xfmr-sweep`` (bench xfmr_sweep at the three capacitor cases),
+       and xfmr_ratio of the convert bench at every corner. RESULT_R1
+   * - R2
+     - Typical corner. A model built on the balanced switch load reads 0.6 to
+       2.6 dB high, because one switch of each pair is on for most of the LO
+       cycle.
+     - serious
+     - The model takes the switch load averaged over the LO cycle.
+     - The model bench and its averaging test. Not built yet, listed in
+       signoff/pending.
+   * - R3
+     - psrr on a symmetric netlist reads the solver's floor at every corner and
+       cannot fail.
+     - serious
+     - The fixed-seed mismatch run of 16 samples is made at every corner.
+     - Row psrr_mismatch at tt, slow and fast in CI. The measurement tests
+       (100 uV against 10 mV reads 40.0 dB, a missing or garbled waveform
+       fails) exist and run in CI.
+   * - R4
+     - Fast corner, RF -18 dBm. With the output common mode at vdd - 0.4 V the
+       IF pair has only 0.2 to 0.26 V across it and compresses near -24 dBm.
+     - serious
+     - The CMFB target is the IF pair's common source plus 0.4 V.
+     - Row p1db at every corner in CI. Row ifpair_margin (bench ifbias,
+       Vds - Vdsat of the IF pair at least 0.19 V) at every corner. RESULT_R4
+   * - R5
+     - 1.08 V and 85 C, LO 300 mV, RF -18 dBm. Corner currents 1.3 times
+       typical push the on-switch into triode at each LO peak.
+     - minor
+     - R_L of 450 ohm keeps the quad drain at least 0.72 V at 1.08 V and 85 C.
+     - An operating point at the hot crossings printing every device's
+       Vds - Vdsat, and convert at LO 300 mV and RF -18 dBm there. Not run
+       yet, listed in signoff/pending.
+   * - R6
+     - Typical and slow corners. A 1 pF input MIM against 90 to 190 fF of gate
+       load gives a gate-over-pin ratio of 0.84 to 0.92.
+     - minor
+     - About 3 pF per side.
+     - ``make gate-input`` (bench gatein at tt and slow). RESULT_R6
+   * - R7
+     - Any corner. A start-up ratio between two states with the same defect
+       passes a start-up leg that never turns off.
+     - minor
+     - The ratio's denominator is an operating point with a .nodeset at the
+       designed state, and leg_fraction is held at most 0.01.
+     - Rows startup and startup_leg at every corner and both temperature ends,
+       and the planted fault startup_leg_stuck. RESULT_R7
+   * - R8
+     - Slow corner. The noise budget left out the winding loss and scaled the
+       later terms with a transfer of 0.6.
+     - minor
+     - The winding loss is a term of its own and every term uses the measured
+       transfer.
+     - The model prints each noise term. Not built yet, listed in
+       signoff/pending.
+   * - R9
+     - Typical corner, 1 MHz IF. One shared 1.2 mA tail makes the two on
+       switches a differential pair for the whole LO cycle, so their flicker
+       noise reaches the IF about 20 times stronger than during overlap alone,
+       and a model counting overlap alone would not see it.
+     - serious
+     - The secondary tap is split, each half fed by its own 0.6 mA sink, and
+       the halves are bridged by a 10 pF MIM.
+     - Row quad_noise (bench quadnoise, LO frozen, switch output noise at
+       1 MHz) at every corner, and the R1 sweep with the bridge. The model's
+       on-state switch term is not built yet. RESULT_R9
+   * - R10
+     - Any corner. A 10 us supply ramp through 0.5 pF starts the reference with
+       no working start-up circuit, and at 85 C leakage alone may start it.
+     - serious
+     - A second start-up run at constant vdd, released from the zero-current
+       state, held to the same ratio, with held_start and held_time_us rows.
+     - Rows startup, startup_held, startup_held_start and startup_held_time at
+       every corner and both temperature ends, the planted fault
+       startup_leg_open, and the test that current_ratio picks the worse run
+       in both orders. RESULT_R10
+
+Found sound
+-----------
+
+The reviewers found these sound by hand: the power sum (7.8 mW against
+12 mW), the coherence of every DFT window, the pin-power definition, the quad
+and tail-sink headroom at the slow corner, the reference stack at the slow
+corner, the gain drop from 300 to 150 mV LO, the 1 MHz mutual reactance of the
+transformer, and the CPU arithmetic of every bench.
