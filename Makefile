@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
 
-.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias corners clean
+.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias clean
 
 # convert at the typical corner
 convert:
@@ -49,7 +49,9 @@ gate-input:
 
 # read the switch noise with the LO frozen
 quad-noise:
-	$(SIGNOFF) sim $(CONFIG) quadnoise --corner tt --out build/make/quadnoise
+	@set -e; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) quadnoise --corner $$corner --out build/make/quadnoise_$$corner; \
+	done
 
 # read the IF pair headroom at the corners and the hot crossings
 if-bias:

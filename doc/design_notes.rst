@@ -70,3 +70,66 @@ Output swing by the slope reading
    at the hot crossing) is shared by the pair and the PMOS common-mode
    sources, which leave saturation together. The p1db row is the binding
    figure.
+
+Transconductor, transformer and quad
+------------------------------------
+
+Transconductor current above its replica ratio
+   The transconductor carried 1.55 mA per side against 1.2 mA. Its replica is
+   diode-connected at about 0.6 V while the devices sit near vdd, and
+   drain-induced barrier lowering adds about 23 % to their current. Matching
+   the finger width to the replica (4 um) brought it only to 1.48 mA. The
+   devices now have 14 fingers at 21 uA/um and the replica is fed 65 uA, which
+   gives 1.24 mA and 12.2 mS per side at tt.
+
+Third-order null out of reach
+   A DC sweep of the gate bias puts the transconductor's third-order null at
+   Vgs = 0.67 V (55 uA/um, gm/Id of 7.2). There, 1.2 mA gives only 8.7 mS, so
+   the stage stays at gm/Id of 10. Its own IIP3 is then about +8 dBm at the
+   pins, well above the -8 dBm stretch row.
+
+Gain spread wider than the constant-gm estimate
+   The transconductor current spans 0.57 to 1.55 times typical from slow to
+   fast, not the 0.75 to 1.3 of the architecture, and convert reads 9.1 dB at
+   slow and 14.0 dB at fast against the 9.5 to 13.5 dB window. The 8 dB limit
+   of the specification still holds at slow.
+
+Split tap rejects less switch noise than estimated
+   With the LO frozen, the switches' noise at the quad drains reads 2.39 nV
+   per root Hz with the split tap and 20.7 with one shared sink, a 19 dB drop
+   rather than the 30 dB of the estimate. Each L = 0.13 um tail sink has only
+   about 2.7 kohm of output resistance, well below the 16 kohm of the bridge.
+   A longer tail sink would recover most of the difference.
+
+Tail sink noise in a frozen-LO run
+   A .noise run with the LO frozen passes the tail sinks' noise straight to
+   the drains (16.5 nV per root Hz at tt), while in operation the quad moves
+   it up to the LO harmonics. The switch_noise figure therefore sums the four
+   switches alone.
+
+Whole circuit
+-------------
+
+Thin margins at the corners
+   The full sign-off run of commit c374bab meets every row that has a bench,
+   but three are close to their limits: gain 8.40 dB at slow (at least 8),
+   gain drop 1.46 dB at fast (at most 1.5) and supply rejection 41.1 dB in
+   the worst mismatch sample at slow (at least 40, with 50 dB as the
+   architecture's target). All three follow the spread of the constant-gm
+   currents, which rise with temperature as mobility falls and move with the
+   rppd case. A bias with a smaller spread is the fix that would widen all
+   three.
+
+Retuning the transformer for the slow corner
+   A scan of the primary and secondary MIM sizes with xfmr_sweep at the three
+   capacitor cases showed that moving the peak up by 10 to 40 MHz raises the
+   slow transfer from 0.65 to 0.69, but then the peak at bcs passes 2.6 GHz.
+   The best setting inside the window (secondary 13 um) raised the gain at
+   slow by 0.21 dB and the gain drop at fast by 0.015 dB, so the tuning was
+   left at the secondary of 13.5 um.
+
+Gain below 8 dB at the slowest LO
+   At slow with 150 mV LO the lodrop bench reads 7.97 dB. The specification
+   binds the gain at 200 mV, where it reads 8.40 dB, but a user who drives
+   the mixer with the smallest LO at the slow corner will see 0.03 dB less
+   than 8 dB.

@@ -28,7 +28,10 @@ Findings
      - The primary and secondary are tuned together as one network (primary
        MIM in the transconductor, secondary MIM in the quad).
      - ``make xfmr-sweep`` (bench xfmr_sweep at the three capacitor cases),
-       and xfmr_ratio of the convert bench at every corner. RESULT_R1
+       and xfmr_ratio of the convert bench at every corner. In the full sign-off run of commit c374bab the
+       averaged transfer at 2.45 GHz reads 0.65, 0.84 and 0.86 at slow (wcs),
+       tt and fast (bcs), with one peak each at 2.34, 2.45 and 2.57 GHz, the
+       bridge included. The transient xfmr_ratio reads 0.59, 0.80 and 0.85.
    * - R2
      - Typical corner. A model built on the balanced switch load reads 0.6 to
        2.6 dB high, because one switch of each pair is on for most of the LO
@@ -49,9 +52,14 @@ Findings
      - Fast corner, RF -18 dBm. With the output common mode at vdd - 0.4 V the
        IF pair has only 0.2 to 0.26 V across it and compresses near -24 dBm.
      - serious
-     - The CMFB target is the IF pair's common source plus 0.4 V.
+     - The CMFB target is the IF pair's common source plus a shift of about
+       0.4 V. The shift is a fixed fraction of the replica's headroom and
+       reads 0.38 to 0.445 V over the corners.
      - Row p1db at every corner in CI. Row ifpair_margin (bench ifbias,
-       Vds - Vdsat of the IF pair at least 0.19 V) at every corner. RESULT_R4
+       Vds - Vdsat of the IF pair at least 0.19 V) at every corner. Same run: the margin reads 0.25 to 0.27 V at the
+       three corners and 0.21 to 0.24 V at 1.08 V and 85 C, and p1db reads
+       -11.0, -10.2 and -12.4 dBm at tt, slow and fast. The p1db runs at the
+       hot crossings have not been made yet.
    * - R5
      - 1.08 V and 85 C, LO 300 mV, RF -18 dBm. Corner currents 1.3 times
        typical push the on-switch into triode at each LO peak.
@@ -65,7 +73,8 @@ Findings
        load gives a gate-over-pin ratio of 0.84 to 0.92.
      - minor
      - About 3 pF per side.
-     - ``make gate-input`` (bench gatein at tt and slow). RESULT_R6
+     - ``make gate-input`` (bench gatein at tt and slow). Same run: 0.969, 0.975 and 0.965 at tt, slow and
+       fast.
    * - R7
      - Any corner. A start-up ratio between two states with the same defect
        passes a start-up leg that never turns off.
@@ -73,7 +82,9 @@ Findings
      - The ratio's denominator is an operating point with a .nodeset at the
        designed state, and leg_fraction is held at most 0.01.
      - Rows startup and startup_leg at every corner and both temperature ends,
-       and the planted fault startup_leg_stuck. RESULT_R7
+       and the planted fault startup_leg_stuck. Same run: current_ratio reads 1.000 and
+       leg_fraction at most 4e-10 everywhere, and the faults check caught the
+       stuck leg.
    * - R8
      - Slow corner. The noise budget left out the winding loss and scaled the
        later terms with a transfer of 0.6.
@@ -92,7 +103,9 @@ Findings
        the halves are bridged by a 10 pF MIM.
      - Row quad_noise (bench quadnoise, LO frozen, switch output noise at
        1 MHz) at every corner, and the R1 sweep with the bridge. The model's
-       on-state switch term is not built yet. RESULT_R9
+       on-state switch term is not built yet. Same run: 2.39, 1.61 and 3.20 nV per root Hz at
+       tt, slow and fast against 3.4. A trial run with one shared sink read
+       20.7 at tt.
    * - R10
      - Any corner. A 10 us supply ramp through 0.5 pF starts the reference with
        no working start-up circuit, and at 85 C leakage alone may start it.
@@ -102,7 +115,15 @@ Findings
      - Rows startup, startup_held, startup_held_start and startup_held_time at
        every corner and both temperature ends, the planted fault
        startup_leg_open, and the test that current_ratio picks the worse run
-       in both orders. RESULT_R10
+       in both orders. In the full sign-off run of commit c374bab the
+       averaged transfer at 2.45 GHz reads 0.65, 0.84 and 0.86 at slow (wcs),
+       tt and fast (bcs), with one peak each at 2.34, 2.45 and 2.57 GHz, the
+       bridge included. The transient xfmr_ratio reads 0.59, 0.80 and 0.85.0
+
+The second reading added R9 and R10. Both cases held when they were
+simulated: the shared tail passed about ten times the switch noise voltage,
+and with the start-up leg open the reference at -40 C had not started
+after 30 us at tt and slow and took 7.2 us at fast.
 
 Found sound
 -----------
