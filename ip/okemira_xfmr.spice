@@ -22,12 +22,12 @@ xcbridge sctp sctn cap_cmim w=82u l=82u $ 10.2 pF, 6.4 ohm at 2.45 GHz and 16 ko
 * Couple every pair of windings, because ngspice treats a missing pair as
 * uncoupled and the matrix then no longer describes one coil. The matrix
 * eigenvalues are 3.23, 0.57, 0.1 and 0.1, all positive.
-kp lp1 lp2 0.9
-ks ls1 ls2 0.9
+kp lp1 lp2 0.9 $ halves of one winding, which with 1.053 nH each make 4 nH
+ks ls1 ls2 0.9 $ same as kp
 k11 lp1 ls1 0.665 $ 0.665 from each primary half to each secondary half gives k = 0.7 between the windings
-k12 lp1 ls2 0.665
-k21 lp2 ls1 0.665
-k22 lp2 ls2 0.665
+k12 lp1 ls2 0.665 $ same as k11
+k21 lp2 ls1 0.665 $ same as k11
+k22 lp2 ls2 0.665 $ same as k11
 
 * winding capacitance
 cpw p1 p2 30f $ turn-to-turn capacitance across the primary
