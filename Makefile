@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
 
-.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias clean
+.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias plots clean
 
 # convert at the typical corner
 convert:
@@ -60,6 +60,10 @@ if-bias:
 	done
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner fast --at vdd=1.08 --out build/make/ifbias_fast_low
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08,temp=85 --out build/make/ifbias_slow_hot
+
+# draw the datasheet plot from the convert run at tt
+plots: convert
+	$(PYTHON) doc/plots/plot_convert.py build/make/convert/spec/convert/tt/convert.txt "convert bench at tt" doc/plots/convert_tt.png
 
 clean:
 	rm -rf build spec
