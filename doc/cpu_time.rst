@@ -54,6 +54,7 @@ scaled 50 s per simulated microsecond, and the whole circuit takes 120 to
 
 The whole ``signoff run signoff/okemira.toml`` of commit c374bab took 2,187 s
 of wall time and 13,479 s of CPU on 8 cores, with the three planted faults.
-That is 36 minutes against the aim of 30. On a 2-core machine the same run
+That is 36 minutes against the aim of 30. The whole of .ci/run on a clean
+clone of commit 697c070, with the measurement tests, took 41 minutes. On a 2-core machine the same run
 would need close to two hours, which is at CI's limit, so the transient
 benches must become faster before CI runs on such a machine.
