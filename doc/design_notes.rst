@@ -133,3 +133,10 @@ Gain below 8 dB at the slowest LO
    binds the gain at 200 mV, where it reads 8.40 dB, but a user who drives
    the mixer with the smallest LO at the slow corner will see 0.03 dB less
    than 8 dB.
+
+LO buffer gain at the slow corner
+   With the quad as its load and 200 mV of LO from 100 ohm, the LO buffer
+   gives a gain of 2.60 at tt but 2.34 at slow and 2.41 at fast, against the
+   2.5 of the typical budget. At slow its current falls to 1.2 mA with the
+   reference, and at fast its drains sit near 0.43 V. The gain drop row is met
+   at every corner, so the buffer was left as it is.
