@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
 
-.PHONY: convert test unit signoff pending lock xfmr-sweep gate-input quad-noise if-bias plots clean
+.PHONY: convert test unit signoff pending xfmr-sweep gate-input quad-noise if-bias plots clean
 
 # convert at the typical corner
 convert:
@@ -30,10 +30,6 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
-
-# refresh the copy of the locked limits
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 # sweep the transformer transfer at the three capacitor cases
 xfmr-sweep:
