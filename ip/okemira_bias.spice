@@ -21,12 +21,41 @@ xnkick pgate sense kick vss sg13_lv_nmos w=1u l=0.5u ng=1 $ start-up leg, off wi
 xrkick kick ngate vss rppd w=1u l=21u $ same as xrdegen, limits the kick current
 
 * gate bias replicas
-xpgm vbgm pgate vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13 $ 65 uA, the transconductor runs 19 times this at its higher drain voltage
-xngm vbgm vbgm vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one finger of a transconductor device
+* The transconductor gate bias sums two currents. A constant-gm loop of the
+* transconductor's own finger follows 1/R but, with rppd at its corner cases,
+* moves gm by -15 and +16 %. A threshold-over-R current rises when cold and
+* slow, and a 3 to 2 share of it centres gm within a few percent.
+xngm vbgm vbgm vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one finger of a transconductor device, which runs 19 times this current at its higher drain voltage
+xpgmloop vbgm gmmirror vdd vdd sg13_lv_pmos w=24u l=2u ng=6 $ 25 uA, two fifths of the replica current
+xpgmthresh vbgm thmirror vdd vdd sg13_lv_pmos w=52u l=2u ng=13 $ 37 uA, three fifths of the replica current
 xcgm vbgm vss cap_cmim w=20u l=20u $ 0.6 pF holds vbgm against RF through the gate feeds
+
+* LO buffer gate bias
 xplo vblo pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 $ 100 uA for the LO buffer replica
 xnlo vblo vblo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of an LO buffer device, a tenth of its current
 xclo vblo vss cap_cmim w=20u l=20u $ 0.6 pF holds vblo against LO feedthrough
+
+* transconductor gm loop
+* Both short devices sit under cascodes of the same size, so they see the same
+* drain voltage and their gate-source difference is set by the resistor alone.
+xpgm1 gmgate gmmirror vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ long for a 1 to 1 ratio across unequal drain voltages
+xpgm2 gmmirror gmmirror vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ same as xpgm1
+xngmcas1 gmgate gmgate gmcas1 vss sg13_lv_nmos w=20u l=1u ng=4 $ low threshold, holds the replica drain near 0.2 V
+xngmref gmcas1 gmgate vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ one transconductor finger at 16 uA/um, 63 uA at tt
+xngmcas2 gmmirror gmgate gmcas2 vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xngmcas1
+xngmwide gmcas2 gmgate gmdegen vss sg13_lv_nmos w=16u l=0.13u ng=4 $ four fingers of xngmref
+xrgm gmdegen vss vss rppd w=1u l=5u $ about 1.4 kohm sets the loop gm
+* A fixed leg from the reference keeps the loop out of its zero-current state.
+xngmkick gmmirror ngate vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ 1.5 uA, moves gm under 2 %
+
+* threshold-referenced current
+* thnode holds the gate-source voltage of xnthsense, so xrthresh carries it over R.
+xpthup thdrive pgate vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ 5 uA into the sense device
+xnthsense thdrive thnode vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 0.5 uA/um, 0.25 V at tt and 0.31 V at slow
+xnthfollow thmirror thdrive thnode vss sg13_lv_nmos w=20u l=0.5u ng=4 $ carries the resistor current
+xrthresh thnode vss vss rppd w=1u l=33u $ about 8.6 kohm, 29 uA at tt
+xpthmirror thmirror thmirror vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ mirror master, same length as xpgmthresh
+xcthdrive thdrive vss cap_cmim w=10u l=10u $ 0.1 pF, dominant pole of the follower loop
 
 * quad gate common mode
 xpqg vbqg pgate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ 30 uA, 10 uA/um in the switch replica
@@ -40,10 +69,10 @@ xcqg vbqg vss cap_cmim w=20u l=20u $ 0.6 pF holds vbqg against LO feedthrough fr
 * The replica loop sets tailgate so that xntailcopy sinks 30 uA with its drain at the tail voltage, so the tail matches even near triode.
 xptail tailgate pgate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ 30 uA into the replica loop
 xncascode tailgate vbqg tailcopy vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xnqg, so tailcopy sits at the quad source voltage
-xntailcopy tailcopy tailgate vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 1/18.5 of each sink, the shortfall makes up for DIBL at the higher quad drain voltage
+xntailcopy tailcopy tailgate vss vss sg13_lv_nmos w=16u l=0.4u ng=4 $ 1/20 of each sink
 * One sink for each half of the split secondary tap, so each switch pair has its own tail.
-xntailp itailp tailgate vss vss sg13_lv_nmos w=148u l=0.13u ng=37 $ 0.6 mA at 4 uA/um, Vdsat about 0.14 V
-xntailn itailn tailgate vss vss sg13_lv_nmos w=148u l=0.13u ng=37 $ same as xntailp
+xntailp itailp tailgate vss vss sg13_lv_nmos w=320u l=0.4u ng=80 $ 0.6 mA at 1.9 uA/um, Vdsat about 0.13 V, long for output resistance
+xntailn itailn tailgate vss vss sg13_lv_nmos w=320u l=0.4u ng=80 $ same as xntailp
 
 * IF sink bias
 xpif vbif pgate vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 $ 25 uA for the IF sink replica
