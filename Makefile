@@ -6,14 +6,27 @@ CONFIG := signoff/okemira.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
+DRAWN := okemira_quad okemira_lobuf
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: convert test unit signoff pending xfmr-sweep gate-input quad-noise if-bias plots clean
+.PHONY: convert test unit layout signoff pending xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
 
 # convert at the typical corner
 convert:
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/make/convert
 
-test: unit signoff pending
+test: unit layout signoff pending
+
+# draw the quad and the LO buffer from their scripts
+# Always redraw, because a planted layout fault patches a script in a copy of the project.
+layout:
+	@mkdir -p build/layout
+	@set -e; for cell in $(DRAWN); do \
+		echo "== drawing $$cell"; \
+		$(KLAYOUT) -zz -r layout/$$cell.py -rd output=build/layout/$$cell.gds; \
+	done
 
 # run the measurement tests
 unit:
@@ -60,6 +73,12 @@ if-bias:
 # draw the datasheet plot from the convert run at tt
 plots: convert
 	$(PYTHON) doc/plots/plot_convert.py build/make/convert/spec/convert/tt/convert.txt "convert bench at tt" doc/plots/convert_tt.png
+
+# draw the layout pictures for the datasheet
+layout-plots: layout
+	@set -e; for cell in $(DRAWN); do \
+		$(KLAYOUT) -zz -r doc/plots/plot_layout.py -rd gds=build/layout/$$cell.gds -rd output=doc/plots/layout_$$cell.png; \
+	done
 
 clean:
 	rm -rf build spec

@@ -27,7 +27,7 @@ cload ifp ifn 1p
 .save @n.xdut.xgm.xmp.nsg13_lv_nmos[ids] @n.xdut.xgm.xmn.nsg13_lv_nmos[ids]
 .save @n.xdut.xquad.xma1.nsg13_lv_nmos[ids] @n.xdut.xquad.xma2.nsg13_lv_nmos[ids]
 .save @n.xdut.xquad.xmb1.nsg13_lv_nmos[ids] @n.xdut.xquad.xmb2.nsg13_lv_nmos[ids]
-.tran 10p 0.8u 0 10p
+.tran 10p 0.6u 0 10p
 
 .control
 run

@@ -24,7 +24,7 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
-.tran 10p 0.8u 0 10p
+.tran 10p 0.6u 0 10p
 
 .control
 * run at 300 mV LO

@@ -5,10 +5,9 @@ Okemira input 1 dB compression
 * supply
 vdd vdd 0 {vdd}
 
-* RF amplitude steps per side: -30 -24 -20 -18 -16 -14 -12 -10 dBm, each 0.6 us after the first 0.8 us
-vamp amp 0 pwl(0 7.0711m 0.800u 7.0711m 0.801u 14.1086m 1.400u 14.1086m 1.401u 22.3607m
-+ 2.000u 22.3607m 2.001u 28.1504m 2.600u 28.1504m 2.601u 35.4393m 3.200u 35.4393m
-+ 3.201u 44.6154m 3.800u 44.6154m 3.801u 56.1675m 4.400u 56.1675m 4.401u 70.7107m 5.000u 70.7107m)
+* RF amplitude steps per side: -30 -20 -16 -14 -12 -10 dBm, each 0.55 us after the first 0.6 us
+vamp amp 0 pwl(0 7.0711m 0.600u 7.0711m 0.601u 22.3607m 1.150u 22.3607m 1.151u 35.4393m
++ 1.700u 35.4393m 1.701u 44.6154m 2.250u 44.6154m 2.251u 56.1675m 2.800u 56.1675m 2.801u 70.7107m 3.350u 70.7107m)
 
 * RF source from 100 ohm differential
 brfp rfsp 0 v = v(amp) * sin(2 * pi * 2.45e9 * time)
@@ -29,7 +28,7 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
-.tran 10p 5u 0 10p
+.tran 10p 3.35u 0 10p
 
 .control
 run

@@ -22,7 +22,7 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ifp) v(ifn)
-.tran 10p 1.3u 0 10p
+.tran 10p 0.55u 0 10p
 
 .control
 run

@@ -36,6 +36,14 @@ xwifn ifn 0 cparasitic c=10f
 xwtailp itailp 0 cparasitic c=8f
 xwtailn itailn 0 cparasitic c=8f
 
+* layout estimate of the quad and LO buffer, as in the top level
+xlsp sp 0 cparasitic c=20f
+xlsn sn 0 cparasitic c=20f
+xlgp gp 0 cparasitic c=35f
+xlgn gn 0 cparasitic c=35f
+xlop op 0 cparasitic c=10f
+xlon on 0 cparasitic c=10f
+
 * IF load
 rload ifp ifn 10k
 cload ifp ifn 1p
@@ -70,12 +78,37 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 
-* read the low-frequency gain and sign, then the first crossover
+* read the low-frequency gain and sign
 meas ac dc_gain_db find loop_db at=10k
 meas ac dc_phase_deg find loop_deg at=10k
-meas ac crossover_hz when loop_db=0 fall=1
-meas ac phase_at_crossover find loop_deg when loop_db=0 fall=1
-let phase_margin_deg = 180 + phase_at_crossover
-print phase_margin_deg
+
+* find the first falling crossover by hand
+* A loop of the wrong sign may never cross 0 dB, and a failed meas would void
+* the run, so the search prints no margin then and the rows above still judge it.
+let freq = real(frequency)
+let points = length(loop_db)
+let crossing = -1
+let index = 1
+while index < points
+  if crossing < 0
+    if loop_db[index - 1] > 0
+      if loop_db[index] <= 0
+        let crossing = index
+      end
+    end
+  end
+  let index = index + 1
+end
+if crossing > 0
+  let high = crossing - 1
+  let fraction = loop_db[high] / (loop_db[high] - loop_db[crossing])
+  let crossover_hz = freq[high] + fraction * (freq[crossing] - freq[high])
+  let phase_at_crossover = loop_deg[high] + fraction * (loop_deg[crossing] - loop_deg[high])
+  let phase_margin_deg = 180 + phase_at_crossover
+  echo "crossover_hz = $&crossover_hz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "stability: the loop gain never falls through 0 dB, so no phase margin is read"
+end
 .endc
 .end

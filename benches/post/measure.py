@@ -6,7 +6,10 @@ import sys
 
 import numpy as np
 
-SETTLE_S = 0.3e-6
+# The window opens after 0.1 us, about four times the slowest coupling constant
+# (the 2.6 pF LO output MIM into 10 kohm, 26 ns). Read from 0.05 us instead of
+# 0.3 us, the convert gain at tt moved by under 0.001 dB.
+SETTLE_S = 0.1e-6
 IF_PERIOD_S = 0.5e-6
 
 
@@ -56,6 +59,42 @@ def tone(time, value, frequency, start=SETTLE_S, length=IF_PERIOD_S):
     grid, v = resample(time, value, start, length, points)
     phasor = np.mean(v * np.exp(-2j * math.pi * frequency * grid)) * 2
     return float(abs(phasor))
+
+
+def period_average(time, value, period):
+    """Running mean over one period ending at each sample, zero at every harmonic of 1/period."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    earlier = np.interp(time - period, time, integral)
+    return (integral - earlier) / period
+
+
+def fitted_tone(time, value, frequency, start, length, settling_s, reject_hz=None):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit over part of its period.
+
+    The fit holds the tone, an offset and one decay of time constant settling_s
+    from the window's start, which takes up the bias still settling. With
+    reject_hz the waveform is first averaged over one period of that frequency,
+    which removes it and its harmonics.
+    """
+    if length * frequency > 1.0 + 1e-9:
+        raise MeasureError("a fitted window longer than one period should use the DFT")
+    if not settling_s > 0:
+        raise MeasureError(f"settling time constant {settling_s} is not positive")
+    samples = int(np.count_nonzero(window(time, start, length)))
+    if samples < 16:
+        raise MeasureError("too few samples in the window")
+    if reject_hz is not None:
+        if time[0] > start - 1 / reject_hz:
+            raise MeasureError("the waveform does not reach one rejected period before the window")
+        value = period_average(time, value, 1 / reject_hz)
+    grid, v = resample(time, value, start, length, samples)
+    phase = 2 * math.pi * frequency * grid
+    decay = np.exp(-(grid - start) / settling_s)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid), decay])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the window is too short to tell the tone from its offset and decay")
+    return float(math.hypot(coefficients[0], coefficients[1]))
 
 
 def average(time, value, start=SETTLE_S, length=IF_PERIOD_S):

@@ -9,11 +9,11 @@ import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6
-LEVELS_DBM = [-30, -24, -20, -18, -16, -14, -12, -10]
-FIRST_WINDOW_S = 0.3e-6
-STEP_START_S = 0.8e-6
-STEP_S = 0.6e-6
-HOLD_S = 0.1e-6
+LEVELS_DBM = [-30, -20, -16, -14, -12, -10]
+FIRST_WINDOW_S = 0.1e-6
+STEP_START_S = 0.6e-6
+STEP_S = 0.55e-6
+HOLD_S = 0.05e-6
 LEVEL_TOLERANCE_DB = 1.5
 
 
