@@ -23,10 +23,9 @@ rload ifp ifn 10k
 cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
-.save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd)
+.save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.sp) v(xdut.sn)
+.save l.xdut.xxfmr.ls1#branch l.xdut.xxfmr.ls2#branch
 .save @n.xdut.xgm.xmp.nsg13_lv_nmos[ids] @n.xdut.xgm.xmn.nsg13_lv_nmos[ids]
-.save @n.xdut.xquad.xma1.nsg13_lv_nmos[ids] @n.xdut.xquad.xma2.nsg13_lv_nmos[ids]
-.save @n.xdut.xquad.xmb1.nsg13_lv_nmos[ids] @n.xdut.xquad.xmb2.nsg13_lv_nmos[ids]
 .tran 10p 0.6u 0 10p
 
 .control
@@ -37,9 +36,9 @@ let rf = v(rfp) - v(rfn)
 let if = v(ifp) - v(ifn)
 let supply = -i(vdd)
 let gmdiff = @n.xdut.xgm.xmp.nsg13_lv_nmos[ids] - @n.xdut.xgm.xmn.nsg13_lv_nmos[ids]
-let quadp = @n.xdut.xquad.xma1.nsg13_lv_nmos[ids] + @n.xdut.xquad.xma2.nsg13_lv_nmos[ids]
-let quadn = @n.xdut.xquad.xmb1.nsg13_lv_nmos[ids] + @n.xdut.xquad.xmb2.nsg13_lv_nmos[ids]
-let quaddiff = quadp - quadn
-wrdata convert.txt rf if supply gmdiff quaddiff
+* The secondary halves carry current out of sp and into sn.
+let secondary_v = v(xdut.sp) - v(xdut.sn)
+let secondary_i = -l.xdut.xxfmr.ls1#branch - l.xdut.xxfmr.ls2#branch
+wrdata convert.txt rf if supply gmdiff secondary_v secondary_i
 .endc
 .end

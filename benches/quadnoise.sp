@@ -49,13 +49,13 @@ alter vgn dc = $&low
 * read the noise at the quad drains at 1 MHz
 noise v(op,on) vrfp lin 1 1meg 1meg 1
 
-* Add the four switches in power. The tail sinks are left out because a frozen
-* run passes their noise straight to the drains, while in operation the quad
-* moves it up to the LO harmonics.
-let switches = onoise_n.xquad.xma1.nsg13_lv_nmos^2 + onoise_n.xquad.xma2.nsg13_lv_nmos^2
-let switches = switches + onoise_n.xquad.xmb1.nsg13_lv_nmos^2 + onoise_n.xquad.xmb2.nsg13_lv_nmos^2
-let switch_noise_nv = sqrt(switches) * 1e9
-echo "switch_noise_nv = $&switch_noise_nv"
+* write every contribution for the post script
+* The post script adds the quad's devices by name, because a drawn quad's
+* devices are renumbered by the extraction. The tail sinks are left out because
+* a frozen run passes their noise straight to the drains, while in operation
+* the quad moves it up to the LO harmonics.
+set filetype=ascii
+write quadnoise.raw
 
 * The quad loads are rppd. Their thermal noise shows that the kit resistors
 * are noisy in .noise, which the estimate relies on.

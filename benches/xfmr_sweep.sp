@@ -63,16 +63,15 @@ while phase < phases
   alter vgn dc = $&vneg
   ac lin 351 1.5g 5g
 
-  * Take the channel currents from the small-signal parameters, because the
-  * convert bench reads ids and the terminal currents would add the device
-  * capacitance. The quad gates and bulk are AC ground.
+  * Take the quad current as the secondary current in phase with the switch-node
+  * voltage, because the drawn quad's devices cannot be probed by name. The
+  * tuning MIM and the wiring carry only quadrature current.
   let gmp = @n.xgm.xmp.nsg13_lv_nmos[gm] * v(xgm.gatep) + @n.xgm.xmp.nsg13_lv_nmos[gds] * v(dp)
   let gmn = @n.xgm.xmn.nsg13_lv_nmos[gm] * v(xgm.gaten) + @n.xgm.xmn.nsg13_lv_nmos[gds] * v(dn)
-  let xma1 = @n.xquad.xma1.nsg13_lv_nmos[gds] * v(op) - (@n.xquad.xma1.nsg13_lv_nmos[gm] + @n.xquad.xma1.nsg13_lv_nmos[gmb] + @n.xquad.xma1.nsg13_lv_nmos[gds]) * v(sp)
-  let xma2 = @n.xquad.xma2.nsg13_lv_nmos[gds] * v(on) - (@n.xquad.xma2.nsg13_lv_nmos[gm] + @n.xquad.xma2.nsg13_lv_nmos[gmb] + @n.xquad.xma2.nsg13_lv_nmos[gds]) * v(sp)
-  let xmb1 = @n.xquad.xmb1.nsg13_lv_nmos[gds] * v(op) - (@n.xquad.xmb1.nsg13_lv_nmos[gm] + @n.xquad.xmb1.nsg13_lv_nmos[gmb] + @n.xquad.xmb1.nsg13_lv_nmos[gds]) * v(sn)
-  let xmb2 = @n.xquad.xmb2.nsg13_lv_nmos[gds] * v(on) - (@n.xquad.xmb2.nsg13_lv_nmos[gm] + @n.xquad.xmb2.nsg13_lv_nmos[gmb] + @n.xquad.xmb2.nsg13_lv_nmos[gds]) * v(sn)
-  let transfer = (xma1 + xma2 - xmb1 - xmb2) / (gmp - gmn)
+  let vsec = v(sp) - v(sn)
+  let isec = -l.xxfmr.ls1#branch - l.xxfmr.ls2#branch
+  let inphase = (real(isec) * real(vsec) + imag(isec) * imag(vsec)) / mag(vsec)
+  let transfer = inphase / mag(gmp - gmn)
 
   * add this phase to the average
   set sweep = $curplot
@@ -87,7 +86,7 @@ while phase < phases
 end
 
 * read the averaged transfer at 2.45 GHz
-let ratio = mag(total) / phases
+let ratio = total / phases
 let points = length(ratio)
 let xfmr_ac_ratio = ratio[95]
 let check_ghz = freq[95] / 1e9

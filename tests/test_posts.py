@@ -147,3 +147,16 @@ def test_garbled_waveform_fails(tmp_path, script, name):
     (tmp_path / name).write_text("0.0 1.0 0.0\n1e-9 x 2\n")
     result = run_post(script, tmp_path)
     assert result.returncode != 0
+
+
+def test_convert_rejects_a_reversed_winding(tmp_path):
+    waveforms.conversion(tmp_path / "convert.txt", gain_db=11.9, ratio=-0.75)
+    result = run_post("convert.py", tmp_path)
+    assert result.returncode != 0
+    assert "reversed" in result.stderr
+
+
+def test_convert_ratio_catches_factor_of_two(tmp_path):
+    waveforms.conversion(tmp_path / "convert.txt", gain_db=11.9, ratio=0.375)
+    result = run_post("convert.py", tmp_path)
+    assert figure(result.stdout, "xfmr_ratio") == pytest.approx(0.375, abs=0.005)

@@ -35,6 +35,36 @@ def read_waveform(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def read_ascii_raw(path):
+    """Read the first point of every vector in an ngspice ASCII raw file, by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"raw file {path} is missing")
+    with open(path) as raw:
+        lines = raw.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"raw file {path} has no variable table: {error}") from error
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3 or not words[0].isdigit():
+            raise MeasureError(f"raw file {path}: unreadable variable line {line!r}")
+        names.append(words[1])
+
+    # the first point holds its index before the first value
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) < count + 1:
+        raise MeasureError(f"raw file {path} holds {len(numbers) - 1} values for {count} variables")
+    try:
+        values = [float(word.split(",")[0]) for word in numbers[1:count + 1]]
+    except ValueError as error:
+        raise MeasureError(f"raw file {path} is garbled: {error}") from error
+    return dict(zip(names, values))
+
+
 def window(time, start=SETTLE_S, length=IF_PERIOD_S):
     """Mask of the samples in [start, start + length)."""
     stop = start + length
@@ -50,15 +80,26 @@ def resample(time, value, start, length, points):
     return grid, np.interp(grid, time, value)
 
 
-def tone(time, value, frequency, start=SETTLE_S, length=IF_PERIOD_S):
-    """Peak amplitude of one tone over a whole number of its periods, by a DFT of the resampled window."""
+def phasor(time, value, frequency, start=SETTLE_S, length=IF_PERIOD_S):
+    """Complex peak amplitude of one tone over a whole number of its periods, by a DFT of the resampled window."""
     samples = int(np.count_nonzero(window(time, start, length)))
     if samples < 16:
         raise MeasureError("too few samples in the window")
     points = max(samples, int(math.ceil(length * frequency * 16)))
     grid, v = resample(time, value, start, length, points)
-    phasor = np.mean(v * np.exp(-2j * math.pi * frequency * grid)) * 2
-    return float(abs(phasor))
+    return complex(np.mean(v * np.exp(-2j * math.pi * frequency * grid)) * 2)
+
+
+def tone(time, value, frequency, start=SETTLE_S, length=IF_PERIOD_S):
+    """Peak amplitude of one tone over a whole number of its periods."""
+    return abs(phasor(time, value, frequency, start, length))
+
+
+def in_phase(current, voltage):
+    """Part of a current phasor in phase with a voltage phasor, positive when power flows in."""
+    if not abs(voltage) > 0:
+        raise MeasureError("the voltage phasor is zero, so no phase reference exists")
+    return (current * voltage.conjugate()).real / abs(voltage)
 
 
 def period_average(time, value, period):

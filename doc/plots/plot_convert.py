@@ -18,7 +18,7 @@ def main():
     path, label, output = sys.argv[1:]
     print(f"plot_convert: reading {path}")
     try:
-        time, (rf, intermediate, supply, gm_current, quad_current) = measure.read_waveform(path, 5)
+        time, (rf, intermediate, supply, gm_current, secondary_v, secondary_i) = measure.read_waveform(path, 6)
         mask = measure.window(time)
     except measure.MeasureError as error:
         measure.main_fail(error)

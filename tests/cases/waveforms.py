@@ -26,7 +26,11 @@ def soft_compression_db(power_dbm, knee_dbm):
 
 
 def conversion(path, gain_db, rf_dbm=-30.0, supply_ma=6.5, ratio=0.75, stop=0.8e-6, step=10e-12):
-    """Convert bench waveforms: RF tone, IF tone, supply current and the two RF currents."""
+    """Convert bench waveforms: RF tone, IF tone, supply current, transconductor current, switch-node voltage and secondary current.
+
+    The secondary current holds the quad's share in phase with the switch-node
+    voltage and a larger quadrature share, as the tuning MIM draws it.
+    """
     time = np.arange(0, stop + step / 2, step)
     rf_amplitude = amplitude_of_dbm(rf_dbm)
     if_amplitude = rf_amplitude * 10 ** (gain_db / 20)
@@ -34,8 +38,10 @@ def conversion(path, gain_db, rf_dbm=-30.0, supply_ma=6.5, ratio=0.75, stop=0.8e
     intermediate = if_amplitude * np.sin(2 * math.pi * IF_HZ * time + 0.7)
     supply = supply_ma * 1e-3 + 0.2e-3 * np.sin(2 * math.pi * LO_HZ * 2 * time)
     gm_current = 2e-3 * np.sin(2 * math.pi * RF_HZ * time)
-    quad_current = ratio * 2e-3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
-    write_wrdata(path, time, [rf, intermediate, supply, gm_current, quad_current])
+    secondary_v = 0.3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
+    secondary_i = (ratio * 2e-3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
+                   + 3e-3 * np.cos(2 * math.pi * RF_HZ * time + 0.4))
+    write_wrdata(path, time, [rf, intermediate, supply, gm_current, secondary_v, secondary_i])
 
 
 def two_tone(path, gain_db, stop=0.8e-6, step=10e-12):

@@ -1,0 +1,74 @@
+"""Tests of the quadnoise post script on synthetic noise files."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
+import measure  # noqa: E402
+import quadnoise  # noqa: E402
+from noise_raw import write_noise_raw  # noqa: E402
+
+SCHEMATIC = {
+    "onoise_n.xquad.xma1.nsg13_lv_nmos": 1e-9,
+    "onoise_n.xquad.xma1.nsg13_lv_nmos_flicker": 0.9e-9,
+    "onoise_n.xquad.xma2.nsg13_lv_nmos": 2e-9,
+    "onoise_n.xquad.xmb1.nsg13_lv_nmos": 2e-9,
+    "onoise_n.xquad.xmb2.nsg13_lv_nmos": 4e-9,
+    "onoise_n.xbias.xntailp.nsg13_lv_nmos": 16e-9,
+    "onoise_n.xifamp.xrlp.nr1": 3e-9,
+}
+
+
+def test_adds_the_four_switches_in_power(tmp_path):
+    print("reading four switches of 1, 2, 2 and 4 nV/rtHz")
+    write_noise_raw(tmp_path / "quadnoise.raw", SCHEMATIC)
+    total, count = quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+    assert count == 4
+    assert total == pytest.approx(5e-9, rel=1e-6)
+
+
+def test_catches_a_doubled_switch(tmp_path):
+    doubled = dict(SCHEMATIC)
+    doubled["onoise_n.xquad.xmb2.nsg13_lv_nmos"] = 8e-9
+    write_noise_raw(tmp_path / "quadnoise.raw", doubled)
+    total, _ = quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+    assert total == pytest.approx((1 + 4 + 4 + 64) ** 0.5 * 1e-9, rel=1e-6)
+
+
+def test_reads_extracted_names(tmp_path):
+    print("reading eight extracted fingers of 1 nV/rtHz")
+    fingers = {f"onoise_n.xquad.x{index}.nsg13_lv_nmos": 1e-9 for index in range(8)}
+    write_noise_raw(tmp_path / "quadnoise.raw", fingers)
+    total, count = quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+    assert count == 8
+    assert total == pytest.approx(8 ** 0.5 * 1e-9, rel=1e-6)
+
+
+def test_too_few_switches_fail(tmp_path):
+    write_noise_raw(tmp_path / "quadnoise.raw", {"onoise_n.xquad.xma1.nsg13_lv_nmos": 1e-9})
+    with pytest.raises(measure.MeasureError):
+        quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        quadnoise.switch_noise(tmp_path / "absent.raw")
+
+
+def test_garbled_file_fails(tmp_path):
+    write_noise_raw(tmp_path / "quadnoise.raw", SCHEMATIC)
+    text = (tmp_path / "quadnoise.raw").read_text().replace("4.000000000e-09", "four")
+    (tmp_path / "quadnoise.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+
+
+def test_truncated_file_fails(tmp_path):
+    write_noise_raw(tmp_path / "quadnoise.raw", SCHEMATIC)
+    lines = (tmp_path / "quadnoise.raw").read_text().splitlines()
+    (tmp_path / "quadnoise.raw").write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        quadnoise.switch_noise(tmp_path / "quadnoise.raw")
