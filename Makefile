@@ -2,16 +2,19 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+JOBS ?= 8
 CONFIG := signoff/okemira.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
+CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := convert lodrop p1db gatein gmbias xfmr_sweep quadnoise quadhead lobufsat ifbias stability startup
 DRAWN := okemira_quad okemira_lobuf
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: convert test unit layout signoff pending xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
+.PHONY: convert test unit layout signoff pending crossings xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
 
 # convert at the typical corner
 convert:
@@ -43,6 +46,13 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# run the main benches and each block's shortest bench at the crossings of the ranges
+crossings: layout
+	@mkdir -p build/crossings
+	@status=0; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/run > build/crossings/crossings.log 2>&1 || status=$$?; \
+		cat build/crossings/crossings.log; exit $$status
 
 # sweep the transformer transfer at the three capacitor cases
 xfmr-sweep:

@@ -116,9 +116,10 @@ Findings
        every corner and both temperature ends, the planted fault
        startup_leg_open, and the test that current_ratio picks the worse run
        in both orders. In the full sign-off run of commit c374bab the
-       averaged transfer at 2.45 GHz reads 0.65, 0.84 and 0.86 at slow (wcs),
-       tt and fast (bcs), with one peak each at 2.34, 2.45 and 2.57 GHz, the
-       bridge included. The transient xfmr_ratio reads 0.59, 0.80 and 0.85.0
+       held ratio reads 1.000, held_start at most 0.004 and held_time_us at
+       most 0.44 us at every corner and both temperature ends, and the faults
+       check caught the open leg (at -40 C, where leakage cannot start the
+       reference within 30 us).
 
 The second reading added R9 and R10. Both cases held when they were
 simulated: the shared tail passed about ten times the switch noise voltage,
