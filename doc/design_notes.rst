@@ -140,3 +140,32 @@ LO buffer gain at the slow corner
    2.5 of the typical budget. At slow its current falls to 1.2 mA with the
    reference, and at fast its drains sit near 0.43 V. The gain drop row is met
    at every corner, so the buffer was left as it is.
+
+Benches and measurements
+------------------------
+
+Supply rejection window too long for the CPU budget
+   The psrr bench read its 1 MHz tone by a DFT over one whole period after
+   0.3 us of settling, 1.3 us of simulation for each of its 51 runs. A
+   least-squares fit of the tone with offset and drift terms over a quarter
+   period read the second mismatch sample at tt 4 to 6 dB low, because the
+   quad tail nodes still settle after the LO starts (about 25 uV decaying
+   with a time constant near 50 ns, against a tone of 16 uV). The fit now
+   holds the tone, an offset and a decay of 50 ns, over 0.45 us after
+   0.1 us, with the LO and its harmonics removed by a one-period average
+   first. On both mismatch samples at tt of the first circuit it reads 60.1
+   and 56.4 dB against 60.0 and 56.2 dB from the whole-period DFT of the
+   same waveforms. The run is 0.55 us long.
+
+Quad devices renumbered by the extraction
+   The convert, xfmr_sweep and quadnoise benches read the quad current and
+   the switch noise from the switches by name (xma1 to xmb2). The extracted
+   quad names its fingers X0 to X30, so those probes would fail once the
+   quad is drawn. The quad current is now the secondary winding current in
+   phase with the switch-node voltage, which leaves out the tuning MIM and
+   the wiring because they carry only quadrature current. On the convert
+   bench of the schematic it reads 0.808 and 0.606 at tt and slow against
+   0.804 and 0.602 from the switches themselves. The switch noise is the
+   sum, by a post script, of every quad device that the noise analysis
+   names.
+
