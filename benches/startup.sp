@@ -23,11 +23,13 @@ cload ifp ifn 1p
 
 * designed state for the operating point
 .nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)=0.75 v(xdut.xbias.sense)=0
+.nodeset v(xdut.xbias.gmgate)=0.6 v(xdut.xbias.gmmirror)=0.6
 
 * zero-current state of the reference and start-up nodes
 * In the ramp run every value is zero, which is the state at vdd = 0 anyway.
 .ic v(xdut.xbias.ngate)=0 v(xdut.xbias.degen)=0 v(xdut.xbias.sense)=0 v(xdut.xbias.kick)=0
 + v(xdut.xbias.pgate)={pgatestart}
++ v(xdut.xbias.gmgate)=0 v(xdut.xbias.gmdegen)=0 v(xdut.xbias.gmmirror)={pgatestart}
 
 .option method=gear reltol=1e-4
 .save @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids] @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]

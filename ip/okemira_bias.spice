@@ -46,7 +46,7 @@ xngmcas2 gmmirror gmgate gmcas2 vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xngmc
 xngmwide gmcas2 gmgate gmdegen vss sg13_lv_nmos w=16u l=0.13u ng=4 $ four fingers of xngmref
 xrgm gmdegen vss vss rppd w=1u l=5u $ about 1.4 kohm sets the loop gm
 * A fixed leg from the reference keeps the loop out of its zero-current state.
-xngmkick gmmirror ngate vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ 1.5 uA, moves gm under 2 %
+xngmkick gmmirror ngate vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ 1.5 uA, about 2 % of the loop current
 
 * threshold-referenced current
 * thnode holds the gate-source voltage of xnthsense, so xrthresh carries it over R.
@@ -66,20 +66,36 @@ xnclamp qgbase qgbase vss vss sg13_lv_nmos w=15u l=0.5u ng=3 $ 2 uA/um, takes ov
 xcqg vbqg vss cap_cmim w=20u l=20u $ 0.6 pF holds vbqg against LO feedthrough from the gate feeds
 
 * quad tail sinks
-* The replica loop sets tailgate so that xntailcopy sinks 30 uA with its drain at the tail voltage, so the tail matches even near triode.
-xptail tailgate pgate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ 30 uA into the replica loop
-xncascode tailgate vbqg tailcopy vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xnqg, so tailcopy sits at the quad source voltage
+* An amplifier sets tailgate so that xntailcopy sinks 30 uA with its drain at
+* the mean of the two tail voltages. The LO lifts the switch sources by about
+* 0.13 V, and even a long sink near 0.2 V has only about 2 kohm of output
+* resistance, so the copy must follow the tails for the sinks to hold their current.
+xptail tailcopy pgate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ 30 uA into the copy
 xntailcopy tailcopy tailgate vss vss sg13_lv_nmos w=16u l=0.4u ng=4 $ 1/20 of each sink
 * One sink for each half of the split secondary tap, so each switch pair has its own tail.
-xntailp itailp tailgate vss vss sg13_lv_nmos w=320u l=0.4u ng=80 $ 0.6 mA at 1.9 uA/um, Vdsat about 0.13 V, long for output resistance
+xntailp itailp tailgate vss vss sg13_lv_nmos w=320u l=0.4u ng=80 $ 0.6 mA at 1.9 uA/um, Vdsat about 0.13 V
 xntailn itailn tailgate vss vss sg13_lv_nmos w=320u l=0.4u ng=80 $ same as xntailp
+xctailgate tailgate vss cap_cmim w=60u l=60u $ 5.4 pF, dominant pole of the tail loop
+
+* mean tail voltage
+xrmeanp itailp tailmean vss rppd w=0.5u l=38u $ about 20 kohm, light against the tail
+xrmeann itailn tailmean vss rppd w=0.5u l=38u $ same as xrmeanp
+xcmean tailmean vss cap_cmim w=20u l=20u $ 0.6 pF, with the two resistors removes the ripple at twice the LO
+
+* tail amplifier
+* The inputs sit near 0.2 to 0.4 V, so the pair is PMOS.
+xptailamp ampsource pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ 10 uA
+xpcopyin ampmirror tailcopy ampsource vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ the copy drain side
+xpmeanin tailgate tailmean ampsource vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ same as xpcopyin
+xnampdiode ampmirror ampmirror vss vss sg13_lv_nmos w=5u l=1u ng=1 $ 1 uA/um, near the tailgate voltage
+xnampout tailgate ampmirror vss vss sg13_lv_nmos w=5u l=1u ng=1 $ same as xnampdiode
 
 * IF sink bias
 xpif vbif pgate vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 $ 25 uA for the IF sink replica
 xnif vbif vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ one tenth of an IF sink
 
 * common-mode reference
-xrdrain vdd draincopy vss rppd w=1u l=38u $ 24 times R_L, so 25 uA gives the 0.27 V quad load drop
+xrdrain vdd draincopy vss rppd w=1u l=38u $ 9.9 kohm, 22 times R_L, so 25 uA gives 0.25 V against the 0.27 V quad load drop
 xndrain draincopy vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 25 uA, same as xnif
 * The divider current does not follow the reference current, so the replica's
 * share of its sink rises at the hot corners. At 7/60 of the pair width it
