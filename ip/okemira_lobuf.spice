@@ -2,17 +2,27 @@
 .subckt okemira_lobuf vdd vss lop lon gp gn vblo vbqg
 
 * input coupling
-xcinp lop gatep cap_cmim w=42u l=42u $ 2.6 pF, large against the 30 fF gate plus Miller load
+xcinp lop gatep cap_cmim w=42u l=42u $ 2.6 pF, large against the 0.25 pF gate plus Miller load
 xcinn lon gaten cap_cmim w=42u l=42u $ same as xcinp
-xrbiasp vblo gatep vss rppd w=0.5u l=19u $ about 10 kohm, far above the 50 ohm LO source
-xrbiasn vblo gaten vss rppd w=0.5u l=19u $ same as xrbiasp
+
+* drain-sensing bias
+* The pair mirrors a two-finger diode whose current comes from both drains, so
+* the drains settle near (vdd + 2 Vgs)/3 instead of vdd less a fixed drop. A
+* plain mirror let the drain fall to 0.34 V at ff, 1.08 V and 85 C, and the
+* device left saturation at each LO trough. The LO cancels at the diode.
+xrsensep drainp replica vss rppd w=0.5u l=18u $ about 9.5 kohm, sets the diode current from the drain voltage
+xrsensen drainn replica vss rppd w=0.5u l=18u $ same as xrsensep
+xnreplica replica replica vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ two fingers of the pair device, a twentieth of each side
+xrstart vblo replica vss rppd w=0.5u l=76u $ about 40 kohm, a small share of current from the bias replica
+xrbiasp replica gatep vss rppd w=0.5u l=19u $ about 10 kohm, far above the 50 ohm LO source
+xrbiasn replica gaten vss rppd w=0.5u l=19u $ same as xrbiasp
 
 * common-source pair
-xmp drainp gatep vss vss sg13_lv_nmos w=20u l=0.13u ng=10 $ ten fingers of the vblo replica, 1 mA
-xmn drainn gaten vss vss sg13_lv_nmos w=20u l=0.13u ng=10 $ same as xmp
-* The load is as large as the headroom allows because the gate load of about 110 fF per side sets a pole near 2.5 GHz.
-xrloadp vdd drainp vss rppd w=3u l=8u $ about 580 ohm, 3 um wide for 1 mA
-xrloadn vdd drainn vss rppd w=3u l=8u $ same as xrloadp
+xmp drainp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 $ 1.3 mA at 16 uA/um, keeps vdss near 0.2 V at the LO peak
+xmn drainn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 $ same as xmp
+* The 0.25 pF of drain, gate and wiring load sets a pole near 1.8 GHz, so the low load costs little gain.
+xrloadp vdd drainp vss rppd w=4u l=5.2u $ about 355 ohm, 0.46 V drop at tt, 4 um wide for 1.8 mA at fast
+xrloadn vdd drainn vss rppd w=4u l=5.2u $ same as xrloadp
 
 * output coupling
 xcoutp drainp gp cap_cmim w=42u l=42u $ 2.6 pF, loses under 4 % into the quad gates
