@@ -2,13 +2,6 @@
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -zz -r layout/okemira_lobuf.py -rd output=build/layout/okemira_lobuf.gds
-#
-# The pair is one row of eight ten-finger segments, A B B A | replica | A B B A,
-# so that xmp (A) and xmn (B) share the replica diode's centre line. The loads
-# are split in halves placed p n n p above the row. The p side of every other
-# net sits left of the middle line and the n side right of it. Metal2 carries
-# the gate tracks, Metal3 the drain tracks and links, and Metal4 the vertical
-# spines to the resistors and MIMs.
 
 import os
 
@@ -24,7 +17,7 @@ LOAD_W, LOAD_L = 2.0, 5.2  # one half of a load resistor
 BIAS_W = 0.5
 MIM = 42.0
 
-# schematic nets of the row's segments
+# segments A B B A | replica | A B B A put xmp (A) and xmn (B) on the replica's centre line
 PAIR = {"A": ("gatep", "drainp"), "B": ("gaten", "drainn")}
 ROW = ["A", "B", "B", "A", "R", "A", "B", "B", "A"]
 
@@ -32,7 +25,7 @@ ROW = ["A", "B", "B", "A", "R", "A", "B", "B", "A"]
 DRAIN_TRACKS = {"drainp": (0.1, 0.7), "drainn": (1.3, 1.9)}
 GATE_TRACKS = {"gatep": (3.0, 3.6), "gaten": (3.9, 4.5), "replica": (4.8, 5.4)}
 
-# Metal4 spines, the p side at negative x
+# Metal4 spines, the p side at negative x and the n side mirrored
 SPINES = {"drainp": -12.0, "gatep": -28.0, "replica": 0.0}
 
 layout = pya.Layout()
@@ -118,11 +111,11 @@ def segment(x, gate, drain):
     width = 0.3 + fingers * STRIP_PITCH
     strips = [x + STRIP0 + k * STRIP_PITCH for k in range(fingers + 1)]
 
-    # sources down to the substrate bar
+    # tie the sources down to the substrate bar
     for cx in strips[0::2]:
         rect("Metal1", cx - 0.105, -1.5, cx + 0.105, FINGER)
 
-    # drains into a Metal2 strap under their own track only, to keep the drains apart
+    # strap the drains under their own track only, which keeps the two drains apart
     y1, y2 = DRAIN_TRACKS[drain]
     for cx in strips[1::2]:
         rect("Metal1", cx - 0.105, y1, cx + 0.105, y2)
@@ -161,6 +154,7 @@ def replica(x):
 
 # ---------------------------------------------------------------- pair row
 
+# place the segments
 output = globals().get("output", "build/layout/okemira_lobuf.gds")
 
 widths = [0.3 + int(REPLICA_NG if kind == "R" else SEGMENT_NG) * STRIP_PITCH for kind in ROW]
@@ -174,12 +168,12 @@ for kind, width in zip(ROW, widths):
     x += width + GAP
 row_left, row_right = -row_width / 2, row_width / 2
 
-# substrate bar below the row
+# tie the substrate below the row
 tap_left, tap_right = row_left - 0.5, row_right + 0.5
 pcell("ptap1", {"w": f"{tap_right - tap_left:.2f}u", "l": "0.78u"}, tap_left, -1.98)
 pin("vss", "Metal1", tap_left + 0.2, -1.84, tap_left + 1.2, -1.34)
 
-# drain tracks along the row, gate tracks out to their spines
+# run the drain tracks along the row and the gate tracks out to their spines
 for net, (y1, y2) in DRAIN_TRACKS.items():
     rect("Metal3", row_left - 0.3, y1, row_right + 0.3, y2)
 gate_reach = -SPINES["gatep"] + 0.4
@@ -189,7 +183,7 @@ rect("Metal2", -3.0, GATE_TRACKS["replica"][0], 3.0, GATE_TRACKS["replica"][1])
 
 # ---------------------------------------------------------------- loads
 
-# halves p n n p above the row; each p half drops to a Metal3 link, each n half to a Metal2 link
+# place the load halves p n n p above the row
 LOAD_Y = 8.0
 LOAD_LINKS = {"drainp": 6.3, "drainn": LOAD_Y - 0.215}
 load_x = {"drainp": (-5.5, 3.5), "drainn": (-2.5, 0.5)}
@@ -208,7 +202,7 @@ rect("Metal3", SPINES["drainp"] - 0.3, LOAD_LINKS["drainp"] - 0.3, 4.5 + 0.3, LO
 rect("Metal2", -1.5, LOAD_Y - 0.43, -SPINES["drainp"] + 0.3, LOAD_Y)
 stack(-SPINES["drainp"], LOAD_Y - 0.215, "Metal2", "Metal4", half=0.215)
 
-# vdd bar over the upper heads
+# join the upper heads to vdd
 vdd_y = LOAD_Y + LOAD_L
 rect("Metal1", -5.5, vdd_y, 5.5, vdd_y + 1.0)
 pin("vdd", "Metal1", -0.5, vdd_y + 0.2, 0.5, vdd_y + 0.8)
@@ -226,6 +220,7 @@ def link(head, x, high="Metal3"):
     rect(high, min(head[0], x) - 0.3, head[1] - 0.3, max(head[0], x) + 0.3, head[1] + 0.3)
 
 
+# place the sense and gate feed resistors of each side
 for side in (-1, 1):
     drain_x, gate_x = SPINES["drainp"] * -side, SPINES["gatep"] * -side
     for row, length, outer_x in (("sense", SENSE_L, drain_x), ("bias", BIAS_L, gate_x)):
@@ -235,7 +230,7 @@ for side in (-1, 1):
         link(outer, outer_x)
         link(inner, SPINES["replica"])
 
-# vblo to replica, the long pull across the cell
+# place the vblo pull across the cell
 left, right = resistor(START_L, -START_L / 2, ROWS_Y["start"])
 link(right, SPINES["replica"])
 stack(left[0], left[1], "Metal1", "Metal2")
@@ -250,14 +245,15 @@ for side, lo, quad_gate in ((-1, "lop", "gp"), (1, "lon", "gn")):
     mim_x = -2.0 - MIM if side < 0 else 2.0
     drain_x, gate_x = SPINES["drainp"] * -side, SPINES["gatep"] * -side
 
-    # input MIM: top plate is the LO pin, bottom plate the gate
+    # place the input MIM, top plate on the LO pin
     pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, IN_Y)
     pin(lo, "TopMetal1", mim_x + MIM / 2 - 1.0, IN_Y + MIM / 2 - 1.0, mim_x + MIM / 2 + 1.0, IN_Y + MIM / 2 + 1.0)
     track = GATE_TRACKS["gatep" if side < 0 else "gaten"]
     rect("Metal4", gate_x - 0.3, IN_Y + MIM - 1.5, gate_x + 0.3, track[1])
     vias("Via4", gate_x - 0.3, IN_Y + MIM - 1.5, gate_x + 0.3, IN_Y + MIM - 0.5)
 
-    # output MIM: top plate on the drain through a Metal5 island, bottom plate is the quad gate
+    # place the output MIM, top plate on the drain
+    # The top plate is reached through a Metal5 island below the bottom plate.
     pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, OUT_Y)
     rect("Metal5", drain_x - 0.6, ISLAND[0], drain_x + 0.6, ISLAND[1])
     vias("TopVia1", drain_x - 0.21, ISLAND[0] + 0.39, drain_x + 0.21, ISLAND[1] - 0.39, 0.42, 0.42)
@@ -266,7 +262,7 @@ for side, lo, quad_gate in ((-1, "lop", "gp"), (1, "lon", "gn")):
     edge = mim_x - 0.6 if side < 0 else mim_x + MIM + 0.6
     pin(quad_gate, "Metal5", edge, OUT_Y + MIM - 4.0, edge + 1.0 * side, OUT_Y + MIM - 3.0)
 
-    # quad gate bias from vbqg, above the output MIM
+    # feed the quad gate from vbqg above the output MIM
     x_left = -4.0 - BIAS_L if side < 0 else 4.0
     left, right = resistor(BIAS_L, x_left, rgate_y)
     outer, inner = (left, right) if side < 0 else (right, left)
@@ -279,7 +275,7 @@ pin("vbqg", "Metal2", -0.5, rgate_y + BIAS_W / 2 - 0.3, 0.5, rgate_y + BIAS_W / 
 # ---------------------------------------------------------------- spines
 
 for side in (-1, 1):
-    # drain spine: sense link, drain track, load link, island
+    # tap the drain spine at the sense link, drain track and load link
     x = SPINES["drainp"] * -side
     track = DRAIN_TRACKS["drainp" if side < 0 else "drainn"]
     taps = [ROWS_Y["sense"] + 0.25, sum(track) / 2] + ([LOAD_LINKS["drainp"]] if side < 0 else [])
@@ -287,18 +283,19 @@ for side in (-1, 1):
     for y in taps:
         vias("Via3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    # gate spine: bias link and gate track
+    # tap the gate spine at the gate track and the feed link
     x = SPINES["gatep"] * -side
     y = sum(GATE_TRACKS["gatep" if side < 0 else "gaten"]) / 2
     stack(x, y, "Metal2", "Metal4")
     vias("Via3", x - 0.3, ROWS_Y["bias"] - 0.05, x + 0.3, ROWS_Y["bias"] + 0.55)
 
-# replica spine: the three links below the row and the replica track
+# tap the replica spine at its three links and the replica track
 rect("Metal4", -0.3, ROWS_Y["start"] - 0.05, 0.3, GATE_TRACKS["replica"][1])
 for row in ("sense", "bias", "start"):
     vias("Via3", -0.3, ROWS_Y[row] - 0.05, 0.3, ROWS_Y[row] + 0.55)
 stack(0.0, sum(GATE_TRACKS["replica"]) / 2, "Metal2", "Metal4")
 
+# write the GDS
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)
 box = top.dbbox()
