@@ -147,15 +147,17 @@ Benches and measurements
 Supply rejection window too long for the CPU budget
    The psrr bench read its 1 MHz tone by a DFT over one whole period after
    0.3 us of settling, 1.3 us of simulation for each of its 51 runs. A
-   least-squares fit of the tone with offset and drift terms over a quarter
-   period read the second mismatch sample at tt 4 to 6 dB low, because the
-   quad tail nodes still settle after the LO starts (about 25 uV decaying
-   with a time constant near 50 ns, against a tone of 16 uV). The fit now
-   holds the tone, an offset and a decay of 50 ns, over 0.45 us after
-   0.1 us, with the LO and its harmonics removed by a one-period average
-   first. On both mismatch samples at tt of the first circuit it reads 60.1
-   and 56.4 dB against 60.0 and 56.2 dB from the whole-period DFT of the
-   same waveforms. The run is 0.55 us long.
+   least-squares fit of the tone over part of the period read the mismatch
+   samples 1 to 7 dB low, because the quad tail nodes still settle after the
+   LO starts (tens of microvolts decaying over 50 to 200 ns, against a tone
+   of 10 to 20 uV), and no fixed decay term followed both the first circuit
+   and the servoed tails. The bench now runs twice with the same mismatch,
+   once with each sign of the ripple, and fits the tone and an offset to the
+   difference over 0.1 to 0.3 us. The settling does not depend on the ripple
+   and cancels in the difference. At slow, on the first two mismatch
+   samples, it reads 43.2 and 55.9 dB, against 43.1 and 57.8 dB from a
+   whole-period DFT after 0.3 us of the same samples, whose window still
+   holds part of the settling. The two runs take 0.6 us together.
 
 Quad devices renumbered by the extraction
    The convert, xfmr_sweep and quadnoise benches read the quad current and

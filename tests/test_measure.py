@@ -84,47 +84,30 @@ def test_zero_amplitude_has_no_db():
         measure.ratio_db(0.0, 1e-3)
 
 
-def test_fitted_tone_reads_through_offset_and_decay():
-    time = grid(stop=0.6e-6)
-    value = (100e-6 * np.sin(2 * math.pi * 1e6 * time + 2.0) + 2.6e-3
-             + 30e-6 * np.exp(-(time - 0.1e-6) / 50e-9))
-    amplitude = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.45e-6, settling_s=50e-9)
+def test_fitted_tone_reads_through_an_offset():
+    time = grid(stop=0.3e-6)
+    value = 100e-6 * np.sin(2 * math.pi * 1e6 * time + 2.0) + 2.6e-3
+    amplitude = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.2e-6)
     assert amplitude == pytest.approx(100e-6, rel=1e-3)
 
 
 def test_fitted_tone_catches_factor_of_two():
-    time = grid(stop=0.6e-6)
+    time = grid(stop=0.3e-6)
     value = 200e-6 * np.cos(2 * math.pi * 1e6 * time) + 1e-3
-    amplitude = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.45e-6, settling_s=50e-9)
+    amplitude = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.2e-6)
     assert amplitude == pytest.approx(200e-6, rel=1e-3)
 
 
 def test_fitted_tone_refuses_a_whole_period():
     time = grid(stop=1.3e-6)
     with pytest.raises(measure.MeasureError):
-        measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=1.1e-6, settling_s=50e-9)
+        measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=1.1e-6)
 
 
 def test_fitted_tone_needs_the_window():
-    time = grid(stop=0.4e-6)
+    time = grid(stop=0.25e-6)
     with pytest.raises(measure.MeasureError):
-        measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=0.45e-6, settling_s=50e-9)
-
-
-def test_fitted_tone_needs_a_settling_constant():
-    time = grid(stop=0.6e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=0.45e-6, settling_s=0.0)
-
-
-def test_fitted_tone_rejects_the_lo():
-    time = grid(stop=0.6e-6)
-    value = 100e-6 * np.sin(2 * math.pi * 1e6 * time) + 5e-3 * np.sin(2 * math.pi * 2.448e9 * time)
-    plain = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.45e-6, settling_s=50e-9)
-    rejected = measure.fitted_tone(time, value, 1e6, start=0.1e-6, length=0.45e-6, settling_s=50e-9,
-                                   reject_hz=2.448e9)
-    print(f"LO left in the fit: {abs(plain - 100e-6) * 1e6:.2f} uV, after rejection {abs(rejected - 100e-6) * 1e6:.3f} uV")
-    assert rejected == pytest.approx(100e-6, rel=2e-3)
+        measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=0.2e-6)
 
 
 def test_period_average_keeps_a_slow_tone():

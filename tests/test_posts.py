@@ -14,6 +14,7 @@ POST = os.path.join(ROOT, "benches", "post")
 sys.path.insert(0, POST)
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 import p1db  # noqa: E402
+import psrr as psrr_post  # noqa: E402
 import waveforms  # noqa: E402
 
 
@@ -78,14 +79,14 @@ def test_lodrop_in_both_orders(tmp_path):
 
 
 def test_psrr_reads_forty_db(tmp_path):
-    waveforms.ripple(tmp_path / "psrr.txt", ripple_v=10e-3, leak_v=100e-6)
+    waveforms.ripple_pair(tmp_path, ripple_v=10e-3, leak_v=100e-6)
     result = run_post("psrr.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "psrr_db") == pytest.approx(40.0, abs=0.05)
 
 
 def test_psrr_catches_doubled_leak(tmp_path):
-    waveforms.ripple(tmp_path / "psrr.txt", ripple_v=10e-3, leak_v=200e-6)
+    waveforms.ripple_pair(tmp_path, ripple_v=10e-3, leak_v=200e-6)
     result = run_post("psrr.py", tmp_path)
     assert figure(result.stdout, "psrr_db") == pytest.approx(33.98, abs=0.05)
 
@@ -142,7 +143,7 @@ def test_missing_waveform_fails(tmp_path, script):
 
 
 @pytest.mark.parametrize("script,name", [("convert.py", "convert.txt"), ("lodrop.py", "lodrop_300.txt"),
-                                         ("psrr.py", "psrr.txt"), ("p1db.py", "p1db.txt")])
+                                         ("psrr.py", "psrr_plus.txt"), ("p1db.py", "p1db.txt")])
 def test_garbled_waveform_fails(tmp_path, script, name):
     (tmp_path / name).write_text("0.0 1.0 0.0\n1e-9 x 2\n")
     result = run_post(script, tmp_path)
@@ -160,3 +161,29 @@ def test_convert_ratio_catches_factor_of_two(tmp_path):
     waveforms.conversion(tmp_path / "convert.txt", gain_db=11.9, ratio=0.375)
     result = run_post("convert.py", tmp_path)
     assert figure(result.stdout, "xfmr_ratio") == pytest.approx(0.375, abs=0.005)
+
+
+def test_psrr_fails_without_the_second_run(tmp_path):
+    waveforms.ripple_pair(tmp_path, ripple_v=10e-3, leak_v=100e-6)
+    (tmp_path / "psrr_minus.txt").unlink()
+    result = run_post("psrr.py", tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_psrr_garbled_second_run_fails(tmp_path):
+    waveforms.ripple_pair(tmp_path, ripple_v=10e-3, leak_v=100e-6)
+    (tmp_path / "psrr_minus.txt").write_text("0.0 1.2 0.0 0.0\n1e-9 x 1e-9 0.0\n")
+    result = run_post("psrr.py", tmp_path)
+    assert result.returncode != 0
+
+
+def test_psrr_settling_alone_is_no_tone():
+    print("checking that the settling common to both runs cancels")
+    import tempfile
+    import pathlib
+    with tempfile.TemporaryDirectory() as folder:
+        waveforms.ripple_pair(pathlib.Path(folder), ripple_v=10e-3, leak_v=1e-6)
+        value = psrr_post.psrr_db(os.path.join(folder, "psrr_plus.txt"), os.path.join(folder, "psrr_minus.txt"))
+    assert value == pytest.approx(80.0, abs=0.5)
+

@@ -109,32 +109,19 @@ def period_average(time, value, period):
     return (integral - earlier) / period
 
 
-def fitted_tone(time, value, frequency, start, length, settling_s, reject_hz=None):
-    """Peak amplitude of a tone of known frequency, by a least-squares fit over part of its period.
-
-    The fit holds the tone, an offset and one decay of time constant settling_s
-    from the window's start, which takes up the bias still settling. With
-    reject_hz the waveform is first averaged over one period of that frequency,
-    which removes it and its harmonics.
-    """
+def fitted_tone(time, value, frequency, start, length):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
     if length * frequency > 1.0 + 1e-9:
         raise MeasureError("a fitted window longer than one period should use the DFT")
-    if not settling_s > 0:
-        raise MeasureError(f"settling time constant {settling_s} is not positive")
     samples = int(np.count_nonzero(window(time, start, length)))
     if samples < 16:
         raise MeasureError("too few samples in the window")
-    if reject_hz is not None:
-        if time[0] > start - 1 / reject_hz:
-            raise MeasureError("the waveform does not reach one rejected period before the window")
-        value = period_average(time, value, 1 / reject_hz)
     grid, v = resample(time, value, start, length, samples)
     phase = 2 * math.pi * frequency * grid
-    decay = np.exp(-(grid - start) / settling_s)
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid), decay])
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from its offset and decay")
+        raise MeasureError("the window is too short to tell the tone from its offset")
     return float(math.hypot(coefficients[0], coefficients[1]))
 
 

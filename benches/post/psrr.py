@@ -2,20 +2,37 @@
 
 import os
 
+import numpy as np
+
 import measure
 
 RIPPLE_HZ = 1e6
 LO_HZ = 2.448e9
 
-# The fit reads the 1 MHz tone from 0.45 of its period. The window opens after
-# 0.1 us, past the input and LO coupling constants (16 and 26 ns), and the decay
-# term takes up the slowest settling left, that of the quad tail nodes after the
-# LO starts (about 50 ns).
-WINDOW = dict(start=0.1e-6, length=0.45e-6, settling_s=50e-9, reject_hz=LO_HZ)
+# The window opens 0.1 us after the ripple starts, four times the slowest
+# coupling constant (26 ns), and covers a fifth of the 1 MHz period.
+WINDOW = dict(start=0.1e-6, length=0.2e-6)
 
 
-def psrr_db(path):
-    time, (supply, intermediate) = measure.read_waveform(path, 2)
+def difference(plus_path, minus_path):
+    """Supply and output of the run with positive ripple less those of the run with negative ripple."""
+    plus_time, plus = measure.read_waveform(plus_path, 2)
+    minus_time, minus = measure.read_waveform(minus_path, 2)
+
+    # put both runs on one grid after removing the LO and its harmonics
+    stop = min(plus_time[-1], minus_time[-1])
+    grid = np.linspace(0.0, stop, int(round(stop / 5e-12)) + 1)
+    period = 1 / LO_HZ
+    columns = []
+    for k in range(2):
+        late = measure.period_average(plus_time, plus[k], period)
+        early = measure.period_average(minus_time, minus[k], period)
+        columns.append(np.interp(grid, plus_time, late) - np.interp(grid, minus_time, early))
+    return grid, columns
+
+
+def psrr_db(plus_path, minus_path):
+    time, (supply, intermediate) = difference(plus_path, minus_path)
     ripple = measure.fitted_tone(time, supply, RIPPLE_HZ, **WINDOW)
     leak = measure.fitted_tone(time, intermediate, RIPPLE_HZ, **WINDOW)
     return measure.ratio_db(ripple, leak)
@@ -23,8 +40,9 @@ def psrr_db(path):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"psrr: reading the runs of both ripple signs in {folder}")
     try:
-        value = psrr_db(os.path.join(folder, "psrr.txt"))
+        value = psrr_db(os.path.join(folder, "psrr_plus.txt"), os.path.join(folder, "psrr_minus.txt"))
     except measure.MeasureError as error:
         measure.main_fail(error)
     print(f"psrr_db = {value:.4f}")

@@ -53,12 +53,18 @@ def two_tone(path, gain_db, stop=0.8e-6, step=10e-12):
     write_wrdata(path, time, [rf, intermediate])
 
 
-def ripple(path, ripple_v, leak_v, stop=1.3e-6, step=100e-12):
-    """Supply ripple at 1 MHz and its differential leak to the IF output."""
+def ripple_pair(folder, ripple_v, leak_v, stop=0.3e-6, step=10e-12):
+    """Supply ripple at 1 MHz of both signs and the output of each run.
+
+    Both outputs carry the same offset, settling and LO feedthrough, which do
+    not depend on the ripple, so only the leak survives their difference.
+    """
     time = np.arange(0, stop + step / 2, step)
-    supply = 1.2 + ripple_v * np.sin(2 * math.pi * 1e6 * time)
-    intermediate = leak_v * np.sin(2 * math.pi * 1e6 * time + 2.0) + 1e-3 * np.sin(2 * math.pi * LO_HZ * time)
-    write_wrdata(path, time, [supply, intermediate])
+    common = 2.6e-3 + 40e-6 * np.exp(-time / 150e-9) + 1e-3 * np.sin(2 * math.pi * LO_HZ * time)
+    for name, sign in (("psrr_plus.txt", 1.0), ("psrr_minus.txt", -1.0)):
+        supply = 1.2 + sign * ripple_v * np.sin(2 * math.pi * 1e6 * time)
+        intermediate = common + sign * leak_v * np.sin(2 * math.pi * 1e6 * time + 2.0)
+        write_wrdata(folder / name, time, [supply, intermediate])
 
 
 def compression(path, levels, starts, gain_db, knee_dbm, rf_scale=1.0, expand=False, stop=5e-6, step=20e-12):
