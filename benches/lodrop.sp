@@ -11,9 +11,10 @@ vrfn rfsn 0 dc 0 sin(0 -7.07m 2.45G)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
-* LO source, 300 mV differential peak from 100 ohm in the first run
-vlop losp 0 dc 0 sin(0 150m 2.448G)
-vlon losn 0 dc 0 sin(0 -150m 2.448G)
+* LO source from 100 ohm, 300 mV differential peak in the first run
+.param lohalf=150m
+vlop losp 0 dc 0 sin(0 {lohalf} 2.448G)
+vlon losn 0 dc 0 sin(0 {-lohalf} 2.448G)
 rlop losp lop 50
 rlon losn lon 50
 
@@ -34,8 +35,11 @@ let if = v(ifp) - v(ifn)
 wrdata lodrop_300.txt rf if
 
 * run again at 150 mV LO
-alter @vlop[sin] = [ 0 75m 2.448G ]
-alter @vlon[sin] = [ 0 -75m 2.448G ]
+* Rebuild the circuit for the second run, because an operating point solved
+* from the end of the first transient can settle on a state that is no
+* operating point at all (switch nodes at 18 V were seen).
+alterparam lohalf=75m
+reset
 run
 let rf = v(rfp) - v(rfn)
 let if = v(ifp) - v(ifn)
