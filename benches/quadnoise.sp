@@ -26,11 +26,6 @@ xwon on 0 cparasitic c=12f
 xwtailp itailp 0 cparasitic c=8f
 xwtailn itailn 0 cparasitic c=8f
 
-* layout estimate of the quad, as in the top level
-xlsp sp 0 cparasitic c=20f
-xlsn sn 0 cparasitic c=20f
-xlop op 0 cparasitic c=10f
-xlon on 0 cparasitic c=10f
 
 * quad gates, frozen at the LO peak
 vgp gp 0 dc 0.8

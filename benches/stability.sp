@@ -36,13 +36,6 @@ xwifn ifn 0 cparasitic c=10f
 xwtailp itailp 0 cparasitic c=8f
 xwtailn itailn 0 cparasitic c=8f
 
-* layout estimate of the quad and LO buffer, as in the top level
-xlsp sp 0 cparasitic c=20f
-xlsn sn 0 cparasitic c=20f
-xlgp gp 0 cparasitic c=35f
-xlgn gn 0 cparasitic c=35f
-xlop op 0 cparasitic c=10f
-xlon on 0 cparasitic c=10f
 
 * IF load
 rload ifp ifn 10k

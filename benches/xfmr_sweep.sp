@@ -29,11 +29,6 @@ xwgn gn 0 cparasitic c=20f
 xwop op 0 cparasitic c=12f
 xwon on 0 cparasitic c=12f
 
-* layout estimate of the quad, as in the top level
-xlsp sp 0 cparasitic c=20f
-xlsn sn 0 cparasitic c=20f
-xlop op 0 cparasitic c=10f
-xlon on 0 cparasitic c=10f
 
 * quad gates, frozen at one LO phase for each .ac
 vgp gp 0 dc 0.8

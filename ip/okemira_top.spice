@@ -11,6 +11,8 @@ xcmfb vdd vss ifp ifn cmref cmc okemira_cmfb
 xbias vdd vss vbgm vblo vbqg vbif cmref itailp itailn okemira_bias
 
 * estimated wire loads
+* These are the routes between the blocks. The drawn quad and LO buffer bring
+* their own wiring in their extracted netlists.
 * RF drains to the primary, about 60 um of Metal5 each
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f
@@ -30,14 +32,4 @@ xwifn ifn vss cparasitic c=10f
 xwtailp itailp vss cparasitic c=8f
 xwtailn itailn vss cparasitic c=8f
 
-* layout estimate of the quad and LO buffer
-* These stand in for the drawn cells' own wiring until their extracted netlists
-* are simulated. The buffer drains sit behind the 2.6 pF output MIMs, which tie
-* them to gp and gn at 2.45 GHz, so their share is placed on the quad gates.
-xlsp sp vss cparasitic c=20f $ source bus across the switch array and the MIM bottom plate
-xlsn sn vss cparasitic c=20f $ same as xlsp
-xlgp gp vss cparasitic c=35f $ gate bus, buffer drain wiring and the output MIM bottom plate
-xlgn gn vss cparasitic c=35f $ same as xlgp
-xlop op vss cparasitic c=10f $ drain bus of the switch array
-xlon on vss cparasitic c=10f $ same as xlop
 .ends okemira_top

@@ -47,6 +47,11 @@ def test_copy_matches_top(bench):
         assert name in copy, f"{bench} lacks {name} of the top level"
         assert copy[name] == nodes, f"{bench}: {name} is {copy[name]}, the top level has {nodes}"
 
+    # a load that the top level dropped must leave the copy too
+    for name in copy:
+        if name.startswith(("xw", "xl")):
+            assert name in top, f"{bench} keeps the load {name}, which the top level no longer has"
+
 
 def test_reader_sees_a_changed_value(tmp_path):
     print("checking that a changed wire load is seen")
