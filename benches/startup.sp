@@ -30,14 +30,18 @@ cload ifp ifn 1p
 .ic v(xdut.xbias.ngate)=0 v(xdut.xbias.degen)=0 v(xdut.xbias.sense)=0 v(xdut.xbias.kick)=0
 + v(xdut.xbias.pgate)={pgatestart}
 + v(xdut.xbias.gmgate)=0 v(xdut.xbias.gmdegen)=0 v(xdut.xbias.gmmirror)={pgatestart}
++ v(xdut.xbias.thdrive)=0 v(xdut.xbias.thnode)=0 v(xdut.xbias.thmirror)={pgatestart}
 
 .option method=gear reltol=1e-4
 .save @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids] @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
+.save @n.xdut.xbias.xngmwide.nsg13_lv_nmos[ids] @n.xdut.xbias.xnthfollow.nsg13_lv_nmos[ids]
 
 .control
-* reference current at the designed state
+* loop currents at the designed state
 op
 let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
+let gmloop = @n.xdut.xbias.xngmwide.nsg13_lv_nmos[ids]
+let threshold = @n.xdut.xbias.xnthfollow.nsg13_lv_nmos[ids]
 
 * held run, released from the zero-current state
 tran 20n 30u
@@ -45,6 +49,11 @@ let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
 let leg = @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
 let designed = 0*reference + op1.reference
 wrdata startup_held.txt reference leg designed
+let gmloop = @n.xdut.xbias.xngmwide.nsg13_lv_nmos[ids]
+let gmdesigned = 0*gmloop + op1.gmloop
+let threshold = @n.xdut.xbias.xnthfollow.nsg13_lv_nmos[ids]
+let thdesigned = 0*threshold + op1.threshold
+wrdata startup_held_loops.txt gmloop gmdesigned threshold thdesigned
 
 * ramp run from vdd = 0
 alterparam vstart=0
@@ -55,5 +64,10 @@ let reference = @n.xdut.xbias.xnwide.nsg13_lv_nmos[ids]
 let leg = @n.xdut.xbias.xnkick.nsg13_lv_nmos[ids]
 let designed = 0*reference + op1.reference
 wrdata startup_ramp.txt reference leg designed
+let gmloop = @n.xdut.xbias.xngmwide.nsg13_lv_nmos[ids]
+let gmdesigned = 0*gmloop + op1.gmloop
+let threshold = @n.xdut.xbias.xnthfollow.nsg13_lv_nmos[ids]
+let thdesigned = 0*threshold + op1.threshold
+wrdata startup_ramp_loops.txt gmloop gmdesigned threshold thdesigned
 .endc
 .end

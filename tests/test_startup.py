@@ -15,6 +15,27 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 import startup_waveforms  # noqa: E402
 
 
+GM_LOOP_A = 60e-6
+THRESHOLD_A = 30e-6
+
+
+def loop_run(path, gm_ratio=1.0, threshold_ratio=1.0, gm_level=GM_LOOP_A, threshold_level=THRESHOLD_A,
+             stop=startup_waveforms.STOP_S, step=20e-9):
+    """Loop currents rising from zero in 2 us to their ratios times the operating-point levels."""
+    time = np.arange(0, stop + step / 2, step)
+    rise = np.clip(time / 2e-6, 0, 1)
+    startup_waveforms.write_wrdata(path, time, [gm_ratio * gm_level * rise, np.full_like(time, gm_level),
+                                                threshold_ratio * threshold_level * rise,
+                                                np.full_like(time, threshold_level)])
+
+
+@pytest.fixture(autouse=True)
+def settled_loops(tmp_path):
+    """Every case starts with both loops settled at their operating points."""
+    loop_run(tmp_path / "startup_held_loops.txt")
+    loop_run(tmp_path / "startup_ramp_loops.txt")
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, cwd=ROOT)
@@ -102,4 +123,77 @@ def test_negative_reference_fails(tmp_path):
 def test_operating_points_that_differ_fail(tmp_path):
     startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt", level=20e-6)
     startup_waveforms.held_run(tmp_path / "startup_held.txt", level=10e-6)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_loop_ratios_known_answer(tmp_path):
+    print("reading loop currents that end 3 % and 1.5 % off")
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    loop_run(tmp_path / "startup_held_loops.txt", gm_ratio=0.97, threshold_ratio=1.015)
+    result = figures(tmp_path)
+    assert result["gm_loop_ratio"] == pytest.approx(0.97, abs=1e-6)
+    assert result["threshold_ratio"] == pytest.approx(1.015, abs=1e-6)
+    assert result["gm_loop_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert result["threshold_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_stuck_gm_loop_reads_near_zero(tmp_path):
+    print("reading a gm loop that stays in its zero-current state")
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    loop_run(tmp_path / "startup_held_loops.txt", gm_ratio=1e-5)
+    assert figures(tmp_path)["gm_loop_ratio"] == pytest.approx(1e-5, rel=1e-3)
+
+
+@pytest.mark.parametrize("ramp, held, worse", [(0.96, 1.01, 0.96), (1.01, 0.96, 0.96),
+                                               (1.04, 0.99, 1.04), (0.99, 1.04, 1.04)])
+def test_loop_ratios_pick_the_worse_run(tmp_path, ramp, held, worse):
+    print(f"ramp {ramp}, held {held}")
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    loop_run(tmp_path / "startup_ramp_loops.txt", gm_ratio=ramp, threshold_ratio=ramp)
+    loop_run(tmp_path / "startup_held_loops.txt", gm_ratio=held, threshold_ratio=held)
+    result = figures(tmp_path)
+    assert result["gm_loop_ratio"] == pytest.approx(worse, abs=1e-6)
+    assert result["threshold_ratio"] == pytest.approx(worse, abs=1e-6)
+
+
+@pytest.mark.parametrize("run", ["startup_held_loops.txt", "startup_ramp_loops.txt"])
+def test_missing_loop_run_fails(tmp_path, run):
+    print(f"leaving out {run}")
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    (tmp_path / run).unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_garbled_loop_run_fails(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    (tmp_path / "startup_ramp_loops.txt").write_text("0.0 6e-5 0.0 nan 0.0 3e-5 0.0\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_loop_run_with_reference_columns_fails(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    startup_waveforms.held_run(tmp_path / "startup_held_loops.txt")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_loop_operating_points_that_differ_fail(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    loop_run(tmp_path / "startup_held_loops.txt", gm_level=30e-6)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_zero_loop_operating_point_fails(tmp_path):
+    startup_waveforms.held_run(tmp_path / "startup_held.txt")
+    startup_waveforms.ramp_run(tmp_path / "startup_ramp.txt")
+    loop_run(tmp_path / "startup_held_loops.txt", threshold_level=0.0)
+    loop_run(tmp_path / "startup_ramp_loops.txt", threshold_level=0.0)
     assert run_post(tmp_path).returncode != 0
