@@ -22,8 +22,10 @@ PAIR = {"A": ("gatep", "drainp"), "B": ("gaten", "drainn")}
 ROW = ["A", "B", "B", "A", "R", "A", "B", "B", "A"]
 
 # horizontal tracks: Metal3 drains inside the row, Metal2 gates above it
-DRAIN_TRACKS = {"drainp": (0.1, 0.7), "drainn": (1.3, 1.9)}
-GATE_TRACKS = {"gatep": (3.0, 3.6), "gaten": (3.9, 4.5), "replica": (4.8, 5.4)}
+# The tracks are kept narrow and far apart because the coupling between the two
+# sides counts twice in the differential load.
+DRAIN_TRACKS = {"drainp": (0.1, 0.55), "drainn": (1.45, 1.9)}
+GATE_TRACKS = {"gatep": (3.0, 3.3), "gaten": (4.0, 4.3), "replica": (4.8, 5.4)}
 
 # Metal4 spines, the p side at negative x and the n side mirrored
 SPINES = {"drainp": -12.0, "gatep": -28.0, "replica": 0.0}
@@ -209,7 +211,7 @@ pin("vdd", "Metal1", -0.5, vdd_y + 0.2, 0.5, vdd_y + 0.8)
 
 # ---------------------------------------------------------------- bias resistors below the row
 
-SENSE_L, BIAS_L, START_L = 18.0, 19.0, 76.0
+SENSE_L, BIAS_L, START_L = 14.0, 19.0, 76.0
 ROWS_Y = {"sense": -6.25, "bias": -8.75, "start": -11.25}
 INNER = 2.0  # inner end of the side resistors
 
@@ -238,36 +240,44 @@ pin("vblo", "Metal2", left[0] - 1.3, left[1] - 0.3, left[0] + 0.3, left[1] + 0.3
 
 # ---------------------------------------------------------------- MIMs
 
-IN_Y, OUT_Y = -62.0, 25.0
-ISLAND = (OUT_Y - 3.2, OUT_Y - 2.0)
+# The bottom plate of each MIM, with its substrate capacitance, sits on the
+# low-impedance side: the LO source at the input and the drain at the output.
+IN_Y, OUT_Y = -62.0, 17.0
+ISLAND = (IN_Y + MIM + 2.0, IN_Y + MIM + 3.2)
 rgate_y = OUT_Y + MIM + 2.0
+
+
+def top_plate(x, island, reach):
+    """A Metal5 island outside the bottom plate, lifted to TopMetal1 that runs onto the top plate."""
+    rect("Metal5", x - 0.6, island[0], x + 0.6, island[1])
+    vias("TopVia1", x - 0.21, island[0] + 0.39, x + 0.21, island[1] - 0.39, 0.42, 0.42)
+    rect("TopMetal1", x - 1.0, min(island[0] - 0.2, reach), x + 1.0, max(island[1] + 0.2, reach))
+
+
 for side, lo, quad_gate in ((-1, "lop", "gp"), (1, "lon", "gn")):
-    mim_x = -2.0 - MIM if side < 0 else 2.0
+    mim_x = -4.0 - MIM if side < 0 else 4.0
     drain_x, gate_x = SPINES["drainp"] * -side, SPINES["gatep"] * -side
-
-    # place the input MIM, top plate on the LO pin
-    pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, IN_Y)
-    pin(lo, "TopMetal1", mim_x + MIM / 2 - 1.0, IN_Y + MIM / 2 - 1.0, mim_x + MIM / 2 + 1.0, IN_Y + MIM / 2 + 1.0)
-    track = GATE_TRACKS["gatep" if side < 0 else "gaten"]
-    rect("Metal4", gate_x - 0.3, IN_Y + MIM - 1.5, gate_x + 0.3, track[1])
-    vias("Via4", gate_x - 0.3, IN_Y + MIM - 1.5, gate_x + 0.3, IN_Y + MIM - 0.5)
-
-    # place the output MIM, top plate on the drain
-    # The top plate is reached through a Metal5 island below the bottom plate.
-    pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, OUT_Y)
-    rect("Metal5", drain_x - 0.6, ISLAND[0], drain_x + 0.6, ISLAND[1])
-    vias("TopVia1", drain_x - 0.21, ISLAND[0] + 0.39, drain_x + 0.21, ISLAND[1] - 0.39, 0.42, 0.42)
-    vias("Via4", drain_x - 0.3, ISLAND[0] + 0.1, drain_x + 0.3, ISLAND[0] + 0.4)
-    rect("TopMetal1", drain_x - 1.0, ISLAND[0] - 0.2, drain_x + 1.0, OUT_Y + 2.0)
     edge = mim_x - 0.6 if side < 0 else mim_x + MIM + 0.6
-    pin(quad_gate, "Metal5", edge, OUT_Y + MIM - 4.0, edge + 1.0 * side, OUT_Y + MIM - 3.0)
+
+    # place the input MIM, bottom plate on the LO pin
+    pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, IN_Y)
+    pin(lo, "Metal5", edge, IN_Y + 3.0, edge + 1.0 * side, IN_Y + 4.0)
+    track = GATE_TRACKS["gatep" if side < 0 else "gaten"]
+    rect("Metal4", gate_x - 0.3, ISLAND[0], gate_x + 0.3, track[1])
+    vias("Via4", gate_x - 0.3, ISLAND[0] + 0.1, gate_x + 0.3, ISLAND[0] + 0.4)
+    top_plate(gate_x, ISLAND, IN_Y + MIM - 2.0)
+
+    # place the output MIM, bottom plate on the drain
+    pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, OUT_Y)
+    vias("Via4", drain_x - 0.3, OUT_Y + 0.5, drain_x + 0.3, OUT_Y + 1.5)
 
     # feed the quad gate from vbqg above the output MIM
     x_left = -4.0 - BIAS_L if side < 0 else 4.0
     left, right = resistor(BIAS_L, x_left, rgate_y)
     outer, inner = (left, right) if side < 0 else (right, left)
     stack(outer[0], outer[1], "Metal1", "Metal5")
-    rect("Metal5", outer[0] - 0.3, OUT_Y + MIM, outer[0] + 0.3, outer[1])
+    top_plate(outer[0], (outer[1] - 0.6, outer[1] + 0.6), OUT_Y + MIM - 2.0)
+    pin(quad_gate, "TopMetal1", outer[0] - 0.8, outer[1] - 0.5, outer[0] + 0.8, outer[1] + 0.5)
     stack(inner[0], inner[1], "Metal1", "Metal2")
     rect("Metal2", min(inner[0], 0.0), inner[1] - 0.3, max(inner[0], 0.0), inner[1] + 0.3)
 pin("vbqg", "Metal2", -0.5, rgate_y + BIAS_W / 2 - 0.3, 0.5, rgate_y + BIAS_W / 2 + 0.3)
@@ -279,7 +289,7 @@ for side in (-1, 1):
     x = SPINES["drainp"] * -side
     track = DRAIN_TRACKS["drainp" if side < 0 else "drainn"]
     taps = [ROWS_Y["sense"] + 0.25, sum(track) / 2] + ([LOAD_LINKS["drainp"]] if side < 0 else [])
-    rect("Metal4", x - 0.3, taps[0] - 0.3, x + 0.3, ISLAND[1])
+    rect("Metal4", x - 0.3, taps[0] - 0.3, x + 0.3, OUT_Y + 1.5)
     for y in taps:
         vias("Via3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
