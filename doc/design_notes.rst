@@ -32,6 +32,75 @@ LO buffer current low
    and was fed 80 uA, so the buffer drew 1.8 mA against 2.0 mA. The buffer
    devices now have 2 um fingers like the replica, which is fed 100 uA.
 
+Transconductor gm with the resistor and velocity saturation
+   The constant-gm reference held the gm of its own L = 0.5 um device, and the
+   L = 0.13 um transconductor read 9.0, 12.2 and 15.5 mS at slow, tt and fast.
+   A beta multiplier of short devices alone did not fix it, because its
+   unequal drain voltages gave -25 and +25 %, and with matched cascodes it
+   still gave -15 and +16 %. Even an ideal 1/R gm moves -8 and +10 % with the
+   rppd cases (234 and 286 ohm/sq) and their +170 ppm/K. The transconductor's
+   replica now takes two fifths of its current from a constant-gm loop of the
+   transconductor's own finger, with matched cascodes and L = 2 um mirrors,
+   and three fifths from a threshold-over-R current that rises when cold and
+   slow. The gmbias bench reads 12.09, 12.00 and 12.35 mS at slow, tt and
+   fast, and the supply at fast falls from 10.0 mA to about 9.1 mA idle.
+
+Quad tail current lifted by the LO
+   LO rectification lifts the switch sources, and the L = 0.13 um tail sinks
+   of about 1.1 kohm raised the tail from 0.595 mA idle to 0.711 mA with a
+   300 mV LO. Lengthening alone did not help enough, because a sink near
+   0.2 V is only just saturated in this kit (21 % more current from 0.22 to
+   0.40 V at L = 0.4 um). The sinks are now 320 um by 0.4 um, and a small
+   PMOS-input amplifier drives their gate so that the copy's drain sits at
+   the mean of the two tail voltages. The tail moves by -1.1 % with a 300 mV
+   LO at tt (quadhead bench). The switch noise with the LO frozen fell from
+   2.39 to 1.76 nV per root Hz at tt.
+
+Switch headroom at the hot crossings with rppd at bcs
+   With a 300 mV LO and RF at -18 dBm, the on-switch keeps 0.03 V of
+   saturation margin at its LO peak at ss, 1.08 V, 85 C with rppd at bcs,
+   read from the device, and the node-voltage reading of the quadhead bench,
+   which errs low by 34 to 38 mV, gives -0.026 V at ff, 1.08 V, 85 C. The LO
+   no longer lifts the tail, but the idle tail follows the reference, which
+   is 1.36 times its typical value at ff and 85 C. A tail current that is
+   flatter with temperature would add about 40 mV. It moves the quad, IF and
+   common-mode operating points at every corner and has not been tried, so
+   the case stays listed in signoff/pending.
+
+LO buffer out of saturation at the LO trough
+   The LO buffer took its current from a mirror of the reference, so each
+   drain sat at vdd less a current that follows the corner, and its loads
+   were 714 ohm rather than the 580 ohm of their comment. At ff, 1.08 V and
+   85 C the drain sat at 0.34 V and the device left saturation at every LO
+   trough (-0.154 V of margin at tt with a 300 mV LO). The pair now mirrors a
+   replica diode whose current comes from both drains through 7.4 kohm, so
+   the drains settle near (vdd + 2 Vgs)/3, and the loads are 355 ohm. The
+   lobufsat bench reads a margin of 0.040 V at ff, 1.08 V, 85 C and 0.187 V
+   at slow on the extracted buffer.
+
+LO buffer gain below its budget at slow
+   The architecture budgets a buffer gain of at least 2.5 into the quad gates
+   at every corner. On the extracted buffer it reads 2.41, 2.21 and 2.60 at
+   tt, slow and fast, because the buffer is capacitance-limited at its
+   drains (1 fF costs about 0.23 % of gain at slow) and the drain-sensing
+   bias loses a third of its current at slow. Three attempts were made:
+
+   1. Input MIM bottom plates on lop and lon, output MIM bottom plates on the
+      drains, narrower drain and gate tracks and a shorter drain spine:
+      2.456, 2.248 and 2.640 at tt, slow and fast, margin 0.069 V at ff,
+      1.08 V, 85 C.
+   2. As 1, with the MIM pairs 4 um further apart to cut the cross-coupling:
+      2.471, 2.263 and 2.655.
+   3. As 2, with the sense resistors cut from 9.5 to 7.4 kohm for more
+      current: 2.546, 2.336 and 2.724, margin 0.040 V at ff, 1.08 V, 85 C.
+
+   The third is in the design. The slow corner stays 0.16 below 2.5. The
+   output MIM bottom plate alone costs about 4 % and more current at every
+   corner eats the hot-corner headroom, so a bias whose current rises when
+   cold is the fix that is left. The lodrop row, which the buffer gain
+   serves, is met. The lobuf_gain row stays in signoff/pending with these
+   figures.
+
 IF amplifier and common-mode loop
 ---------------------------------
 
@@ -107,6 +176,25 @@ Tail sink noise in a frozen-LO run
    it up to the LO harmonics. The switch_noise figure therefore sums the four
    switches alone.
 
+Transfer at slow on the extracted quad
+   With the quad and buffer extracted, the convert bench read an xfmr_ratio
+   of 0.566 at slow against the project's 0.6, with the transfer peaks at
+   2.33, 2.44 and 2.56 GHz at slow, tt and fast (xfmr_sweep). The secondary
+   MIM moves the peaks little and the primary moves them about 80 MHz for
+   each half micrometre of side. Three settings were tried against the fast
+   peak's 2.6 GHz bound: secondary 12.5 um with the primary at 23 um gave a
+   slow ratio of 0.596; secondary 12 um with the primary at 23 um put the
+   slow .ac transfer at 0.672 and the fast peak at 2.60 GHz; the primary at
+   22.5 um with the secondary at 13.5 um gave 0.620 at slow with the fast
+   peak at 2.60 GHz. The last is in the design. The corners span 0.23 GHz of
+   peak frequency, mostly from the MIM cases, so the slow transfer and the
+   fast peak bound leave no room to spare.
+
+Dummy fingers cost simulation time
+   Magic extracts every finger as its own device. Full three-finger dummies
+   at both ends of the quad row made the quad bench take 31.5 s of CPU at tt.
+   The dummies are now one finger of 5 um, and the bench takes about 22 s.
+
 Whole circuit
 -------------
 
@@ -171,3 +259,10 @@ Quad devices renumbered by the extraction
    sum, by a post script, of every quad device that the noise analysis
    names.
 
+Second lodrop run from a broken operating point
+   The lodrop bench changed the LO amplitude with alter and ran again. With
+   the servoed tails, the second operating point, solved from the end of the
+   first transient, put the switch nodes at 18 V and the quad drains at vdd,
+   and the gain drop read 4.00 dB at tt. The bench now sets the amplitude by
+   a parameter and rebuilds the circuit with reset before the second run,
+   and reads 0.71 dB at tt.
