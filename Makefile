@@ -14,13 +14,13 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: convert test unit layout signoff pending crossings xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
+.PHONY: convert test unit layout extract signoff pending crossings xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
 
 # convert at the typical corner
 convert:
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/make/convert
 
-test: unit layout signoff pending
+test: unit extract signoff pending
 
 # draw the quad and the LO buffer from their scripts
 # Always redraw, because a planted layout fault patches a script in a copy of the project.
@@ -48,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # run the main benches and each block's shortest bench at the crossings of the ranges
-crossings: layout
+crossings: extract
 	@mkdir -p build/crossings
 	@status=0; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/run > build/crossings/crossings.log 2>&1 || status=$$?; \
@@ -83,6 +83,18 @@ if-bias:
 # draw the datasheet plot from the convert run at tt
 plots: convert
 	$(PYTHON) doc/plots/plot_convert.py build/make/convert/spec/convert/tt/convert.txt "convert bench at tt" doc/plots/convert_tt.png
+
+# extract the drawn cells and merge their parallel fingers for simulation
+# Magic extracts every finger as its own device, which more than doubles the
+# CPU time of the whole-mixer transients, so the netlists that the benches
+# simulate hold one device for each group of parallel fingers.
+extract: layout
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/quad.toml okemira_quad
+	$(SIGNOFF) extract signoff/lobuf.toml okemira_lobuf
+	@set -e; for cell in $(DRAWN); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice; \
+	done
 
 # draw the layout pictures for the datasheet
 layout-plots: layout

@@ -1,0 +1,101 @@
+"""Tests of the finger merge on small extracted netlists."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import merge_fingers  # noqa: E402
+
+PAIR = """* cell, extracted by Magic
+.subckt cell a b g vss
+X0 a g b vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X1 b g a vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X2 a g b vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p
++ ps=10.68u w=5u l=0.13u pre_layout=0
+X3 vss vss vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.13u pre_layout=0
+X4 a b cap_cmim l=13.5u w=13.5u
+Cw0 a vss 4.5e-15
+.ends cell
+"""
+
+
+def device_lines(lines):
+    return [line for line in lines if line.startswith("Xm")]
+
+
+def parameters(line):
+    return {word.split("=")[0]: word.split("=")[1] for word in line.split()[6:]}
+
+
+def test_three_fingers_become_one_device():
+    print("merging three fingers of 5 um with alternating drain and source")
+    lines, devices, dropped = merge_fingers.merge(PAIR)
+    merged = device_lines(lines)
+    assert devices == 1 and dropped == 1 and len(merged) == 1
+    words = merged[0].split()
+    assert words[1:6] == ["a", "g", "b", "vss", "sg13_lv_nmos"]
+    values = parameters(merged[0])
+    assert float(values["w"]) == pytest.approx(15e-6)
+    assert values["ng"] == "3"
+
+    # net a gathers 1.7p, 0.95p and 0.95p of diffusion, net b 0.95p, 0.95p and 1.7p
+    assert float(values["ad"]) == pytest.approx(3.6e-12)
+    assert float(values["as"]) == pytest.approx(3.6e-12)
+    assert float(values["pd"]) == pytest.approx(21.44e-6)
+    assert float(values["ps"]) == pytest.approx(21.44e-6)
+
+
+def test_other_lines_are_kept():
+    lines, _, _ = merge_fingers.merge(PAIR)
+    assert "X4 a b cap_cmim l=13.5u w=13.5u" in lines
+    assert "Cw0 a vss 4.5e-15" in lines
+    assert lines[1] == ".subckt cell a b g vss"
+
+
+def test_devices_on_other_gates_stay_apart():
+    text = PAIR.replace("X1 b g a vss", "X1 b h a vss")
+    _, devices, _ = merge_fingers.merge(text)
+    assert devices == 2
+
+
+def test_unequal_lengths_stay_apart():
+    text = PAIR.replace("w=5u l=0.13u pre_layout=0\nX1", "w=5u l=0.4u pre_layout=0\nX1")
+    _, devices, _ = merge_fingers.merge(text)
+    assert devices == 2
+
+
+def test_scale_suffixes():
+    assert merge_fingers.value("0.27376m") == pytest.approx(2.7376e-4)
+    assert merge_fingers.value("1.7p") == pytest.approx(1.7e-12)
+    assert merge_fingers.value("2meg") == pytest.approx(2e6)
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.value("1.7q")
+
+
+def test_garbled_device_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(PAIR.replace("w=5u l=0.13u pre_layout=0\nX1", "w=5u l=0.13u junk\nX1"))
+
+
+def test_device_without_width_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(PAIR.replace(" w=5u l=0.13u pre_layout=0\nX1", " l=0.13u pre_layout=0\nX1"))
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
+                             str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt cell a b\nX4 a b cap_cmim l=13.5u w=13.5u\n.ends cell\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
+                             str(empty), str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
