@@ -1,60 +1,104 @@
-CPU time of the benches
-=======================
+CPU time of the sign-off
+========================
 
-The table gives the user CPU time of one run of each bench at the typical
-corner, read with ``/usr/bin/time`` around ``signoff sim`` on the 8-core
-development machine while other simulations shared it. ngspice runs one
-thread a run. These are single measurements, not timed tests, and CI does not
-check them.
+The whole sign-off must stay within 8,000 s of CPU, so that CI finishes within
+its 120 minutes on a machine with only two cores. The figures below come from
+the full ``signoff run`` of each configuration of commit c51534c on a clean
+clone, on the 8-core development machine with nothing else running. The whole
+run is the user CPU time that ``/usr/bin/time`` reported for each ``signoff
+run``. The time of one run of a bench is the time from its deck being written
+to its last output file, while it had a core of its own (ngspice runs one
+thread a run). These are measurements, not timed tests, and CI does not check
+them.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at tt
-     - Measured CPU
-     - Budget of the architecture
-   * - convert
-     - 1
-     - 96 to 120 s
-     - 40 s
-   * - lodrop
-     - 1 (two transients)
-     - 202 s
-     - 80 s
+     - Runs
+     - Simulated
+     - CPU a run
+     - CPU in all
    * - psrr
-     - 1 plus 16 mismatch samples
-     - about 190 s a run (3,241 s for all 17)
-     - 65 s
+     - 51 (3 corners, 16 mismatch samples at each)
+     - 2 x 0.3 us
+     - 91 s (113 s at most)
+     - 4,658 s
    * - p1db
-     - 1
-     - 676 s
-     - 250 s
-   * - stability
-     - 2 (-40 and 85 C)
-     - 2.7 s
-     - 5 s
+     - 3
+     - 3.35 us
+     - 467 s
+     - 1,400 s
+   * - lodrop
+     - 3
+     - 2 x 0.6 us
+     - 152 s
+     - 455 s
+   * - convert
+     - 3
+     - 0.6 us
+     - 80 s
+     - 238 s
+   * - lobufsat
+     - 6 (corners, and 1.08 V at 85 C)
+     - 0.2 us
+     - 22 s
+     - 129 s
    * - startup
-     - 2 (-40 and 85 C)
-     - 9.1 s
-     - 20 s
-   * - ifbias
-     - 2 (nominal, and 1.08 V at 85 C)
-     - 3.4 s
-     - none
-   * - xfmr_sweep, gatein, quadnoise
-     - 1 each
-     - 2.7, 2.4 and 3.7 s
-     - none
+     - 6 (corners at -40 and 85 C)
+     - 2 x 30 us
+     - 4 s
+     - 23 s
+   * - stability, tailloop, thloop, ifbias, xfmr_sweep, quadnoise, gmbias, gatein
+     - 3 or 6 each
+     - .op, .ac, .noise
+     - 0.4 to 1.3 s
+     - 32 s
+   * - planted faults of the mixer
+     - 5
+     -
+     -
+     - about 78 s
 
-The transient benches take two to three times their budget. The budget
-scaled 50 s per simulated microsecond, and the whole circuit takes 120 to
-150 s, because the step is held near 10 ps by the 2.45 GHz edges with
-``reltol=1e-4``. A larger maximum step did not shorten the convert run.
+.. list-table::
+   :header-rows: 1
 
-The whole ``signoff run signoff/okemira.toml`` of commit c374bab took 2,187 s
-of wall time and 13,479 s of CPU on 8 cores, with the three planted faults.
-That is 36 minutes against the aim of 30. The whole of .ci/run on a clean
-clone of commit 697c070, with the measurement tests, took 41 minutes. On a 2-core machine the same run
-would need close to two hours, which is at CI's limit, so the transient
-benches must become faster before CI runs on such a machine.
+   * - Configuration
+     - CPU
+     - Wall time on 8 cores
+   * - signoff/okemira.toml
+     - 7,029 s
+     - 20.0 min
+   * - signoff/quad.toml
+     - 84 s
+     - 0.5 min
+   * - signoff/lobuf.toml
+     - 14 s
+     - 0.1 min
+   * - total
+     - 7,127 s
+     - 20.6 min
+
+On two cores the same run needs about 60 minutes of wall time.
+
+How the budget was reached
+--------------------------
+
+The first full run took 13,479 s of CPU, 70 % of it in the psrr mismatch runs
+(1.3 us each). The step stays at 10 ps, because 20 ps reads the gain 0.7 to
+1.1 dB low. The levers were the windows and the netlists:
+
+- The psrr bench runs twice for each sample, with ripple of each sign, and
+  fits the 1 MHz tone to the difference over 0.1 to 0.3 us. The settling after
+  the LO starts cancels in the difference.
+- The convert and lodrop windows open after 0.1 us instead of 0.3 us, four
+  times the slowest coupling constant (26 ns). The gain read from 0.05 us
+  differed from the 0.3 us reading by under 0.001 dB.
+- The p1db bench steps through six levels (-30, -20, -16, -14, -12 and
+  -10 dBm) instead of eight, each held 0.05 us before its window of one IF
+  period, in 3.35 us instead of 5 us.
+- Magic extracts every finger of the drawn cells as its own device, 26 in the
+  quad and 82 in the LO buffer. With those netlists the whole run took
+  15,334 s of CPU (commit c84a0f6). The benches now simulate the extracted
+  netlists with each group of parallel fingers merged into one multi-finger
+  device (``make extract``), which brought it to 7,029 s.
