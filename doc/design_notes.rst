@@ -266,3 +266,15 @@ Second lodrop run from a broken operating point
    and the gain drop read 4.00 dB at tt. The bench now sets the amplitude by
    a parameter and rebuilds the circuit with reset before the second run,
    and reads 0.71 dB at tt.
+
+Merged fingers read the LO buffer differently
+   The benches simulate the drawn cells with their parallel fingers merged
+   into multi-finger devices, which halves the CPU time of the sign-off. On
+   the quad the two netlists agree closely (convert gain 12.12 dB merged and
+   11.99 dB finger by finger at tt, transfer 0.789 and 0.794). On the LO
+   buffer they do not: the lobufsat bench reads a large-signal gain of 2.73
+   merged against 2.52 finger by finger at fast, and the saturation margin at
+   ff, 1.08 V, 85 C falls from 0.040 V to 0.0003 V. The cause has not been
+   found yet. The merged reading is the lower margin and the row is judged on
+   it, so the case stays listed in signoff/pending.
+

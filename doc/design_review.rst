@@ -121,6 +121,87 @@ Findings
        check caught the open leg (at -40 C, where leakage cannot start the
        reference within 30 us).
 
+   * - R11
+     - Slow and fast corners. The transconductor's gm reads 9.0, 12.2 and
+       15.5 mS at slow, tt and fast, because the reference holds the gm of its
+       own L = 0.5 um device, not of the L = 0.13 um transconductor. It costs
+       2.6 dB of gain at slow and puts 10.1 mA on the supply at fast.
+     - serious
+     - The transconductor's replica takes two fifths of its current from a
+       constant-gm loop of its own finger and three fifths from a
+       threshold-over-R current that centres the corners.
+     - Row gm_tracking (bench gmbias, within 10 % of 12 mS) at every corner,
+       with start-up rows for the gm and threshold loops and loop-gain rows
+       for the threshold loop, and the planted fault gm_loop_kick_open. In
+       the full run of commit c51534c gm reads 12.09, 12.00 and 12.35 mS at
+       slow, tt and fast, and the supply at fast is 10.0 mA with the LO
+       applied (13.25 mW at 1.32 V).
+   * - R12
+     - ff or ss with rppd bcs, 1.08 V, 85 C, LO 300 mV. The LO buffer drains
+       sit near 0.2 V of Vds, the devices enter triode at each LO trough and
+       the gain drop reads 1.94 dB at ff, 1.08 V, 85 C.
+     - serious
+     - The buffer's bias holds its drain voltage near (vdd + 2 Vgs)/3, with
+       355 ohm loads and a wider pair. The load comments are true.
+     - Rows lobuf_margin and lobuf_margin_hot (bench lobufsat, Vds - Vdsat at
+       the LO trough with 300 mV LO, node voltages only) at every corner and
+       at 1.08 V, 85 C. Same run: worst 0.0003 V at fast, 1.08 V, 85 C (see
+       the merged-finger note in the design notes). The gain drop reads 0.99
+       dB at fast. The buffer's own gain budget of 2.5 is missed at slow
+       (2.34, three attempts recorded) and stays in signoff/pending.
+   * - R13
+     - Slow corner once the quad and LO buffer are extracted. The transfer
+       peak at slow sits at 2.34 GHz and the transient transfer reads 0.59.
+     - serious
+     - A layout estimate was put on the switch nodes and buffer drains and
+       the transformer retuned. Once drawn, the estimate left the top level
+       and the primary was retuned against the extracted quad.
+     - Row xfmr_ratio (convert.xfmr_ratio at least 0.6) at every corner, read
+       from the secondary current in phase with the switch nodes, and the
+       gain row on the extracted core. After the last trim (commit 9544b47)
+       the slow ratio reads 0.604 and the fast peak 2.60 GHz, so both rows
+       hold with no margin. The gain at slow reads 11.29 dB in the full run
+       of commit c51534c, 3.3 dB above 8 dB.
+   * - R14
+     - Any corner, a common-mode loop of the wrong sign passes the margin
+       row or fails it unmeasured.
+     - minor
+     - Rows on the low-frequency loop gain and phase, and a crossover search
+       that prints no margin, rather than voiding the run, when the gain
+       never falls through 0 dB.
+     - Rows cmfb_dc_gain (at least 20 dB) and cmfb_dc_phase (within 20
+       degrees of zero) at -40 and 85 C, and the planted fault
+       cmfb_sense_swap, which read -176 dB and 92 degrees at tt and -40 C when
+       it was planted on commit fa7ddbe, and is caught in the full run of
+       commit c51534c.
+   * - R15
+     - tt to the hot crossing at 1.08 V, LO 300 mV. The tail sinks let the LO
+       lift the tail current from 0.595 to 0.711 mA, and the on-switch keeps
+       0.047 V of saturation margin.
+     - minor
+     - Tail sinks of L = 0.4 um whose gate is servoed so that their copy
+       sits at the mean tail voltage. The servo has its own loop-gain rows.
+     - Bench quadhead at the crossings (make crossings): the tail moves by
+       -1.1 % with a 300 mV LO at tt. The switch margin at the bcs hot
+       crossings is about 0.03 V on the device and stays in signoff/pending.
+       Rows tail_stability, tail_dc_gain and tail_dc_phase at -40 and 85 C.
+       The switch noise with the LO frozen fell from 2.39 to 1.76 nV per root
+       Hz at tt.
+   * - Cost
+     - The whole sign-off took 13,479 s of CPU and would not finish within
+       120 minutes on two cores.
+     - serious
+     - Two short psrr runs of opposite ripple, shorter settling and fewer
+       compression steps, and the drawn cells simulated with their parallel
+       fingers merged. The step stays at 10 ps.
+     - doc/cpu_time.rst: 7,127 s for the three configurations of commit
+       c51534c.
+
+Three benches copied the top level by hand (stability, xfmr_sweep,
+quadnoise), and the loop benches of the tail servo and the threshold loop
+copy it too. tests/test_top_copies.py and tests/test_loop_copies.py fail when
+a copy differs from the top level or the bias block.
+
 The second reading added R9 and R10. Both cases held when they were
 simulated: the shared tail passed about ten times the switch noise voltage,
 and with the start-up leg open the reference at -40 C had not started

@@ -1,6 +1,6 @@
 # Okemira
 
-Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block.
+Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. The tail sinks are servoed to the mean tail voltage, so the LO does not lift their current. The transconductor's gate bias comes from a constant-gm loop of its own device, which holds its gm within 3 % over the corners. The LO buffer's bias holds its drain voltage, so it stays saturated at the LO trough. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block. The quad and the LO buffer are drawn in KLayout and simulated from their extracted netlists.
 
 ```
  rfp,rfn ──> [gm] ──dp,dn──> [xfmr  Q=10] ──sp,sn──> [quad] ──op,on──> [ifamp] ──> ifp,ifn
@@ -11,38 +11,50 @@ Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the full `signoff run signoff/okemira.toml` of commit c374bab, on the schematic with estimated wire loads, at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The worst corner is the one named. The quad and the LO buffer are not drawn yet, so the gain row, which the specification binds on the extracted core, is judged on the schematic for now.
+Every figure below comes from the full `signoff run` of each configuration of commit c51534c on a clean clone, at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The quad and the LO buffer are simulated from their extracted netlists (capacitance only, parallel fingers merged by `make extract`), and the other blocks from their schematics with estimated wire loads between blocks. That view is called the extracted core below. The margin is the worst figure less the limit, in the limit's unit.
 
-| Row | Limit | View | Figure | Run |
-|---|---|---|---|---|
-| conversion gain, typical | at least 8 dB | schematic | 12.21 dB | full run of c374bab |
-| conversion gain, every corner | at least 8 dB | schematic (extracted not built) | 8.40 dB at slow, 13.56 dB at fast | full run of c374bab |
-| gain drop, 300 to 150 mV LO | at most 1.5 dB | schematic | 1.46 dB at fast, 0.83 dB at tt | full run of c374bab |
-| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | schematic | 41.1 dB at slow, 44.4 dB at tt | full run of c374bab |
-| input 1 dB compression | at least -18 dBm | schematic | -12.4 dBm at fast, -11.0 dBm at tt | full run of c374bab |
-| DSB noise figure at 1 MHz | at most 15 dB | model estimate | not built | none |
-| power, typical | at most 12 mW | schematic | 8.04 mW | full run of c374bab |
-| model against transistors | within 1 dB | model | not built | none |
-| IIP3 (stretch) | at least -8 dBm | model | not built | none |
-| CMFB phase margin, -40 and 85 C | at least 45 degrees | schematic | 71.8 degrees at fast and -40 C | full run of c374bab |
-| bias start-up, -40 and 85 C | 0.98 to 1.02 | schematic | 1.000 | full run of c374bab |
+| Row | Limit | View | Worst figure | Margin | Run |
+|---|---|---|---|---|---|
+| conversion gain, typical | at least 8 dB | extracted core | 12.12 dB at tt | 4.12 dB | full run of c51534c |
+| conversion gain, every corner | at least 8 dB | extracted core | 11.29 dB at slow (11.70 at fast) | 3.29 dB | full run of c51534c |
+| gain drop, 300 to 150 mV LO | at most 1.5 dB | extracted core | 0.99 dB at fast | 0.51 dB | full run of c51534c |
+| supply rejection at 1 MHz, nominal | at least 40 dB | extracted core | above 100 dB (the solver's floor on a symmetric netlist) | | full run of c51534c |
+| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | extracted core | 44.07 dB at tt | 4.07 dB | full run of c51534c |
+| input 1 dB compression | at least -18 dBm | extracted core | -11.53 dBm at slow | 6.47 dB | full run of c51534c |
+| DSB noise figure at 1 MHz | at most 15 dB | model estimate | not built | | none |
+| power, typical | at most 12 mW | extracted core | 8.96 mW | 3.04 mW | full run of c51534c |
+| model against transistors | within 1 dB | model | not built | | none |
+| IIP3 (stretch) | at least -8 dBm | model | not built | | none |
+| CMFB phase margin, -40 and 85 C | at least 45 degrees | extracted core | 71.8 degrees at fast, -40 C | 26.8 degrees | full run of c51534c |
+| bias start-up, -40 and 85 C | 0.98 to 1.02 | extracted core | 1.000 | 0.02 | full run of c51534c |
 
-The project adds rows of its own, all met in the same run: start-up leg fraction (at most 0.01, worst 4e-10), held start-up ratio, start (at most 0.01, worst 0.004) and time (at most 5 us, worst 0.44 us), transformer transfer at 2.45 GHz (at least 0.6, worst 0.65 at slow) with one peak within 2.3 to 2.6 GHz, gate over pin (at least 0.95, worst 0.965), switch noise with the LO frozen (at most 3.4 nV per root Hz, worst 3.20), and the IF pair's Vds - Vdsat (at least 0.19 V, worst 0.21 V at 1.08 V and 85 C). The three planted faults (quad LO wiring, stuck start-up leg, open start-up leg) are each caught.
+The specification bounds power at the typical corner only. At fast the mixer draws 10.0 mA (13.25 mW at 1.32 V) with the LO and RF applied, and at slow 5.4 mA (5.85 mW).
+
+The project adds rows of its own, all met in the same run except where signoff/pending says otherwise: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (at least 0 V, worst 0.0003 V at fast, 1.08 V, 85 C, which leaves no margin), the transient transformer transfer (at least 0.6, 0.60 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.968), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.22 V), the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Five planted faults are caught: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg and a swapped CMFB sense.
+
+The drawn cells pass their own configurations. `signoff run signoff/quad.toml` ends SIGNOFF PASS, with zero DRC errors, an LVS match, the quad's switching factor met at every corner and the planted layout fault caught. `signoff run signoff/lobuf.toml` passes DRC and LVS but ends SIGNOFF OPEN, because the LO buffer's gain reads 2.34 at slow against the 2.5 of its budget after three recorded attempts (see doc/design_notes.rst).
+
+| Quad (28.6 by 28.6 um) | LO buffer (95.2 by 124.7 um) |
+|---|---|
+| ![quad layout](doc/plots/layout_okemira_quad.png) | ![LO buffer layout](doc/plots/layout_okemira_lobuf.png) |
 
 ![IF output and spectrum at tt](doc/plots/convert_tt.png)
 
-The plot is generated by doc/plots/plot_convert.py (`make plots`) from the convert waveforms of the same run. The third harmonic of the IF sits 55 dB below the fundamental.
+The plot is made by doc/plots/plot_convert.py (`make plots`) from the convert waveforms at tt of the full run of commit c51534c.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. At slow with the smallest LO (150 mV) the gain reads 7.97 dB, below 8 dB, although the specification binds the gain at 200 mV.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make convert` | runs the convert bench at the typical corner and prints gain, power and the transformer transfer |
-| `make test` | what CI runs: the measurement tests, `signoff run` on each configuration in signoff/, then signoff/pending |
-| `make xfmr-sweep` | the transformer transfer from 1.5 to 5 GHz at the three capacitor cases |
-| `make gate-input`, `make quad-noise`, `make if-bias` | the transconductor's gate over pin ratio, the switch noise with the LO frozen, and the IF pair's headroom |
+| `make test` | what CI runs: the measurement tests, the layouts and their merged extractions, `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make layout` | draws the quad and the LO buffer into build/layout from their scripts in layout/ |
+| `make extract` | extracts the drawn cells and merges their parallel fingers into build/merged, the netlists that the benches simulate |
+| `make convert` | runs the convert bench at the typical corner |
+| `make crossings` | runs the main benches and each block's shortest bench at the five crossings of benches/crossings.toml (outside CI) |
+| `make xfmr-sweep`, `make gate-input`, `make quad-noise`, `make if-bias` | the transformer transfer, the gate over pin ratio, the switch noise and the IF pair headroom at the corners |
+| `make plots`, `make layout-plots` | the datasheet plots and the layout pictures |
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file, and the benches are plain ngspice decks in benches/. The design notes and the design review are in doc/.
 
@@ -50,6 +62,6 @@ The blocks are hand-written SPICE subcircuits in ip/, one a file, and the benche
 
 - the IHP SG13G2 kit under PDK_ROOT
 - ngspice
-- KLayout
+- KLayout, Magic and netgen
 - signoff, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
 - Python 3 with numpy, scipy and pytest, which .ci/run installs
