@@ -207,6 +207,9 @@ Thin margins at the corners
    currents, which rise with temperature as mobility falls and move with the
    rppd case. A bias with a smaller spread is the fix that would widen all
    three.
+   The gm-tracking bias, the servoed tails and the new LO buffer widened all
+   three: in the full run of commit c51534c the gain reads 11.29 dB at slow,
+   the gain drop 0.99 dB at fast and the worst mismatch sample 44.07 dB.
 
 Retuning the transformer for the slow corner
    A scan of the primary and secondary MIM sizes with xfmr_sweep at the three
@@ -221,6 +224,8 @@ Gain below 8 dB at the slowest LO
    binds the gain at 200 mV, where it reads 8.40 dB, but a user who drives
    the mixer with the smallest LO at the slow corner will see 0.03 dB less
    than 8 dB.
+   With the gm-tracking bias the lodrop bench reads 11.04 dB at slow with
+   150 mV LO (full run of commit c51534c).
 
 LO buffer gain at the slow corner
    With the quad as its load and 200 mV of LO from 100 ohm, the LO buffer
@@ -228,6 +233,8 @@ LO buffer gain at the slow corner
    2.5 of the typical budget. At slow its current falls to 1.2 mA with the
    reference, and at fast its drains sit near 0.43 V. The gain drop row is met
    at every corner, so the buffer was left as it is.
+   The buffer has since been redesigned, as the notes under Bias and
+   start-up describe.
 
 Benches and measurements
 ------------------------
