@@ -94,7 +94,10 @@ LO buffer gain below its budget at slow
    3. As 2, with the sense resistors cut from 9.5 to 7.4 kohm for more
       current: 2.546, 2.336 and 2.724, margin 0.040 V at ff, 1.08 V, 85 C.
 
-   The third is in the design. The slow corner stays 0.16 below 2.5. The
+   The third was the best. The first CI run on merged fingers then read the
+   saturation margin at ff, 1.08 V, 85 C as -0.0005 V, so the sense
+   resistors went back up to 7.9 kohm: the margin reads 0.006 V there and
+   the gain 2.318 at slow. The slow corner stays 0.18 below 2.5. The
    output MIM bottom plate alone costs about 4 % and more current at every
    corner eats the hot-corner headroom, so a bias whose current rises when
    cold is the fix that is left. The lodrop row, which the buffer gain
@@ -281,7 +284,8 @@ Merged fingers read the LO buffer differently
    11.99 dB finger by finger at tt, transfer 0.789 and 0.794). On the LO
    buffer they do not: the lobufsat bench reads a large-signal gain of 2.73
    merged against 2.52 finger by finger at fast, and the saturation margin at
-   ff, 1.08 V, 85 C falls from 0.040 V to 0.0003 V. The cause has not been
+   ff, 1.08 V, 85 C falls from 0.040 V to 0.0003 V (7.4 kohm sense
+   resistors, commit c51534c). The cause has not been
    found yet. The merged reading is the lower margin and the row is judged on
    it, so the case stays listed in signoff/pending.
 

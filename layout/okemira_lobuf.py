@@ -211,7 +211,7 @@ pin("vdd", "Metal1", -0.5, vdd_y + 0.2, 0.5, vdd_y + 0.8)
 
 # ---------------------------------------------------------------- bias resistors below the row
 
-SENSE_L, BIAS_L, START_L = 14.0, 19.0, 76.0
+SENSE_L, BIAS_L, START_L = 15.0, 19.0, 76.0
 ROWS_Y = {"sense": -6.25, "bias": -8.75, "start": -11.25}
 INNER = 2.0  # inner end of the side resistors
 
