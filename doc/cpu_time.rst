@@ -81,6 +81,11 @@ them.
 
 On two cores the same run needs about 60 minutes of wall time.
 
+The whole of ``bash .ci/run`` on a clean clone of commit 5592043, with the
+measurement tests, the layouts, their extraction and the three sign-off runs,
+took 7,381 s of CPU (user and system) and 21.1 minutes of wall time on the
+same machine.
+
 How the budget was reached
 --------------------------
 

@@ -148,10 +148,11 @@ Findings
        355 ohm loads and a wider pair. The load comments are true.
      - Rows lobuf_margin and lobuf_margin_hot (bench lobufsat, Vds - Vdsat at
        the LO trough with 300 mV LO, node voltages only) at every corner and
-       at 1.08 V, 85 C. Same run: worst 0.0003 V at fast, 1.08 V, 85 C (see
-       the merged-finger note in the design notes). The gain drop reads 0.99
-       dB at fast. The buffer's own gain budget of 2.5 is missed at slow
-       (2.34, three attempts recorded) and stays in signoff/pending.
+       at 1.08 V, 85 C. In the CI run of commit 5592043 the worst is 0.006 V at
+       fast, 1.08 V, 85 C (see the merged-finger note in the design notes)
+       and the gain drop reads 1.01 dB at fast. The buffer's own gain budget
+       of 2.5 is missed at slow (2.32, three attempts recorded) and stays in
+       signoff/pending.
    * - R13
      - Slow corner once the quad and LO buffer are extracted. The transfer
        peak at slow sits at 2.34 GHz and the transient transfer reads 0.59.
@@ -161,10 +162,9 @@ Findings
        and the primary was retuned against the extracted quad.
      - Row xfmr_ratio (convert.xfmr_ratio at least 0.6) at every corner, read
        from the secondary current in phase with the switch nodes, and the
-       gain row on the extracted core. After the last trim (commit 9544b47)
-       the slow ratio reads 0.604 and the fast peak 2.60 GHz, so both rows
-       hold with no margin. The gain at slow reads 11.29 dB in the full run
-       of commit c51534c, 3.3 dB above 8 dB.
+       gain row on the extracted core. In the CI run of commit 5592043 the
+       slow ratio reads 0.604 and the fast peak 2.60 GHz, so both rows hold
+       with no margin. The gain at slow reads 11.17 dB, 3.2 dB above 8 dB.
    * - R14
      - Any corner, a common-mode loop of the wrong sign passes the margin
        row or fails it unmeasured.
