@@ -41,7 +41,7 @@ extra corners of benches/crossings.toml. It is not part of CI.
      - 85 C
      - wcs
 
-Every figure below comes from one run of ``make crossings`` on commit 3931a48,
+Every figure below comes from one run of ``make crossings`` on commit af0527b,
 with the quad and the LO buffer simulated from their merged extracted
 netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
 85 C on each crossing.
@@ -58,38 +58,38 @@ netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
      - ff_passives_wcs
    * - gain (dB)
      - at least 8
-     - 9.23
-     - 10.20
+     - 9.22
+     - 10.19
      - 13.58
-     - 12.28
+     - 12.27
      - 10.91
    * - gain drop, 300 to 150 mV LO (dB)
      - at most 1.5
-     - 1.13
-     - 1.41
-     - 0.28
-     - 0.43
-     - 0.71
+     - 1.16
+     - 1.44
+     - 0.29
+     - 0.44
+     - 0.72
    * - input 1 dB compression (dBm)
      - at least -18
      - -10.20
-     - -10.24
-     - -12.48
-     - -11.57
-     - -10.21
+     - -10.22
+     - -12.47
+     - -11.56
+     - -10.20
    * - power (mW)
      - at most 12 at tt
-     - 6.71
-     - 9.00
-     - 11.66
-     - 7.19
-     - 10.78
+     - 6.69
+     - 8.96
+     - 11.60
+     - 7.16
+     - 10.72
    * - transient transfer
      - at least 0.6
-     - 0.682
+     - 0.683
      - 0.802
-     - 0.751
-     - 0.719
+     - 0.752
+     - 0.720
      - 0.715
    * - transfer peak (GHz)
      - 2.3 to 2.6
@@ -107,18 +107,18 @@ netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
      - **10.75**
    * - LO buffer margin at the LO trough (V)
      - at least 0
-     - 0.100
-     - **-0.0005**
-     - 0.025
-     - 0.135
-     - **-0.0005**
+     - 0.107
+     - 0.006
+     - 0.034
+     - 0.141
+     - 0.009
    * - the same at 1.08 V and 85 C (V)
      - at least 0
-     - 0.100
-     - **-0.0005**
-     - **-0.0005**
-     - 0.106
-     - **-0.0063**
+     - 0.107
+     - 0.006
+     - 0.006
+     - 0.112
+     - 0.001
    * - switch noise, LO frozen (nV per root Hz)
      - at most 3.4
      - 2.06
@@ -135,11 +135,11 @@ netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
      - 0.209
    * - quad switch margin, 300 mV LO, RF -18 dBm (V, node reading)
      -
-     - 0.032
-     - **-0.032**
-     - 0.183
-     - 0.206
-     - 0.093
+     - 0.034
+     - **-0.030**
+     - 0.186
+     - 0.208
+     - 0.095
    * - quad tail current, idle and with 300 mV LO (mA)
      -
      - 0.583, 0.577
@@ -163,9 +163,9 @@ in signoff/pending with these figures.
   at ss and 85 C with rppd wcs). The threshold-over-R share of the bias
   centres the locked corners, where process, temperature and resistor case
   move together, but it adds to the spread when they move apart. The gain
-  still holds (9.23 dB at the worst crossing).
-- The LO buffer touches triode at the LO trough on the ff crossings at 1.08 V
-  and 85 C, by at most 6 mV.
-- The quad switch margin at ff, 1.08 V, 85 C reads -0.032 V from node
+  still holds (9.22 dB at the worst crossing).
+- Not a miss: the LO buffer stays saturated at the LO trough at every crossing, but
+  with only 1 to 9 mV to spare on the ff crossings at 85 C.
+- The quad switch margin at ff, 1.08 V, 85 C reads -0.030 V from node
   voltages, a reading that errs low by 34 to 38 mV against the device's own
   Vds - Vdsat.

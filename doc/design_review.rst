@@ -59,7 +59,7 @@ Findings
        Vds - Vdsat of the IF pair at least 0.19 V) at every corner. Same run: the margin reads 0.25 to 0.27 V at the
        three corners and 0.21 to 0.24 V at 1.08 V and 85 C, and p1db reads
        -11.0, -10.2 and -12.4 dBm at tt, slow and fast. At the crossings
-       (make crossings on commit 3931a48) p1db reads -10.2 to -12.5 dBm and
+       (make crossings on commit af0527b) p1db reads -10.2 to -12.5 dBm and
        the margin 0.209 V at worst, at ff, 1.08 V, 85 C with rppd wcs.
    * - R5
      - 1.08 V and 85 C, LO 300 mV, RF -18 dBm. Corner currents 1.3 times
@@ -68,8 +68,8 @@ Findings
      - R_L of 450 ohm keeps the quad drain at least 0.72 V at 1.08 V and 85 C.
      - Bench quadhead (300 mV LO, RF -18 dBm, margins of every quad switch
        and tail sink) and convert, lodrop and p1db at the crossings (make
-       crossings on commit 3931a48, doc/crossings.rst). The switch margin
-       reads -0.032 V from node voltages at ff, 1.08 V, 85 C with rppd bcs,
+       crossings on commit af0527b, doc/crossings.rst). The switch margin
+       reads -0.030 V from node voltages at ff, 1.08 V, 85 C with rppd bcs,
        about 0.03 V on the device, and stays listed in signoff/pending.
    * - R6
      - Typical and slow corners. A 1 pF input MIM against 90 to 190 fF of gate
