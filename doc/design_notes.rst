@@ -189,9 +189,12 @@ Transfer at slow on the extracted quad
    slow ratio of 0.596; secondary 12 um with the primary at 23 um put the
    slow .ac transfer at 0.672 and the fast peak at 2.60 GHz; the primary at
    22.5 um with the secondary at 13.5 um gave 0.620 at slow with the fast
-   peak at 2.60 GHz. The last is in the design. The corners span 0.23 GHz of
-   peak frequency, mostly from the MIM cases, so the slow transfer and the
-   fast peak bound leave no room to spare.
+   peak at 2.60 GHz. With the fingers of the drawn cells merged for
+   simulation, that setting put the fast peak at 2.61 GHz, so the primary is
+   now 22.6 um: 0.604 at slow and the fast peak at 2.60 GHz in the CI run of
+   commit 5592043. The corners span 0.24 GHz of peak frequency, mostly from
+   the MIM cases, so the slow transfer and the fast peak bound leave no room
+   to spare.
 
 Dummy fingers cost simulation time
    Magic extracts every finger as its own device. Full three-finger dummies
@@ -288,4 +291,19 @@ Merged fingers read the LO buffer differently
    resistors, commit c51534c). The cause has not been
    found yet. The merged reading is the lower margin and the row is judged on
    it, so the case stays listed in signoff/pending.
+
+Per-finger extraction doubled the CPU time
+   Magic extracts every finger of the drawn cells as its own device (26 in
+   the quad, 82 in the LO buffer). The whole sign-off of commit c84a0f6 took
+   15,334 s of CPU against the 8,000 s budget. ``make extract`` now merges
+   each group of parallel fingers into one multi-finger device with the
+   diffusion areas summed by net, and drops shorted dummies, and the whole
+   sign-off of commit c51534c took 7,029 s.
+
+Quad wiring fault lost once the quad was drawn
+   The planted quad_lo_swap fault patched the quad's schematic alone. Once
+   the benches simulated the extracted quad, the patch no longer reached the
+   simulation and function_typical did not fail. The patch now swaps the LO
+   gates of one pair in the schematic and in the layout script alike, so the
+   layout still matches and the convert gain falls to -49.9 dB at tt.
 
