@@ -1,0 +1,249 @@
+"""Okemira model block simulations."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from model import gain
+from model.spice import TOP, ModelError, read_columns, simulate
+
+PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
+import convert as convert_post  # noqa: E402
+import measure  # noqa: E402
+
+LO_HZ = 2.448e9
+IF_HZ = 2e6
+
+# Frozen LO phases, as differential gate offsets. They are dense below 0.3 V,
+# where the pairs steer, and reach past the largest gate swing of a 300 mV LO.
+GATE_OFFSETS_V = [0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.22, 0.26, 0.32, 0.4, 0.55, 0.75, 1.0]
+
+# Settle the LO path for 40 ns, then read eight LO cycles. The gate amplitude
+# read after 100 ns differed by under 0.1 % at tt.
+LO_SETTLE_S = 40e-9
+LO_CYCLES = 8
+
+IDLE_SOURCES = """
+vdd vdd 0 {vdd}
+rrfp rfp 0 50
+rrfn rfn 0 50
+rlop lop 0 50
+rlon lon 0 50
+"""
+
+FAILED_OP = ("transient op", "transient operating point")
+
+
+def check_op(corner, name):
+    """Fail when an operating point fell back to a transient."""
+    with open(os.path.join(corner.folder, f"{name}.log")) as handle:
+        log = handle.read().lower()
+    for failure in FAILED_OP:
+        if failure in log:
+            raise ModelError(f"{name}: an operating point fell back to a transient")
+
+
+def quad_devices(corner):
+    """Names of the switch devices in the simulated quad netlist."""
+    with open(corner.netlist) as handle:
+        _, lines = gain.subckt_lines(handle.read(), "okemira_quad")
+    devices = [words[0] for words in lines if len(words) > 5 and words[5] == "sg13_lv_nmos"]
+    if len(devices) != 4:
+        raise ModelError(f"the quad netlist holds {len(devices)} switch devices, expected 4 merged ones")
+    return devices
+
+
+def gate_over_pin(corner):
+    """Transconductor gate over pin voltage at 2.45 GHz, whole mixer from a 100 ohm source."""
+    body = f"""
+vdd vdd 0 {corner.vdd}
+vrfp rfsp 0 dc 0 ac 0.5
+vrfn rfsn 0 dc 0 ac 0.5 180
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+rlop lop 0 50
+rlon lon 0 50
+xdut vdd 0 rfp rfn lop lon ifp ifn okemira_top
+rload ifp ifn 10k
+cload ifp ifn 1p
+.control
+ac lin 1 2.45g 2.45g
+let ratio = mag((v(xdut.xgm.gatep) - v(xdut.xgm.gaten)) / (v(rfp) - v(rfn)))
+echo "gate_over_pin = $&ratio"
+.endc
+"""
+    return simulate(corner, "gatein", body, ["gate_over_pin"])["gate_over_pin"]
+
+
+def probed_top():
+    """The top level flattened, with a 0 V probe in series with every transformer port but pct."""
+    with open(TOP) as handle:
+        ports, lines = gain.subckt_lines(handle.read(), "okemira_top")
+    flat = []
+    probes = []
+    found = False
+    for words in lines:
+        words = ["0" if word == "vss" else word for word in words]
+        if words[-1] == "okemira_xfmr":
+            found = True
+            nodes = words[1:8]
+            for position in (0, 1, 3, 4, 5, 6):
+                node = nodes[position]
+                probes.append(f"vprobe{node} {node} x{node} 0")
+                nodes[position] = f"x{node}"
+            words = [words[0]] + nodes + [words[-1]]
+        flat.append(" ".join(words))
+    if not found or ports[:2] != ["vdd", "vss"]:
+        raise ModelError("the top level has no transformer instance, or its supply ports moved")
+    return "\n".join(flat + probes)
+
+
+def network(corner):
+    """Operating point, frozen-phase port loads at 2.45 GHz and IF loads at 2 MHz."""
+    devices = quad_devices(corner)
+    names = ["gm_p", "gm_n"]
+    lines = [probed_top(), IDLE_SOURCES.format(vdd=corner.vdd),
+             "rload ifp ifn 10k", "cload ifp ifn 1p",
+             "* quad gates, frozen at one LO phase for each analysis",
+             "vgp gpsource 0 dc 0.8", "rgp gpsource gp 50", "vgn gnsource 0 dc 0.8", "rgn gnsource gn 50",
+             "* differential test currents into the switch nodes and the quad drains",
+             "itest sn sp dc 0 ac 1e-3", "iif on op dc 0 ac 0",
+             ".control", "op",
+             "let gm_p = @n.xgm.xmp.nsg13_lv_nmos[gm]", "let gm_n = @n.xgm.xmn.nsg13_lv_nmos[gm]",
+             'echo "gm_p = $&gm_p"', 'echo "gm_n = $&gm_n"']
+    for number, device in enumerate(devices):
+        for quantity in ("vgs", "vth", "ids", "gm"):
+            lines.append(f"let switch_{quantity}_{number} = @n.xquad.{device}.nsg13_lv_nmos[{quantity}]")
+            lines.append(f'echo "switch_{quantity}_{number} = $&switch_{quantity}_{number}"')
+            names.append(f"switch_{quantity}_{number}")
+    lines += ["let common = v(vbqg)", "set bias = $curplot", "setplot const", "let common = {$bias}.common"]
+
+    for number, offset in enumerate(GATE_OFFSETS_V):
+        lines += [
+            f"* phase {number}", "setplot const",
+            f"let vpos = common + {offset / 2}", f"let vneg = common - {offset / 2}",
+            "alter vgp dc = $&vpos", "alter vgn dc = $&vneg",
+            "alter itest acmag = 1e-3", "alter iif acmag = 0",
+            "op", f"let offset_{number} = v(gp) - v(gn)", f'echo "offset_{number} = $&offset_{number}"',
+            "ac lin 1 2.45g 2.45g",
+            "let vsec = v(sp) - v(sn)", "let vpri = v(dp) - v(dn)", "let vtap = v(itailp) - v(itailn)",
+            "let ysec = (2e-3 - i(vprobesp) + i(vprobesn)) / vsec",
+            "let ypri = (i(vprobedn) - i(vprobedp)) / vpri",
+            "let ytap = (i(vprobeitailn) - i(vprobeitailp)) / vtap",
+        ]
+        for quantity in ("ysec", "ypri", "ytap"):
+            lines += [f"let {quantity}_re_{number} = real({quantity})", f"let {quantity}_im_{number} = imag({quantity})",
+                      f'echo "{quantity}_re_{number} = $&{quantity}_re_{number}"',
+                      f'echo "{quantity}_im_{number} = $&{quantity}_im_{number}"']
+            names += [f"{quantity}_re_{number}", f"{quantity}_im_{number}"]
+        lines += [
+            "alter itest acmag = 0", "alter iif acmag = 1e-3",
+            "ac lin 1 2e6 2e6",
+            "let zdrain = (v(op) - v(on)) / 2e-3",
+            "let ifgain = mag((v(ifp) - v(ifn)) / (v(op) - v(on)))",
+            f"let zdrain_re_{number} = real(zdrain)", f"let zdrain_im_{number} = imag(zdrain)",
+            f"let ifgain_{number} = ifgain",
+            f'echo "zdrain_re_{number} = $&zdrain_re_{number}"', f'echo "zdrain_im_{number} = $&zdrain_im_{number}"',
+            f'echo "ifgain_{number} = $&ifgain_{number}"',
+        ]
+        names += [f"offset_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
+    lines.append(".endc")
+    figures = simulate(corner, "network", "\n".join(lines), names, top=False)
+    check_op(corner, "network")
+
+    # gather the tables
+    count = len(GATE_OFFSETS_V)
+    table = {
+        "offset_v": np.array([figures[f"offset_{k}"] for k in range(count)]),
+        "ysec": np.array([complex(figures[f"ysec_re_{k}"], figures[f"ysec_im_{k}"]) for k in range(count)]),
+        "ypri": np.array([complex(figures[f"ypri_re_{k}"], figures[f"ypri_im_{k}"]) for k in range(count)]),
+        "ytap": np.array([complex(figures[f"ytap_re_{k}"], figures[f"ytap_im_{k}"]) for k in range(count)]),
+        "ydrain": np.array([1 / complex(figures[f"zdrain_re_{k}"], figures[f"zdrain_im_{k}"]) for k in range(count)]),
+        "if_gain": np.array([figures[f"ifgain_{k}"] for k in range(count)]),
+    }
+    if abs(table["offset_v"][0]) > 1e-3 or np.any(np.diff(table["offset_v"]) <= 0):
+        raise ModelError(f"the frozen gate offsets came out as {np.round(table['offset_v'], 4).tolist()} V")
+    overdrive = [figures[f"switch_vgs_{k}"] - figures[f"switch_vth_{k}"] for k in range(len(devices))]
+    if min(overdrive) <= 0:
+        raise ModelError(f"a switch sits below threshold at balance ({min(overdrive):.3g} V)")
+    table.update({
+        "gm_s": (figures["gm_p"] + figures["gm_n"]) / 2,
+        "overdrive_v": float(np.mean(overdrive)),
+        "tail_current_a": sum(figures[f"switch_ids_{k}"] for k in range(len(devices))) / 2,
+        "switch_gm_s": float(np.mean([figures[f"switch_gm_{k}"] for k in range(len(devices))])),
+    })
+    return table
+
+
+def mims(corner, transformer):
+    """Admittance at 2.45 GHz of each MIM in the transformer, simulated alone."""
+    lines = []
+    names = []
+    for name, _, _, width, length in transformer["mims"]:
+        lines += [f"v{name} {name}top 0 dc 0 ac 1", f"x{name} {name}top 0 cap_cmim w={width} l={length}"]
+    lines += [".control", "ac lin 1 2.45g 2.45g"]
+    for name, _, _, _, _ in transformer["mims"]:
+        lines += [f"let {name}_re = real(-i(v{name}))", f"let {name}_im = imag(-i(v{name}))",
+                  f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
+        names += [f"{name}_re", f"{name}_im"]
+    lines.append(".endc")
+    figures = simulate(corner, "mims", "\n".join(lines), names, top=False)
+    return {name: complex(figures[f"{name}_re"], figures[f"{name}_im"]) for name, _, _, _, _ in transformer["mims"]}
+
+
+def gate_amplitude(corner, lo_peak_v):
+    """Differential quad gate amplitude for a differential LO peak, whole mixer with the RF idle."""
+    name = f"lo{round(lo_peak_v * 1e3)}"
+    stop = LO_SETTLE_S + LO_CYCLES / LO_HZ
+    body = f"""
+vdd vdd 0 {corner.vdd}
+rrfp rfp 0 50
+rrfn rfn 0 50
+vlop losp 0 dc 0 sin(0 {lo_peak_v / 2} {LO_HZ})
+vlon losn 0 dc 0 sin(0 {-lo_peak_v / 2} {LO_HZ})
+rlop losp lop 50
+rlon losn lon 50
+xdut vdd 0 rfp rfn lop lon ifp ifn okemira_top
+rload ifp ifn 10k
+cload ifp ifn 1p
+.save v(lop) v(lon) v(xdut.gp) v(xdut.gn)
+.tran 10p {stop:.6g} 0 10p
+.control
+run
+let lodiff = v(lop) - v(lon)
+let gatediff = v(xdut.gp) - v(xdut.gn)
+wrdata {name}.txt lodiff gatediff
+.endc
+"""
+    simulate(corner, name, body, [])
+    time, (lo, gate) = read_columns(os.path.join(corner.folder, f"{name}.txt"), 2)
+    length = LO_CYCLES / LO_HZ
+    try:
+        lo_amplitude = measure.tone(time, lo, LO_HZ, LO_SETTLE_S, length)
+        gate_peak = measure.tone(time, gate, LO_HZ, LO_SETTLE_S, length)
+    except measure.MeasureError as error:
+        raise ModelError(f"{name}: {error}") from error
+    if not 0.5 * lo_peak_v < lo_amplitude < lo_peak_v:
+        raise ModelError(f"{name}: the LO pins carry {lo_amplitude:.4g} V for a {lo_peak_v} V source peak")
+    return gate_peak
+
+
+def convert(corner):
+    """Gain and transformer transfer of the whole mixer, as the convert bench reads them."""
+    with open(os.path.join(PROJECT, "benches", "convert.sp")) as handle:
+        deck = handle.read().splitlines()
+
+    # drop the title and the top-level include, which simulate adds itself
+    body = [line for line in deck[1:] if not re.match(r"^\s*\.(include|end)\b", line, re.IGNORECASE)]
+    body = "\n".join(body).replace("{vdd}", str(corner.vdd))
+    if "wrdata convert.txt" not in body:
+        raise ModelError("benches/convert.sp no longer writes convert.txt")
+    simulate(corner, "convert", body, [])
+    try:
+        return convert_post.figures(os.path.join(corner.folder, "convert.txt"), corner.vdd)
+    except measure.MeasureError as error:
+        raise ModelError(f"convert: {error}") from error
