@@ -7,6 +7,8 @@ CONFIG := signoff/okemira.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt slow fast
+comma := ,
+space := $(subst ,, )
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := convert lodrop p1db gatein gmbias xfmr_sweep quadnoise quadhead lobufsat ifbias stability startup
 DRAWN := okemira_quad okemira_lobuf
@@ -14,7 +16,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: convert test unit layout extract signoff pending crossings xfmr-sweep gate-input quad-noise if-bias plots layout-plots clean
+.PHONY: convert test unit layout extract signoff pending crossings xfmr-sweep gate-input quad-noise if-bias model-sweep plots layout-plots clean
 
 # convert at the typical corner
 convert:
@@ -79,6 +81,10 @@ if-bias:
 	done
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner fast --at vdd=1.08 --out build/make/ifbias_fast_low
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08,temp=85 --out build/make/ifbias_slow_hot
+
+# sweep the model gain against LO amplitude and RF power, with the transistors' gain at five LO amplitudes
+model-sweep:
+	$(PYTHON) -m model.sweep --corners $(subst $(space),$(comma),$(CORNERS)) --jobs 2
 
 # draw the datasheet plot from the convert run at tt
 plots: convert

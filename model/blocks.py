@@ -19,8 +19,9 @@ LO_HZ = 2.448e9
 IF_HZ = 2e6
 
 # Frozen LO phases, as differential gate offsets. They are dense below 0.3 V,
-# where the pairs steer, and reach past the largest gate swing of a 300 mV LO.
-GATE_OFFSETS_V = [0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.22, 0.26, 0.32, 0.4, 0.55, 0.75, 1.0]
+# where the pairs steer, and reach past the largest gate swing of a 300 mV LO
+# (0.78 V at fast). At slow a 1.0 V offset settles with the quad off.
+GATE_OFFSETS_V = [0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18, 0.22, 0.26, 0.32, 0.4, 0.55, 0.7, 0.9]
 
 # Settle the LO path for 40 ns, then read eight LO cycles. The gate amplitude
 # read after 100 ns differed by under 0.1 % at tt.
@@ -35,16 +36,12 @@ rlop lop 0 50
 rlon lon 0 50
 """
 
-FAILED_OP = ("transient op", "transient operating point")
-
-
 def check_op(corner, name):
-    """Fail when an operating point fell back to a transient."""
+    """Fail when an operating point that fell back to a transient did not finish."""
     with open(os.path.join(corner.folder, f"{name}.log")) as handle:
         log = handle.read().lower()
-    for failure in FAILED_OP:
-        if failure in log:
-            raise ModelError(f"{name}: an operating point fell back to a transient")
+    if log.count("transient op started") != log.count("transient op finished successfully"):
+        raise ModelError(f"{name}: an operating point fell back to a transient that failed")
 
 
 def quad_devices(corner):
@@ -102,7 +99,7 @@ def probed_top():
     return "\n".join(flat + probes)
 
 
-def network(corner):
+def network(corner, offsets=GATE_OFFSETS_V):
     """Operating point, frozen-phase port loads at 2.45 GHz and IF loads at 2 MHz."""
     devices = quad_devices(corner)
     names = ["gm_p", "gm_n"]
@@ -122,13 +119,16 @@ def network(corner):
             names.append(f"switch_{quantity}_{number}")
     lines += ["let common = v(vbqg)", "set bias = $curplot", "setplot const", "let common = {$bias}.common"]
 
-    for number, offset in enumerate(GATE_OFFSETS_V):
+    for number, offset in enumerate(offsets):
         lines += [
             f"* phase {number}", "setplot const",
             f"let vpos = common + {offset / 2}", f"let vneg = common - {offset / 2}",
             "alter vgp dc = $&vpos", "alter vgn dc = $&vneg",
             "alter itest acmag = 1e-3", "alter iif acmag = 0",
             "op", f"let offset_{number} = v(gp) - v(gn)", f'echo "offset_{number} = $&offset_{number}"',
+            f"let gm_{number} = @n.xgm.xmp.nsg13_lv_nmos[gm]", f'echo "gm_{number} = $&gm_{number}"',
+            f"let quad_{number} = " + " + ".join(f"@n.xquad.{device}.nsg13_lv_nmos[ids]" for device in devices),
+            f'echo "quad_{number} = $&quad_{number}"',
             "ac lin 1 2.45g 2.45g",
             "let vsec = v(sp) - v(sn)", "let vpri = v(dp) - v(dn)", "let vtap = v(itailp) - v(itailn)",
             "let ysec = (2e-3 - i(vprobesp) + i(vprobesn)) / vsec",
@@ -150,13 +150,13 @@ def network(corner):
             f'echo "zdrain_re_{number} = $&zdrain_re_{number}"', f'echo "zdrain_im_{number} = $&zdrain_im_{number}"',
             f'echo "ifgain_{number} = $&ifgain_{number}"',
         ]
-        names += [f"offset_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
+        names += [f"offset_{number}", f"gm_{number}", f"quad_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
     lines.append(".endc")
     figures = simulate(corner, "network", "\n".join(lines), names, top=False)
     check_op(corner, "network")
 
     # gather the tables
-    count = len(GATE_OFFSETS_V)
+    count = len(offsets)
     table = {
         "offset_v": np.array([figures[f"offset_{k}"] for k in range(count)]),
         "ysec": np.array([complex(figures[f"ysec_re_{k}"], figures[f"ysec_im_{k}"]) for k in range(count)]),
@@ -167,6 +167,13 @@ def network(corner):
     }
     if abs(table["offset_v"][0]) > 1e-3 or np.any(np.diff(table["offset_v"]) <= 0):
         raise ModelError(f"the frozen gate offsets came out as {np.round(table['offset_v'], 4).tolist()} V")
+    # Some corners need the transient fallback of the operating point, so check
+    # that every frozen phase kept the idle bias of the transconductor and the quad.
+    idle_quad = sum(figures[f"switch_ids_{k}"] for k in range(len(devices)))
+    for k in range(count):
+        if abs(figures[f"gm_{k}"] / figures["gm_p"] - 1) > 0.01 or abs(figures[f"quad_{k}"] / idle_quad - 1) > 0.05:
+            raise ModelError(f"frozen phase {k} left the idle bias: gm {figures[f'gm_{k}'] * 1e3:.4g} mS, "
+                             f"quad current {figures[f'quad_{k}'] * 1e3:.4g} mA")
     overdrive = [figures[f"switch_vgs_{k}"] - figures[f"switch_vth_{k}"] for k in range(len(devices))]
     if min(overdrive) <= 0:
         raise ModelError(f"a switch sits below threshold at balance ({min(overdrive):.3g} V)")
@@ -243,7 +250,16 @@ def convert(corner):
     if "wrdata convert.txt" not in body:
         raise ModelError("benches/convert.sp no longer writes convert.txt")
     simulate(corner, "convert", body, [])
+    path = os.path.join(corner.folder, "convert.txt")
     try:
-        return convert_post.figures(os.path.join(corner.folder, "convert.txt"), corner.vdd)
+        figures = convert_post.figures(path, corner.vdd)
+
+        # split the gain at the quad current, which the model also computes
+        time, (rf, intermediate, _, _, secondary_v, secondary_i) = measure.read_waveform(path, 6)
+        quad = measure.in_phase(measure.phasor(time, secondary_i, convert_post.RF_HZ),
+                                measure.phasor(time, secondary_v, convert_post.RF_HZ))
+        figures["upstream_ms"] = quad / measure.tone(time, rf, convert_post.RF_HZ) * 1e3
+        figures["downstream_ohm"] = measure.tone(time, intermediate, convert_post.IF_HZ) / quad
     except measure.MeasureError as error:
         raise ModelError(f"convert: {error}") from error
+    return figures

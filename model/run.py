@@ -84,6 +84,13 @@ def main():
         for peak in LO_PEAKS_V:
             figures[f"model_gain_lo{round(peak * 1e3)}_db"] = gain.db(chains[peak]["conversion_gain"])
         figures.update({name: value for name, value in main.items() if name != "conversion_gain"})
+
+        # split both gains at the quad current (both sides of the secondary)
+        figures["model_upstream_ms"] = main["gate_over_pin"] * main["gm_ms"] * main["transfer"]
+        figures["transistor_upstream_ms"] = transistors["upstream_ms"]
+        figures["model_downstream_ohm"] = (2 / math.pi * main["overlap_factor"] * main["r_load_ohm"]
+                                           * main["if_gain"])
+        figures["transistor_downstream_ohm"] = transistors["downstream_ohm"]
         figures["tail_current_ma"] = table["tail_current_a"] * 1e3
         report(figures)
 
