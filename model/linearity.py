@@ -145,6 +145,7 @@ def iip3(corner, params):
             os.remove(path)
 
     spice.simulate(corner, "linearity", noise.fixture(rf, rf_inverted) + control, ["gate_common_v"], top=False)
+    noise.check_op(corner, "linearity")
     gm_terms = odd_terms(*sweep(paths[0], settle=SETTLE_S))
     if_terms = odd_terms(*sweep(paths[1]))
     return stages(gm_terms, if_terms, params)

@@ -107,6 +107,17 @@ def fixture(rf_p="ac 0.5", rf_n="ac 0.5 180"):
     return FIXTURE.replace("{rf_p}", rf_p).replace("{rf_n}", rf_n)
 
 
+def check_op(corner, name):
+    """Fail when an operating point fell back to a transient that did not finish."""
+    path = os.path.join(corner.folder, f"{name}.log")
+    if not os.path.isfile(path):
+        raise ModelError(f"{path} is missing")
+    with open(path) as handle:
+        log = handle.read().lower()
+    if log.count("transient op started") != log.count("transient op finished successfully"):
+        raise ModelError(f"{name}: an operating point fell back to a transient that failed")
+
+
 def read_raw(path):
     """Every (name, value) of the first point of an ngspice ASCII raw file, in order."""
     if not os.path.isfile(path):
@@ -275,6 +286,7 @@ def estimate(corner, params):
 
     echoed = spice.simulate(corner, "noise", fixture() + control, ["pin_over_emf", "deck_transfer", "gate_common_v"],
                             top=False)
+    check_op(corner, "noise")
     runs = [read_raw(path) for path in raws]
     terms, window = terms_from_runs(*runs, params, echoed, corner.temp)
     factor, figure = noise_figure_db(terms)

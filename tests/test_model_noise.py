@@ -263,3 +263,19 @@ def test_sweep_reader_fails_on_bad_files(tmp_path):
         linearity.sweep(str(tmp_path / "narrow.txt"))
     with pytest.raises(ModelError):
         linearity.sweep(str(tmp_path / "good.txt"), settle=1.0)
+
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = str(folder)
+
+
+def test_failed_operating_point_fails(tmp_path):
+    print("a log whose transient operating point never finished")
+    (tmp_path / "noise.log").write_text("Transient op started\nNote: transient op finished successfully\n")
+    noise.check_op(Folder(tmp_path), "noise")
+    (tmp_path / "noise.log").write_text("Transient op started\ntimestep too small\n")
+    with pytest.raises(ModelError):
+        noise.check_op(Folder(tmp_path), "noise")
+    with pytest.raises(ModelError):
+        noise.check_op(Folder(tmp_path), "absent")
