@@ -12,9 +12,6 @@ SOURCE_OHM = 100.0
 FIT_DEGREE = 7
 LEAST_POINTS = 40
 
-# The sweep of the IF amplifier runs ahead of the transient, because from the
-# transient's end state the DC sweep converged to a false solution.
-
 # A 100 MHz sine reaches the transconductor gates through their coupling MIM
 # while the primary still holds the drains near vdd. The device current is read
 # without its charge terms, so the sweep is quasi-static.
@@ -32,19 +29,22 @@ iin op on dc 0
 .save v(op) v(on) v(ifp) v(ifn) v(vbqg)
 
 .control
+* balance the quad
 op
 let common = v(vbqg)
 set common = "$&common"
 alter vgp dc = $common
 alter vgn dc = $common
 
-* IF amplifier, differential current into the quad loads
+* sweep the IF amplifier with a differential current into the quad loads
+* Run the sweep ahead of the transient, because from the transient's end state
+* the sweep converged to a false solution.
 dc iin -{if_sweep} {if_sweep} {if_step}
 let input_diff = v(op) - v(on)
 let output_diff = v(ifp) - v(ifn)
 wrdata linearity_if.txt input_diff output_diff
 
-* transconductor, slow differential sine at the pins
+* drive the transconductor with a slow differential sine at the pins
 tran 50p {stop} 0 50p
 let gate_diff = v(xgm.gatep) - v(xgm.gaten)
 let drain_diff = @n.xgm.xmp.nsg13_lv_nmos[ids] - @n.xgm.xmn.nsg13_lv_nmos[ids]
@@ -116,7 +116,7 @@ def stages(gm_terms, if_terms, params):
     if_amplitude = intercept_amplitude(if_a1, if_a3) / pin_to_if_input
     total = cascade([gm_amplitude, if_amplitude])
 
-    # the quad clips once a pair's RF current peak reaches its tail current
+    # find where a pair's RF current peak reaches its tail current and the quad clips
     pair_current_per_volt = params["gm_s"] * gate_over_pin * params["transfer"] / 2
     clip_amplitude = params["tail_current_a"] / pair_current_per_volt
     return {

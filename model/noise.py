@@ -59,6 +59,9 @@ vgn gn 0 dc 0.8
 """
 
 NOISE_CONTROL = """
+* tap merge for the shared-tail comparison, open until altered
+rmerge itailp itailn 1e12 noisy=0
+
 .control
 * freeze the LO at its peak
 op
@@ -66,10 +69,12 @@ let common = v(vbqg)
 set common = "$&common"
 let high = common + {half_gate}
 let low = common - {half_gate}
-alter vgp dc = $&high
-alter vgn dc = $&low
+set high = "$&high"
+set low = "$&low"
+alter vgp dc = $high
+alter vgn dc = $low
 
-* pin voltage and transfer at the RF
+* read the pin voltage and the transfer at the RF
 * The quad current is the secondary current in phase with the switch-node
 * voltage, because the drawn quad's devices cannot be probed by name.
 ac lin 1 {rf_hz} {rf_hz}
@@ -83,21 +88,28 @@ let deck_transfer = inphase / mag(gmp - gmn)
 echo "pin_over_emf = $&pin_over_emf"
 echo "deck_transfer = $&deck_transfer"
 
-* RF noise in the on switches' drain current, LO peak
+* read the RF noise in the on switches' drain current, LO peak
 * The IF filter loads the quad drains alike for every source, so the ratios hold.
 set filetype=ascii
 noise v(op,on) vrfp lin 1 {rf_hz} {rf_hz} 1
 write noise_rf.raw
 
-* IF noise, LO peak
+* read the IF noise at the LO peak
 noise v(ifp,ifn) vrfp lin 1 {if_hz} {if_hz} 1
 write noise_on.raw
 
-* IF noise, quad balanced
+* read the IF noise with the quad balanced
 alter vgp dc = $common
 alter vgn dc = $common
 noise v(ifp,ifn) vrfp lin 1 {if_hz} {if_hz} 1
 write noise_balanced.raw
+
+* read the IF noise at the LO peak with the taps merged into one tail
+alter vgp dc = $high
+alter vgn dc = $low
+alter rmerge = 0.01
+noise v(ifp,ifn) vrfp lin 1 {if_hz} {if_hz} 1
+write noise_merged.raw
 echo "gate_common_v = $common"
 .endc
 """
@@ -223,6 +235,13 @@ def on_state_weights(window):
     return (1 - window) ** 2 / 2, math.cos(math.pi * window / 2) ** 2 / 2
 
 
+def tap_rejection_db(split, merged):
+    """How far the split tap keeps the on-state switch noise below one shared tail."""
+    if not (split > 0 and merged > 0 and math.isfinite(split) and math.isfinite(merged)):
+        raise ModelError(f"on-state switch noise of {split} split and {merged} merged is unusable")
+    return 10 * math.log10(merged / split)
+
+
 def source_power_if(conversion_gain, pin_over_emf):
     """Output noise of the 100 ohm source at 290 K, both sidebands."""
     if not (conversion_gain > 0 and 0 < pin_over_emf <= 1.5):
@@ -240,10 +259,10 @@ def noise_figure_db(terms):
 
 
 def terms_from_runs(rf, on, balanced, params, echoed, temp_c):
-    """Noise factor terms from the three noise runs and the gain figures."""
+    """Noise factor terms from the RF, on-state and balanced runs and the gain figures."""
     rf_found, on_found, balanced_found = totals(rf), totals(on), totals(balanced)
 
-    # RF terms against the source, both at 290 K
+    # weigh the RF terms against the source, both at 290 K
     source_rf = (group_power(rf_found, "rrfp") + group_power(rf_found, "rrfn")) * REFERENCE_K / (temp_c + 273.15)
     if not source_rf > 0:
         raise ModelError("the source resistors make no noise in the RF run")
@@ -254,7 +273,7 @@ def terms_from_runs(rf, on, balanced, params, echoed, temp_c):
         "bias": group_power(rf_found, "xbias", least=2) / source_rf,
     }
 
-    # IF terms against the source seen through the conversion gain
+    # weigh the IF terms against the source seen through the conversion gain
     source_if = source_power_if(params["conversion_gain"], echoed["pin_over_emf"])
     window = noise_window(overlap_fraction(params["overdrive_v"], params["gate_amplitude_v"]))
     ifamp = group_power(on_found, "xifamp", least=4) + group_power(on_found, "xcmfb")
@@ -279,7 +298,7 @@ def estimate(corner, params):
     control = (NOISE_CONTROL.replace("{half_gate}", f"{half_gate:.6g}").replace("{rf_hz}", f"{RF_HZ:.6g}")
                .replace("{if_hz}", f"{IF_HZ:.6g}"))
     # clear old results
-    raws = [os.path.join(corner.folder, f"noise_{name}.raw") for name in ("rf", "on", "balanced")]
+    raws = [os.path.join(corner.folder, f"noise_{name}.raw") for name in ("rf", "on", "balanced", "merged")]
     for path in raws:
         if os.path.exists(path):
             os.remove(path)
@@ -288,13 +307,16 @@ def estimate(corner, params):
                             top=False)
     check_op(corner, "noise")
     runs = [read_raw(path) for path in raws]
-    terms, window = terms_from_runs(*runs, params, echoed, corner.temp)
+    terms, window = terms_from_runs(*runs[:3], params, echoed, corner.temp)
+    rejection = tap_rejection_db(group_power(totals(runs[1]), "xquad", least=4),
+                                 group_power(totals(runs[3]), "xquad", least=4))
     factor, figure = noise_figure_db(terms)
 
-    # ngspice has no periodic noise analysis, so every figure here is an estimate
+    # Mark every figure as an estimate, because ngspice has no periodic noise analysis.
     figures = {f"noise_{name}": value for name, value in terms.items()}
     figures.update({"noise_overlap_fraction": overlap_fraction(params["overdrive_v"], params["gate_amplitude_v"]),
                     "noise_window": window, "noise_pin_over_emf": echoed["pin_over_emf"],
-                    "noise_deck_transfer": echoed["deck_transfer"], "noise_factor_total": factor,
+                    "noise_deck_transfer": echoed["deck_transfer"], "noise_tap_rejection_db": rejection,
+                    "noise_factor_total": factor,
                     "nf_dsb_db": figure, "nf_dsb_is_estimate": 1.0})
     return figures

@@ -279,3 +279,11 @@ def test_failed_operating_point_fails(tmp_path):
         noise.check_op(Folder(tmp_path), "noise")
     with pytest.raises(ModelError):
         noise.check_op(Folder(tmp_path), "absent")
+
+
+def test_tap_rejection():
+    print("on-state switch noise of 1e-18 split against 1e-15 merged is 30 dB")
+    assert noise.tap_rejection_db(1e-18, 1e-15) == pytest.approx(30.0)
+    assert noise.tap_rejection_db(1e-15, 1e-18) == pytest.approx(-30.0)
+    with pytest.raises(ModelError):
+        noise.tap_rejection_db(0.0, 1e-15)
