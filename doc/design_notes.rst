@@ -104,6 +104,42 @@ LO buffer gain below its budget at slow
    serves, is met. The lobuf_gain row stays in signoff/pending with these
    figures.
 
+   A fourth attempt met the gain row but not the transfer row. In a
+   buffer-only sweep, a positive-TC rsil share of the sense resistance
+   raised the slow gain by about 1 % and the hot margin by about 5 mV,
+   because the sense resistors set only about a third of the current, so
+   it was dropped. What did help was a wider pair at a lower current
+   density, with more current in a smaller load, and a larger input MIM.
+   At 0.45 pF, the gate plus its Miller load took 16 % of the LO from the
+   2.6 pF input MIM. The version that was tried had these sizes:
+
+   * pair 192 um (96 fingers of 2 um in four segments of 24 per side),
+     with the replica kept at two fingers
+   * loads of about 210 ohm (rppd, 7 um by 5.4 um)
+   * sense resistors of about 17.8 kohm (rppd, 0.5 um by 34 um)
+   * input MIMs of 50 um (3.7 pF)
+
+   Its results on the drawn and extracted cell were:
+
+   =============================================  ======  ======  ======
+   Figure                                         tt      slow    fast
+   =============================================  ======  ======  ======
+   lobuf_gain                                     2.712   2.538   2.870
+   lobufsat margin, merged fingers (V)            0.101   0.148   0.061
+   convert gain (dB)                              12.13   11.21   11.81
+   convert xfmr_ratio                             0.782   0.597   0.808
+   lodrop drop (dB)                               0.53    0.33    0.94
+   =============================================  ======  ======  ======
+
+   The margin at ff, 1.08 V, 85 C read 0.031 V, and the supply power at tt
+   was 10.80 mW. DRC was clean and LVS matched. The drain wiring of the
+   longer row added 25 fF for each drain. The larger LO at the quad gates
+   lowered the convert transfer at slow from 0.604 to 0.597, below the 0.6
+   of the xfmr_ratio row. On the same circuit with the convert LO cut to
+   182 mV, the transfer read 0.603. The gain budget of 2.5 at slow and the
+   transfer row cannot both hold with today's transformer tuning, so the
+   netlist keeps the third attempt's circuit with 7.9 kohm sense resistors.
+
 IF amplifier and common-mode loop
 ---------------------------------
 
@@ -288,9 +324,14 @@ Merged fingers read the LO buffer differently
    buffer they do not: the lobufsat bench reads a large-signal gain of 2.73
    merged against 2.52 finger by finger at fast, and the saturation margin at
    ff, 1.08 V, 85 C falls from 0.040 V to 0.0003 V (7.4 kohm sense
-   resistors, commit c51534c). The cause has not been
-   found yet. The merged reading is the lower margin and the row is judged on
-   it, so the case stays listed in signoff/pending.
+   resistors, commit c51534c). The cause is in the kit's PSP model. At ss
+   and -40 C, one device of 80 um with ng = 40 reads 65 fF of gate and
+   38 fF of drain capacitance, while forty 2 um devices of ng = 1 with the
+   same diffusion areas read 96 and 54 fF. The DC current is the same. The
+   merged buffer therefore has the lighter drain and the higher gain (2.445
+   against 2.318 in the lobuf_gain bench at slow), and the larger drain
+   swing lowers the margin. The merged reading is the lower margin and the
+   row is judged on it, so the case stays listed in signoff/pending.
 
 Per-finger extraction doubled the CPU time
    Magic extracts every finger of the drawn cells as its own device (26 in
