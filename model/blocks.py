@@ -45,13 +45,18 @@ def check_op(corner, name):
 
 
 def quad_devices(corner):
-    """Names of the switch devices in the simulated quad netlist."""
+    """Names of the switch devices in the simulated quad netlist, and the two that share sp, by gate."""
     with open(corner.netlist) as handle:
         _, lines = gain.subckt_lines(handle.read(), "okemira_quad")
-    devices = [words[0] for words in lines if len(words) > 5 and words[5] == "sg13_lv_nmos"]
+    devices = [words for words in lines if len(words) > 5 and words[5] == "sg13_lv_nmos"]
     if len(devices) != 4:
         raise ModelError(f"the quad netlist holds {len(devices)} switch devices, expected 4 merged ones")
-    return devices
+
+    # the extraction may swap drain and source, so look for sp on either side
+    pair = {words[2]: words[0] for words in devices if "sp" in (words[1], words[3])}
+    if sorted(pair) != ["gn", "gp"]:
+        raise ModelError(f"the devices on sp have gates {sorted(pair)}, expected gn and gp")
+    return [words[0] for words in devices], pair
 
 
 def gate_over_pin(corner):
@@ -101,7 +106,7 @@ def probed_top():
 
 def network(corner, offsets=GATE_OFFSETS_V):
     """Operating point, frozen-phase port loads at 2.45 GHz and IF loads at 2 MHz."""
-    devices = quad_devices(corner)
+    devices, pair = quad_devices(corner)
     names = ["gm_p", "gm_n"]
     lines = [probed_top(), IDLE_SOURCES.format(vdd=corner.vdd),
              "rload ifp ifn 10k", "cload ifp ifn 1p",
@@ -129,6 +134,9 @@ def network(corner, offsets=GATE_OFFSETS_V):
             f"let gm_{number} = @n.xgm.xmp.nsg13_lv_nmos[gm]", f'echo "gm_{number} = $&gm_{number}"',
             f"let quad_{number} = " + " + ".join(f"@n.xquad.{device}.nsg13_lv_nmos[ids]" for device in devices),
             f'echo "quad_{number} = $&quad_{number}"',
+            f"let steer_{number} = (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) - abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))"
+            f" / (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) + abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))",
+            f'echo "steer_{number} = $&steer_{number}"',
             "ac lin 1 2.45g 2.45g",
             "let vsec = v(sp) - v(sn)", "let vpri = v(dp) - v(dn)", "let vtap = v(itailp) - v(itailn)",
             "let ysec = (2e-3 - i(vprobesp) + i(vprobesn)) / vsec",
@@ -150,7 +158,7 @@ def network(corner, offsets=GATE_OFFSETS_V):
             f'echo "zdrain_re_{number} = $&zdrain_re_{number}"', f'echo "zdrain_im_{number} = $&zdrain_im_{number}"',
             f'echo "ifgain_{number} = $&ifgain_{number}"',
         ]
-        names += [f"offset_{number}", f"gm_{number}", f"quad_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
+        names += [f"offset_{number}", f"gm_{number}", f"quad_{number}", f"steer_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
     lines.append(".endc")
     figures = simulate(corner, "network", "\n".join(lines), names, top=False)
     check_op(corner, "network")
@@ -164,6 +172,7 @@ def network(corner, offsets=GATE_OFFSETS_V):
         "ytap": np.array([complex(figures[f"ytap_re_{k}"], figures[f"ytap_im_{k}"]) for k in range(count)]),
         "ydrain": np.array([1 / complex(figures[f"zdrain_re_{k}"], figures[f"zdrain_im_{k}"]) for k in range(count)]),
         "if_gain": np.array([figures[f"ifgain_{k}"] for k in range(count)]),
+        "steer": np.array([figures[f"steer_{k}"] for k in range(count)]),
     }
     if abs(table["offset_v"][0]) > 1e-3 or np.any(np.diff(table["offset_v"]) <= 0):
         raise ModelError(f"the frozen gate offsets came out as {np.round(table['offset_v'], 4).tolist()} V")

@@ -86,10 +86,10 @@ def overlap_factor(gate_peak_single_ended_v, overdrive_v):
     return max(math.cos(math.pi / 2 * overlap), min(linear, math.pi / 20))
 
 
-def averaged_conductance(gate_offsets_v, conductance, gate_peak_v, points=720):
-    """Load of a switch pair averaged over one LO cycle of a sinusoidal gate drive, from its frozen-phase values."""
+def quarter_cycle(gate_offsets_v, values, gate_peak_v, points):
+    """Phases of a quarter LO cycle and a frozen-phase table read at each, for a sinusoidal gate drive."""
     offsets = np.abs(np.asarray(gate_offsets_v, dtype=float))
-    values = np.asarray(conductance)
+    values = np.asarray(values)
     order = np.argsort(offsets)
     offsets, values = offsets[order], values[order]
     if len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
@@ -102,8 +102,26 @@ def averaged_conductance(gate_offsets_v, conductance, gate_peak_v, points=720):
     phase = (np.arange(points) + 0.5) * (math.pi / 2) / points
     gate = gate_peak_v * np.cos(phase)
     if np.iscomplexobj(values):
-        return complex(np.mean(np.interp(gate, offsets, values.real)) + 1j * np.mean(np.interp(gate, offsets, values.imag)))
-    return float(np.mean(np.interp(gate, offsets, values)))
+        return phase, np.interp(gate, offsets, values.real) + 1j * np.interp(gate, offsets, values.imag)
+    return phase, np.interp(gate, offsets, values)
+
+
+def averaged_conductance(gate_offsets_v, conductance, gate_peak_v, points=720):
+    """Load of a switch pair averaged over one LO cycle of a sinusoidal gate drive, from its frozen-phase values."""
+    _, values = quarter_cycle(gate_offsets_v, conductance, gate_peak_v, points)
+    mean = np.mean(values)
+    return complex(mean) if np.iscomplexobj(values) else float(mean)
+
+
+def steering_factor(gate_offsets_v, steering, gate_peak_v, points=720):
+    """Fundamental of a pair's current split under a sinusoidal gate drive, 1 for an ideal switch, on top of 2/pi.
+
+    The steering is (I1 - I2) / (I1 + I2) of one pair at each frozen gate offset.
+    """
+    phase, values = quarter_cycle(gate_offsets_v, steering, gate_peak_v, points)
+    if np.iscomplexobj(values) or np.any(np.abs(values) > 1 + 1e-9):
+        raise ModelError("a pair's current split must be real and within -1 to 1")
+    return float(np.mean(values * np.cos(phase)) * math.pi / 2)
 
 
 def transfer(network, mims, primary_load, secondary_load, tap_load, switch_conductance, frequency=RF_HZ):
@@ -195,15 +213,9 @@ def transfer(network, mims, primary_load, secondary_load, tap_load, switch_condu
     return float(abs(switch_conductance * secondary / 2))
 
 
-def quad_factor(gate_peak_single_ended_v, overdrive_v):
-    """IF current over switched RF current of the quad, (2/pi) times the overlap factor."""
-    return 2 / math.pi * overlap_factor(gate_peak_single_ended_v, overdrive_v)
-
-
-def conversion_gain(gate_over_pin, gm_s, transfer_ratio, gate_peak_single_ended_v, overdrive_v, r_load_ohm, if_gain):
+def conversion_gain(gate_over_pin, gm_s, transfer_ratio, switching_factor, r_load_ohm, if_gain):
     """Differential IF output over differential RF pin voltage."""
-    return (gate_over_pin * gm_s * transfer_ratio * quad_factor(gate_peak_single_ended_v, overdrive_v)
-            * r_load_ohm * if_gain)
+    return gate_over_pin * gm_s * transfer_ratio * 2 / math.pi * switching_factor * r_load_ohm * if_gain
 
 
 def db(ratio):

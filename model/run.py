@@ -32,6 +32,12 @@ def chain(table, transformer, mims, gate_over_pin, gate_peak_v):
     if not (secondary.real > 0 and abs(drain) > 0):
         raise ModelError(f"the switch load {secondary:.4g} S or the drain load {drain:.4g} S has no conductance")
 
+    # The gain takes the quad's switching factor from one pair's own current
+    # split at each frozen phase. The switches run near moderate inversion and
+    # steer over about 0.2 V of gate offset, where the overlap factor of the
+    # paper, which counts a pair as steered past a fifth of its overdrive, reads
+    # 0.999 at every LO amplitude and misses the gain lost at a small LO.
+    steering = gain.steering_factor(offsets, table["steer"], gate_peak_v)
     ratio = gain.transfer(transformer, mims, primary, secondary, tap, secondary.real)
     factors = {
         "gate_over_pin": gate_over_pin,
@@ -40,6 +46,7 @@ def chain(table, transformer, mims, gate_over_pin, gate_peak_v):
         "gate_amplitude_v": gate_peak_v,
         "overdrive_v": table["overdrive_v"],
         "overlap_factor": gain.overlap_factor(gate_peak_v / 2, table["overdrive_v"]),
+        "steering_factor": steering,
         "r_load_ohm": 1 / abs(drain),
         "if_gain": if_gain,
         "switch_load_ohm": 2 / secondary.real,
@@ -47,7 +54,7 @@ def chain(table, transformer, mims, gate_over_pin, gate_peak_v):
         "secondary_cap_ff": secondary.imag / (2 * math.pi * gain.RF_HZ) * 1e15,
     }
     factors["conversion_gain"] = gain.conversion_gain(
-        gate_over_pin, table["gm_s"], ratio, gate_peak_v / 2, table["overdrive_v"], factors["r_load_ohm"], if_gain)
+        gate_over_pin, table["gm_s"], ratio, steering, factors["r_load_ohm"], if_gain)
     return factors
 
 
@@ -88,7 +95,7 @@ def main():
         # split both gains at the quad current (both sides of the secondary)
         figures["model_upstream_ms"] = main["gate_over_pin"] * main["gm_ms"] * main["transfer"]
         figures["transistor_upstream_ms"] = transistors["upstream_ms"]
-        figures["model_downstream_ohm"] = (2 / math.pi * main["overlap_factor"] * main["r_load_ohm"]
+        figures["model_downstream_ohm"] = (2 / math.pi * main["steering_factor"] * main["r_load_ohm"]
                                            * main["if_gain"])
         figures["transistor_downstream_ohm"] = transistors["downstream_ohm"]
         figures["tail_current_ma"] = table["tail_current_a"] * 1e3

@@ -13,7 +13,7 @@ from model.spice import Corner, ModelError
 PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(PROJECT, "build", "model_sweep")
 MODEL_LO_V = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
-TRANSISTOR_LO_V = [0.05, 0.1, 0.2, 0.3, 0.4]
+TRANSISTOR_LO_V = [0.05, 0.1, 0.15, 0.2, 0.3]
 RF_DBM = list(range(-40, -7, 2))
 CELLS = ["okemira_gm", "okemira_xfmr", "okemira_quad", "okemira_lobuf", "okemira_ifamp", "okemira_cmfb",
          "okemira_bias"]
@@ -52,11 +52,12 @@ def bench():
         chains[lo_v] = run.chain(table, transformer, mims, gate_over_pin, gate_peak)
         factors = chains[lo_v]
         rows.append([lo_v * 1e3, gain.db(factors["conversion_gain"]), gate_peak, factors["overlap_factor"],
-                     factors["transfer"], factors["switch_load_ohm"], factors["r_load_ohm"]])
+                     factors["steering_factor"], factors["transfer"], factors["switch_load_ohm"],
+                     factors["r_load_ohm"]])
     os.makedirs(OUTPUT, exist_ok=True)
     write_csv(os.path.join(OUTPUT, f"model_vs_lo_{corner.name}.csv"),
-              ["lo_mv", "model_gain_db", "gate_amplitude_v", "overlap_factor", "transfer", "switch_load_ohm",
-               "r_load_ohm"], rows)
+              ["lo_mv", "model_gain_db", "gate_amplitude_v", "overlap_factor", "steering_factor", "transfer",
+               "switch_load_ohm", "r_load_ohm"], rows)
 
     # sweep the RF power at 200 mV LO, with the linearity part's third-order terms
     main = chains[0.2]

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 import pytest
-from scipy import special
+from scipy import integrate, special
 
 from model import gain
 from model.spice import ModelError, parse_figures, read_columns
@@ -100,7 +100,7 @@ def test_averaged_conductance_refuses_a_short_table():
 def test_overlap_factor_tends_to_one_at_large_lo():
     assert gain.overlap_factor(1.0, 0.08) == pytest.approx(math.sqrt(1 - 0.008 ** 2), rel=1e-12)
     assert gain.overlap_factor(100.0, 0.08) == pytest.approx(1.0, abs=1e-8)
-    assert gain.quad_factor(100.0, 0.08) == pytest.approx(2 / math.pi, rel=1e-8)
+    assert 2 / math.pi * gain.overlap_factor(100.0, 0.08) == pytest.approx(2 / math.pi, rel=1e-8)
 
 
 def test_overlap_factor_matches_the_closed_form():
@@ -200,9 +200,42 @@ def test_spice_numbers():
             gain.spice_number(text)
 
 
+def pair_steering(offset):
+    """Current split (I1 - I2) / (I1 + I2) of a square-law pair at a differential gate offset."""
+    offset = np.clip(offset, -math.sqrt(2) * OVERDRIVE, math.sqrt(2) * OVERDRIVE)
+    return offset / (2 * OVERDRIVE ** 2) * np.sqrt(4 * OVERDRIVE ** 2 - offset ** 2)
+
+
+def test_steering_factor_of_ideal_and_linear_pairs():
+    offsets = np.array([0.0, 1e-6, 0.5, 1.0])
+    assert gain.steering_factor(offsets, [0.0, 1.0, 1.0, 1.0], 0.3) == pytest.approx(1.0, abs=1e-5)
+
+    # a pair that never steers fully gives (pi/4) A / a for a split of offset / a
+    offsets = np.linspace(0, 0.4, 9)
+    assert gain.steering_factor(offsets, offsets / 0.5, 0.3) == pytest.approx(0.3 / 0.5 * math.pi / 4, rel=1e-5)
+
+
+@pytest.mark.parametrize("peak_over_overdrive", [0.5, 1.4, 4.0])
+def test_steering_factor_of_a_square_law_pair(peak_over_overdrive):
+    peak = peak_over_overdrive * OVERDRIVE
+    offsets = np.linspace(0, 1.05 * peak, 4001)
+    expected = integrate.quad(lambda phase: pair_steering(peak * math.cos(phase)) * math.cos(phase), 0, math.pi / 2,
+                              points=[math.acos(min(1.0, math.sqrt(2) * OVERDRIVE / peak))])[0]
+    result = gain.steering_factor(offsets, pair_steering(offsets), peak)
+    print(f"peak {peak_over_overdrive} Vov: steering factor {result:.5f} against {expected:.5f}")
+    assert result == pytest.approx(expected, rel=2e-4)
+
+
+def test_steering_factor_refuses_a_split_past_one():
+    with pytest.raises(ModelError):
+        gain.steering_factor([0.0, 0.1, 0.4], [0.0, 1.2, 1.0], 0.3)
+    with pytest.raises(ModelError):
+        gain.steering_factor([0.0, 0.1], [0.0, 1.0], 0.3)
+
+
 def test_conversion_gain_is_the_product_of_its_factors():
-    result = gain.conversion_gain(0.95, 12e-3, 0.75, 100.0, 0.08, 450, 1.7)
-    assert result == pytest.approx(0.95 * 12e-3 * 0.75 * 2 / math.pi * 450 * 1.7, rel=1e-6)
+    result = gain.conversion_gain(0.95, 12e-3, 0.75, 0.97, 450, 1.7)
+    assert result == pytest.approx(0.95 * 12e-3 * 0.75 * 2 / math.pi * 0.97 * 450 * 1.7, rel=1e-6)
     assert gain.db(result) == pytest.approx(20 * math.log10(result))
     with pytest.raises(ModelError):
         gain.db(0.0)
