@@ -119,6 +119,7 @@ def drive(corners, jobs):
         status = status or result.returncode
 
         # read the transistors' gain from each convert run
+        # The supply only scales the power figure, which the table leaves out.
         rows = []
         for lo_v in TRANSISTOR_LO_V:
             name = f"convert_lo{round(lo_v * 1e3)}"
