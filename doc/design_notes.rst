@@ -330,8 +330,16 @@ Merged fingers read the LO buffer differently
    same diffusion areas read 96 and 54 fF. The DC current is the same. The
    merged buffer therefore has the lighter drain and the higher gain (2.445
    against 2.318 in the lobuf_gain bench at slow), and the larger drain
-   swing lowers the margin. The merged reading is the lower margin and the
-   row is judged on it, so the case stays listed in signoff/pending.
+   swing lowers the margin. The kit's parameter file sets the outer fringe
+   capacitance as cfrw = 2e-16/ng, so a lone finger carries the fringe of a
+   whole device. The drawn pair is four kit cells of ten fingers each, and
+   four devices of ng = 10 read 38.5 fF of drain capacitance at tt against
+   37.3 fF for one device of ng = 40 and 53.1 fF for forty lone fingers, so
+   the merged netlist is the one that matches the drawn cells. The finger
+   by finger netlist is the one that signoff extracts for signoff/lobuf.toml,
+   so the buffer's gain row there is judged on the heavier load, and the
+   whole mixer's margin rows on the merged netlist, where the drain swing is
+   larger. Each view is judged where it is the worse one.
 
 Per-finger extraction doubled the CPU time
    Magic extracts every finger of the drawn cells as its own device (26 in
