@@ -337,9 +337,8 @@ Merged fingers read the LO buffer differently
    37.3 fF for one device of ng = 40 and 53.1 fF for forty lone fingers, so
    the merged netlist is the one that matches the drawn cells. The finger
    by finger netlist is the one that signoff extracts for signoff/lobuf.toml,
-   so the buffer's gain row there is judged on the heavier load, and the
-   whole mixer's margin rows on the merged netlist, where the drain swing is
-   larger. Each view is judged where it is the worse one.
+   so the buffer's own gain row is judged on the heavier load. The whole
+   mixer's rows are judged on the merged netlist.
 
 Per-finger extraction doubled the CPU time
    Magic extracts every finger of the drawn cells as its own device (26 in
