@@ -4,21 +4,11 @@ import math
 import resource
 import sys
 
-from model import blocks, gain
+from model import blocks, gain, linearity, noise
 from model.spice import Corner, ModelError
 
 LO_PEAKS_V = (0.15, 0.2, 0.3)
 MAIN_LO_V = 0.2
-
-
-def optional(name):
-    """Import a model part that may not be written yet."""
-    try:
-        return __import__(f"model.{name}", fromlist=[name])
-    except ModuleNotFoundError as error:
-        if error.name != f"model.{name}":
-            raise
-        return None
 
 
 def chain(table, transformer, mims, gate_over_pin, gate_peak_v):
@@ -105,12 +95,8 @@ def main():
         params = {name: value for name, value in main.items() if name != "gm_ms"}
         params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"],
                        "switch_gm_s": table["switch_gm_s"]})
-        noise = optional("noise")
-        if noise is not None:
-            report(noise.estimate(corner, params))
-        linearity = optional("linearity")
-        if linearity is not None:
-            report(linearity.iip3(corner, params))
+        report(noise.estimate(corner, params))
+        report(linearity.iip3(corner, params))
 
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report({"model_cpu_s": usage.ru_utime + usage.ru_stime})
