@@ -355,3 +355,29 @@ Quad wiring fault lost once the quad was drawn
    gates of one pair in the schematic and in the layout script alike, so the
    layout still matches and the convert gain falls to -49.9 dB at tt.
 
+
+Model
+-----
+
+Overlap factor reads the quad as ideal
+   The overlap factor of Analysis of Current-Commutating Passive and Active
+   Mixers for mmWave Applications, section II.C, counts a switch pair as
+   fully steered once its gate difference passes a fifth of the equilibrium
+   overdrive. With 70 to 107 mV of overdrive and 0.45 to 0.54 V of gate
+   swing it reads 0.999 at every corner and every LO amplitude, and a model
+   built on it read 0.32 dB high at 200 mV LO, 2.1 dB high at 100 mV and
+   7.2 dB high at 50 mV on the tt sweep of the convert bench. The switches
+   run near moderate inversion and need about 0.2 V of gate offset to steer
+   fully. The model now takes the switching factor from one pair's own
+   current split at each frozen gate offset of its block run (the
+   fundamental of (I1 - I2)/(I1 + I2) over the measured gate swing), 0.963
+   to 0.979 over the corners, and prints the paper's factor beside it. The
+   model then agrees with the transistors within 0.12 dB at the three
+   corners (model runs of commit f85ef8e).
+
+Gate-bias slip caught only as a noise figure
+   The planted fault that swaps the width and length of the transconductor's
+   gate bias resistors leaves 16.5 ohm from each gate to vbgm. The gain
+   falls by about 4 dB, which the model follows, so the agreement row
+   cannot catch it. The noise estimate reads 24.7 dB at tt against the
+   15 dB limit, and the fault is aimed at that row.
