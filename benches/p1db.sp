@@ -5,9 +5,12 @@ Okemira input 1 dB compression
 * supply
 vdd vdd 0 {vdd}
 
-* RF amplitude steps per side: -30 -20 -16 -14 -12 -10 dBm, each 0.55 us after the first 0.6 us
-vamp amp 0 pwl(0 7.0711m 0.600u 7.0711m 0.601u 22.3607m 1.150u 22.3607m 1.151u 35.4393m
-+ 1.700u 35.4393m 1.701u 44.6154m 2.250u 44.6154m 2.251u 56.1675m 2.800u 56.1675m 2.801u 70.7107m 3.350u 70.7107m)
+* RF amplitude steps per side: -30 -16 -13 -10 dBm, each 0.55 us after the first 0.6 us
+* The compression knee lies between -13 and -10 dBm at every corner, so three
+* steps above the reference level are enough, and a chord between steps on
+* the convex gain-loss curve reads the compression point low, never high.
+vamp amp 0 pwl(0 7.0711m 0.600u 7.0711m 0.601u 35.4393m 1.150u 35.4393m 1.151u 50.0596m
++ 1.700u 50.0596m 1.701u 70.7107m 2.250u 70.7107m)
 
 * RF source from 100 ohm differential
 brfp rfsp 0 v = v(amp) * sin(2 * pi * 2.45e9 * time)
@@ -28,7 +31,7 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
-.tran 10p 3.35u 0 10p
+.tran 10p 2.25u 0 10p
 
 .control
 run

@@ -9,7 +9,7 @@ import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6
-LEVELS_DBM = [-30, -20, -16, -14, -12, -10]
+LEVELS_DBM = [-30, -16, -13, -10]
 FIRST_WINDOW_S = 0.1e-6
 STEP_START_S = 0.6e-6
 STEP_S = 0.55e-6
