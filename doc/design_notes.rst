@@ -137,8 +137,13 @@ LO buffer gain below its budget at slow
    lowered the convert transfer at slow from 0.604 to 0.597, below the 0.6
    of the xfmr_ratio row. On the same circuit with the convert LO cut to
    182 mV, the transfer read 0.603. The gain budget of 2.5 at slow and the
-   transfer row cannot both hold with today's transformer tuning, so the
-   netlist keeps the third attempt's circuit with 7.9 kohm sense resistors.
+   transfer row could not both hold with the transformer tuning of that
+   time.
+
+   The netlist now has this buffer, and the transformer was retuned for it
+   (see Transfer at slow with the wide LO buffer). The lobuf_gain row reads
+   2.712, 2.538 and 2.870 at tt, slow and fast, and the convert transfer at
+   slow reads 0.610.
 
 IF amplifier and common-mode loop
 ---------------------------------
@@ -226,11 +231,56 @@ Transfer at slow on the extracted quad
    slow .ac transfer at 0.672 and the fast peak at 2.60 GHz; the primary at
    22.5 um with the secondary at 13.5 um gave 0.620 at slow with the fast
    peak at 2.60 GHz. With the fingers of the drawn cells merged for
-   simulation, that setting put the fast peak at 2.61 GHz, so the primary is
-   now 22.6 um: 0.604 at slow and the fast peak at 2.60 GHz in the CI run of
-   commit 5592043. The corners span 0.24 GHz of peak frequency, mostly from
-   the MIM cases, so the slow transfer and the fast peak bound leave no room
-   to spare.
+   simulation, that setting put the fast peak at 2.61 GHz, so the primary
+   went to 22.6 um: 0.604 at slow and the fast peak at 2.60 GHz in the CI run
+   of commit 5592043. The corners span 0.24 GHz of peak frequency, mostly
+   from the MIM cases, so the slow transfer and the fast peak bound leave no
+   room to spare.
+
+Transfer at slow with the wide LO buffer
+   The wide LO buffer puts more LO on the quad gates at slow, and the switch
+   load that results lowered the convert transfer there from 0.604 to 0.597.
+   Moving both tunings up together cannot recover it, because the fast peak
+   already sits at the 2.6 GHz bound. A smaller primary with a larger
+   secondary staggers the two tunings and gives a broader response, which
+   raises the slow transfer at 2.45 GHz for the same fast peak. Along the
+   line where xfmr_sweep reads the fast peak at 2.60 GHz, and a 1 MHz sweep
+   puts it at 2.599 to 2.600 GHz, the slow .ac transfer read as follows,
+   with the MIM size edited in the extracted quad:
+
+   =========================  ==========  ===============
+   Primary, secondary (um)    slow .ac    slow convert
+   =========================  ==========  ===============
+   22.6, 13.5                 0.674       0.597
+   22.0, 15.0                 0.680
+   21.3, 16.4                 0.683       0.610
+   21.1, 16.8                 0.681
+   20.5, 18.0                 0.667
+   =========================  ==========  ===============
+
+   The primary is now 21.3 um and the secondary 16.4 um. The transient
+   transfer gains about one and a half times what the .ac figure gains. Note
+   that 21.5 and 15.9 um read 0.616 in convert at slow and still read 2.60
+   GHz in xfmr_sweep, but the 1 MHz sweep puts that fast peak at 2.605 GHz,
+   so it was not taken. The larger secondary adds 0.5 fF across the switch
+   nodes and 1 fF from each to ground in the extracted quad, which the
+   figures include. On the merged extraction the results are (run folder
+   build/trial_tune/final):
+
+   =============================================  ======  ======  ======
+   Figure                                         tt      slow    fast
+   =============================================  ======  ======  ======
+   convert gain (dB)                              12.09   11.28   11.73
+   convert xfmr_ratio                             0.788   0.610   0.807
+   xfmr_sweep xfmr_ac_ratio                       0.827   0.682   0.826
+   xfmr_sweep peak_ghz                            2.47    2.36    2.60
+   lodrop drop (dB)                               0.50    0.36    0.89
+   lobufsat margin (V)                            0.101   0.148   0.061
+   quad_factor                                    0.546   0.552   0.543
+   =============================================  ======  ======  ======
+
+   The lobufsat margin at ff, 1.08 V, 85 C reads 0.031 V, gm reads 12.00,
+   12.09 and 12.35 mS, and the supply power at tt is 10.80 mW.
 
 Dummy fingers cost simulation time
    Magic extracts every finger as its own device. Full three-finger dummies

@@ -10,6 +10,6 @@ xmb1 op gn sn vss sg13_lv_nmos w=30u l=0.13u ng=6 $ same as xma1
 xmb2 on gp sn vss sg13_lv_nmos w=30u l=0.13u ng=6 $ same as xma1
 
 * secondary tuning
-xcsec sp sn cap_cmim w=13.5u l=13.5u $ 0.27 pF, tuned with the primary and the switch-node capacitance for the most quad current at 2.45 GHz
+xcsec sp sn cap_cmim w=16.4u l=16.4u $ 0.40 pF, larger than a matched tuning with the primary smaller, for a broader response over the MIM corners
 
 .ends okemira_quad

@@ -8,14 +8,14 @@ import os
 import pya
 
 # row and device sizes
-SEGMENT_W, SEGMENT_NG, L = "20u", "10", "0.13u"
+SEGMENT_W, SEGMENT_NG, L = "48u", "24", "0.13u"
 REPLICA_W, REPLICA_NG = "4u", "2"
 FINGER = 2.0  # finger width, the row's Activ height (um)
 GAP = 0.8  # Activ gap between segments
 STRIP0, STRIP_PITCH = 0.15, 0.51  # first contact strip centre and strip pitch
-LOAD_W, LOAD_L = 2.0, 5.2  # one half of a load resistor
+LOAD_W, LOAD_L = 3.5, 5.4  # one half of a load resistor
 BIAS_W = 0.5
-MIM = 42.0
+MIM, MIM_IN = 42.0, 50.0  # output and input MIM sides
 
 # segments A B B A | replica | A B B A put xmp (A) and xmn (B) on the replica's centre line
 PAIR = {"A": ("gatep", "drainp"), "B": ("gaten", "drainn")}
@@ -178,7 +178,7 @@ pin("vss", "Metal1", tap_left + 0.2, -1.84, tap_left + 1.2, -1.34)
 # run the drain tracks along the row and the gate tracks out to their spines
 for net, (y1, y2) in DRAIN_TRACKS.items():
     rect("Metal3", row_left - 0.3, y1, row_right + 0.3, y2)
-gate_reach = -SPINES["gatep"] + 0.4
+gate_reach = max(-SPINES["gatep"] + 0.4, row_right)
 rect("Metal2", -gate_reach, GATE_TRACKS["gatep"][0], row_right, GATE_TRACKS["gatep"][1])
 rect("Metal2", row_left, GATE_TRACKS["gaten"][0], gate_reach, GATE_TRACKS["gaten"][1])
 rect("Metal2", -3.0, GATE_TRACKS["replica"][0], 3.0, GATE_TRACKS["replica"][1])
@@ -188,7 +188,9 @@ rect("Metal2", -3.0, GATE_TRACKS["replica"][0], 3.0, GATE_TRACKS["replica"][1])
 # place the load halves p n n p above the row
 LOAD_Y = 8.0
 LOAD_LINKS = {"drainp": 6.3, "drainn": LOAD_Y - 0.215}
-load_x = {"drainp": (-5.5, 3.5), "drainn": (-2.5, 0.5)}
+LOAD_PITCH = LOAD_W + 1.0
+halves = [-2 * LOAD_PITCH + 0.5 + k * LOAD_PITCH for k in range(4)]
+load_x = {"drainp": (halves[0], halves[3]), "drainn": (halves[1], halves[2])}
 for net, xs in load_x.items():
     for x0 in xs:
         pcell("rppd", {"w": f"{LOAD_W:g}u", "l": f"{LOAD_L:g}u"}, x0, LOAD_Y)
@@ -200,18 +202,18 @@ for net, xs in load_x.items():
             rect("Metal1", x0 + 0.02, LOAD_Y - 0.55, x0 + LOAD_W - 0.02, LOAD_Y)
             vias("Via1", x0 + 0.2, LOAD_Y - 0.5, x0 + LOAD_W - 0.2, LOAD_Y - 0.05)
             rect("Metal2", x0, LOAD_Y - 0.55, x0 + LOAD_W, LOAD_Y)
-rect("Metal3", SPINES["drainp"] - 0.3, LOAD_LINKS["drainp"] - 0.3, 4.5 + 0.3, LOAD_LINKS["drainp"] + 0.3)
-rect("Metal2", -1.5, LOAD_Y - 0.43, -SPINES["drainp"] + 0.3, LOAD_Y)
+rect("Metal3", SPINES["drainp"] - 0.3, LOAD_LINKS["drainp"] - 0.3, halves[3] + LOAD_W / 2 + 0.3, LOAD_LINKS["drainp"] + 0.3)
+rect("Metal2", halves[1] + 1.0, LOAD_Y - 0.43, -SPINES["drainp"] + 0.3, LOAD_Y)
 stack(-SPINES["drainp"], LOAD_Y - 0.215, "Metal2", "Metal4", half=0.215)
 
 # join the upper heads to vdd
 vdd_y = LOAD_Y + LOAD_L
-rect("Metal1", -5.5, vdd_y, 5.5, vdd_y + 1.0)
+rect("Metal1", halves[0], vdd_y, halves[3] + LOAD_W, vdd_y + 1.0)
 pin("vdd", "Metal1", -0.5, vdd_y + 0.2, 0.5, vdd_y + 0.8)
 
 # ---------------------------------------------------------------- bias resistors below the row
 
-SENSE_L, BIAS_L, START_L = 15.0, 19.0, 76.0
+SENSE_L, BIAS_L, START_L = 34.0, 19.0, 76.0
 ROWS_Y = {"sense": -6.25, "bias": -8.75, "start": -11.25}
 INNER = 2.0  # inner end of the side resistors
 
@@ -242,8 +244,8 @@ pin("vblo", "Metal2", left[0] - 1.3, left[1] - 0.3, left[0] + 0.3, left[1] + 0.3
 
 # The bottom plate of each MIM, with its substrate capacitance, sits on the
 # low-impedance side: the LO source at the input and the drain at the output.
-IN_Y, OUT_Y = -62.0, 17.0
-ISLAND = (IN_Y + MIM + 2.0, IN_Y + MIM + 3.2)
+IN_Y, OUT_Y = -20.0 - MIM_IN, 17.0
+ISLAND = (IN_Y + MIM_IN + 2.0, IN_Y + MIM_IN + 3.2)
 rgate_y = OUT_Y + MIM + 2.0
 
 
@@ -256,16 +258,17 @@ def top_plate(x, island, reach):
 
 for side, lo, quad_gate in ((-1, "lop", "gp"), (1, "lon", "gn")):
     mim_x = -4.0 - MIM if side < 0 else 4.0
+    in_x = -4.0 - MIM_IN if side < 0 else 4.0
     drain_x, gate_x = SPINES["drainp"] * -side, SPINES["gatep"] * -side
-    edge = mim_x - 0.6 if side < 0 else mim_x + MIM + 0.6
+    edge = in_x - 0.6 if side < 0 else in_x + MIM_IN + 0.6
 
     # place the input MIM, bottom plate on the LO pin
-    pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, IN_Y)
+    pcell("cmim", {"w": f"{MIM_IN:g}u", "l": f"{MIM_IN:g}u"}, in_x, IN_Y)
     pin(lo, "Metal5", edge, IN_Y + 3.0, edge + 1.0 * side, IN_Y + 4.0)
     track = GATE_TRACKS["gatep" if side < 0 else "gaten"]
     rect("Metal4", gate_x - 0.3, ISLAND[0], gate_x + 0.3, track[1])
     vias("Via4", gate_x - 0.3, ISLAND[0] + 0.1, gate_x + 0.3, ISLAND[0] + 0.4)
-    top_plate(gate_x, ISLAND, IN_Y + MIM - 2.0)
+    top_plate(gate_x, ISLAND, IN_Y + MIM_IN - 2.0)
 
     # place the output MIM, bottom plate on the drain
     pcell("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, mim_x, OUT_Y)
