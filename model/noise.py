@@ -2,9 +2,13 @@
 
 import math
 import os
+import sys
 
 from model import spice
-from model.spice import ModelError
+from model.spice import PROJECT, ModelError
+
+sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
@@ -132,36 +136,13 @@ def check_op(corner, name):
 
 def read_raw(path):
     """Every (name, value) of the first point of an ngspice ASCII raw file, in order."""
-    if not os.path.isfile(path):
-        raise ModelError(f"raw file {path} is missing")
-    with open(path) as raw:
-        lines = raw.read().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise ModelError(f"raw file {path} has no variable table: {error}") from error
-    names = []
-    for line in lines[start:start + count]:
-        words = line.split()
-        if len(words) < 3 or not words[0].isdigit():
-            raise ModelError(f"raw file {path}: unreadable variable line {line!r}")
-        names.append(words[1])
-    if len(names) != count:
-        raise ModelError(f"raw file {path} lists {len(names)} of {count} variables")
-
-    # the first point holds its index before the first value
-    numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) < count + 1:
-        raise ModelError(f"raw file {path} holds {len(numbers) - 1} values for {count} variables")
-    try:
-        values = [float(word.split(",")[0]) for word in numbers[1:count + 1]]
-    except ValueError as error:
-        raise ModelError(f"raw file {path} is garbled: {error}") from error
-    if any(not math.isfinite(value) or value < 0 for value in values):
+        pairs = measure.read_ascii_pairs(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+    if any(not math.isfinite(value) or value < 0 for _, value in pairs):
         raise ModelError(f"raw file {path} holds a negative or unfinished value")
-    return list(zip(names, values))
+    return pairs
 
 
 def totals(entries):

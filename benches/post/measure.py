@@ -37,6 +37,11 @@ def read_waveform(path, columns):
 
 def read_ascii_raw(path):
     """Read the first point of every vector in an ngspice ASCII raw file, by name."""
+    return dict(read_ascii_pairs(path))
+
+
+def read_ascii_pairs(path):
+    """Read the first point of every vector in an ngspice ASCII raw file, in file order."""
     if not os.path.isfile(path):
         raise MeasureError(f"raw file {path} is missing")
     with open(path) as raw:
@@ -62,7 +67,7 @@ def read_ascii_raw(path):
         values = [float(word.split(",")[0]) for word in numbers[1:count + 1]]
     except ValueError as error:
         raise MeasureError(f"raw file {path} is garbled: {error}") from error
-    return dict(zip(names, values))
+    return list(zip(names, values))
 
 
 def window(time, start=SETTLE_S, length=IF_PERIOD_S):
