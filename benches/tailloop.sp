@@ -143,16 +143,16 @@ xnampout tailgatedrive ampmirror vss vss sg13_lv_nmos w=5u l=1u ng=1 $ same as x
 
 * IF sink bias
 xpif vbif pgate vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 $ 25 uA for the IF sink replica
-xnif vbif vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ one tenth of an IF sink
+xnif vbif vbif vss vss sg13_lv_nmos w=8u l=2u ng=2 $ one tenth of an IF sink
 
 * common-mode reference
 xrdrain vdd draincopy vss rppd w=1u l=38u $ 9.9 kohm, 22 times R_L, so 25 uA gives 0.25 V against the 0.27 V quad load drop
-xndrain draincopy vbif vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 25 uA, same as xnif
+xndrain draincopy vbif vss vss sg13_lv_nmos w=8u l=2u ng=2 $ 25 uA, same as xnif
 * The divider current does not follow the reference current, so the replica's
 * share of its sink rises at the hot corners. At 7/60 of the pair width it
 * matches the pair's current density at 1.08 V and 85 C, where the margin is least.
 xnpair vdd draincopy pairsource vss sg13_lv_nmos w=7u l=0.5u ng=7 $ IF pair replica with its 1 um fingers
-xnpairsink pairsource vbif vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 50 uA, the replica current plus the divider current
+xnpairsink pairsource vbif vss vss sg13_lv_nmos w=16u l=2u ng=4 $ 50 uA, the replica current plus the divider current
 * Place cmref 0.56 of the way from the pair source to vdd, about 0.4 V above the
 * source at every corner (0.36 to 0.44 V). A reference current in one resistor
 * would span 0.26 to 0.53 V, because the constant-gm current times a resistor

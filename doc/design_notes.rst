@@ -184,6 +184,27 @@ Output swing by the slope reading
    sources, which leave saturation together. The p1db row is the binding
    figure.
 
+IF amplifier noise seven times its budget
+   The model put the R_L and IF amplifier term of the noise factor at 15.1,
+   11.4 and 22.8 at tt, slow and fast, against a budget of 2.0, and the noise
+   figure at 12.7, 11.6 and 14.3 dB. The PMOS common-mode sources gave most of
+   it (14.6 nV per root Hz each at the output at tt, half of it flicker),
+   followed by the IF sinks and the source resistor. Each source is now 720 um
+   by 1 um in weak inversion with about 400 ohm of rppd in its source, which
+   lowers its gm 2.2 times and takes 60 mV of the upward swing at tt. It gives
+   8.4 nV per root Hz at tt. The IF sinks are 2 um long at the same current
+   density per square, with their replicas in the bias block scaled to match,
+   which halves their flicker noise. The source resistor is 990 ohm, which
+   raises the IF gain from 1.7 to 1.9. In the runs in build/trial_ifamp/final
+   the term reads 7.3, 6.7 and 9.4 and the noise figure 10.3, 9.9 and 11.4 dB.
+   The conversion gain reads 13.06, 12.11 and 12.82 dB, 0.44 dB inside the
+   window at tt, and p1db reads -12.3, -12.0 and -12.6 dBm.
+   Twice the source resistance at the PMOS gains only 0.4 dB more at fast and
+   takes 3.8 dB off the IF amplifier's own compression point there. The term
+   stays highest at fast because the sources carry 68 % of the pair current
+   there against 43 % at slow. The pair current follows the constant-gm
+   reference and the load current follows the supply over one rppd.
+
 Transconductor, transformer and quad
 ------------------------------------
 

@@ -17,8 +17,9 @@ xmt tail bias vss vss sg13_lv_nmos w=16u l=1u ng=8 $ four times the diode, 80 uA
 * error amplifier
 xma mirror cms tail vss sg13_lv_nmos w=20u l=1u ng=4 $ wide and long for weak inversion, low offset and headroom above the tail
 xmr cmc cmref tail vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xma
-* Size the mirror at the current density of the IF amplifier's cmc sources, so cmc sits near their gate voltage when the loop is balanced.
-xml mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ a third of the width of the cmc sources
+* Size the mirror so that cmc sits near the gate voltage of the IF amplifier's
+* cmc sources when the loop is balanced (within 60 mV at every corner).
+xml mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ half the 80 uA tail
 xmo cmc mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ same as xml
 
 * loop compensation
