@@ -7,7 +7,7 @@ import os
 import subprocess
 import sys
 
-from model import blocks, gain, run
+from model import blocks, gain, linearity, run
 from model.spice import Corner, ModelError
 
 PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -61,9 +61,6 @@ def bench():
 
     # sweep the RF power at 200 mV LO, with the linearity part's third-order terms
     main = chains[0.2]
-    linearity = run.optional("linearity")
-    if linearity is None:
-        raise ModelError("the RF power sweep needs model/linearity.py for its third-order terms")
     params = {name: value for name, value in main.items() if name != "gm_ms"}
     params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"]})
     figures = linearity.iip3(corner, params)
