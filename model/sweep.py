@@ -42,13 +42,21 @@ def bench():
         transformer = gain.read_transformer(handle.read())
     mims = blocks.mims(corner, transformer)
     gate_over_pin = blocks.gate_over_pin(corner)
-    table = blocks.network(corner, blocks.GATE_OFFSETS_V + [1.1])
+    gate_peaks = {lo_v: blocks.gate_amplitude(corner, lo_v) for lo_v in MODEL_LO_V}
+
+    # Extend the frozen phases just past the largest gate swing, because an
+    # offset far past it can put a gate above the supply at slow, where the
+    # operating point leaves the idle bias.
+    offsets = list(blocks.GATE_OFFSETS_V)
+    if max(gate_peaks.values()) > offsets[-1]:
+        offsets.append(1.02 * max(gate_peaks.values()))
+    table = blocks.network(corner, offsets)
 
     # sweep the LO amplitude
     rows = []
     chains = {}
     for lo_v in MODEL_LO_V:
-        gate_peak = blocks.gate_amplitude(corner, lo_v)
+        gate_peak = gate_peaks[lo_v]
         chains[lo_v] = run.chain(table, transformer, mims, gate_over_pin, gate_peak)
         factors = chains[lo_v]
         rows.append([lo_v * 1e3, gain.db(factors["conversion_gain"]), gate_peak, factors["overlap_factor"],
