@@ -2,14 +2,15 @@ CPU time of the sign-off
 ========================
 
 The whole sign-off must stay within 8,000 s of CPU, so that CI finishes within
-its 120 minutes on a machine with only two cores. The figures below come from
-the full ``signoff run`` of each configuration of commit c51534c on a clean
-clone, on the 8-core development machine with nothing else running. The whole
-run is the user CPU time that ``/usr/bin/time`` reported for each ``signoff
-run``. The time of one run of a bench is the time from its deck being written
-to its last output file, while it had a core of its own (ngspice runs one
-thread a run). These are measurements, not timed tests, and CI does not check
-them.
+its 120 minutes on a machine with only two cores. The figures below come from the full ``signoff run`` of each configuration
+of commit 3dece62, on the 8-core development machine. The crossings and the
+model sweep ran beside it at the lowest scheduling priority, which can lift
+the CPU time of each run a little where two runs share a core. The whole run
+is the user and system CPU time that ``/usr/bin/time`` reported for each
+``signoff run``. The time of one run of a bench is the time from its deck
+being written to its last output file, while it had a core of its own
+(ngspice runs one thread a run). These are measurements, not timed tests,
+and CI does not check them.
 
 .. list-table::
    :header-rows: 1
@@ -22,43 +23,48 @@ them.
    * - psrr
      - 51 (3 corners, 16 mismatch samples at each)
      - 2 x 0.3 us
-     - 91 s (113 s at most)
-     - 4,658 s
+     - 100 s (131 s at most)
+     - 5,099 s
    * - p1db
      - 3
-     - 3.35 us
-     - 467 s
-     - 1,400 s
+     - 2.25 us
+     - 293 s
+     - 879 s
    * - lodrop
      - 3
      - 2 x 0.6 us
-     - 152 s
-     - 455 s
+     - 164 s
+     - 492 s
+   * - model
+     - 3
+     - block .op, .ac, .noise and short transients, then 0.6 us of convert
+     - 107 s
+     - 320 s
    * - convert
      - 3
      - 0.6 us
-     - 80 s
-     - 238 s
+     - 81 s
+     - 244 s
    * - lobufsat
      - 6 (corners, and 1.08 V at 85 C)
-     - 0.2 us
-     - 22 s
-     - 129 s
+     - 0.11 us
+     - 19 s
+     - 113 s
    * - startup
      - 6 (corners at -40 and 85 C)
      - 2 x 30 us
      - 4 s
-     - 23 s
+     - 22 s
    * - stability, tailloop, thloop, ifbias, xfmr_sweep, quadnoise, gmbias, gatein
      - 3 or 6 each
      - .op, .ac, .noise
-     - 0.4 to 1.3 s
-     - 32 s
+     - 0.4 to 1.2 s
+     - 29 s
    * - planted faults of the mixer
-     - 5
+     - 6
      -
      -
-     - about 78 s
+     - about 400 s, most of it the model bench at three corners for the gate bias fault
 
 .. list-table::
    :header-rows: 1
@@ -67,24 +73,20 @@ them.
      - CPU
      - Wall time on 8 cores
    * - signoff/okemira.toml
-     - 7,029 s
-     - 20.0 min
+     - 7,653 s
+     - 23.2 min
    * - signoff/quad.toml
-     - 84 s
+     - 90 s
      - 0.5 min
    * - signoff/lobuf.toml
-     - 14 s
+     - 17 s
      - 0.1 min
    * - total
-     - 7,127 s
-     - 20.6 min
+     - 7,760 s
+     - 23.8 min
 
-On two cores the same run needs about 60 minutes of wall time.
-
-The whole of ``bash .ci/run`` on a clean clone of commit 5592043, with the
-measurement tests, the layouts, their extraction and the three sign-off runs,
-took 7,381 s of CPU (user and system) and 21.1 minutes of wall time on the
-same machine.
+The total leaves 240 s of the 8,000 s budget. On two cores the same run
+needs about 65 minutes of wall time.
 
 How the budget was reached
 --------------------------
@@ -99,9 +101,13 @@ The first full run took 13,479 s of CPU, 70 % of it in the psrr mismatch runs
 - The convert and lodrop windows open after 0.1 us instead of 0.3 us, four
   times the slowest coupling constant (26 ns). The gain read from 0.05 us
   differed from the 0.3 us reading by under 0.001 dB.
-- The p1db bench steps through six levels (-30, -20, -16, -14, -12 and
-  -10 dBm) instead of eight, each held 0.05 us before its window of one IF
-  period, in 3.35 us instead of 5 us.
+- The p1db bench steps through four levels (-30, -16, -13 and -10 dBm)
+  instead of eight, each held 0.05 us before its window of one IF period, in
+  2.25 us instead of 5 us. The compression point lies between -13 and
+  -10 dBm at every corner, and the chord between two steps reads it low on
+  the convex gain-loss curve (-11.62 dBm at slow against -11.45 dBm with six
+  levels, commit 74e826b). The two levels that were dropped made room for the
+  model bench and its planted fault.
 - Magic extracts every finger of the drawn cells as its own device, 26 in the
   quad and 82 in the LO buffer. With those netlists the whole run took
   15,334 s of CPU (commit c84a0f6). The benches now simulate the extracted

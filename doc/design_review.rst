@@ -28,18 +28,25 @@ Findings
      - The primary and secondary are tuned together as one network (primary
        MIM in the transconductor, secondary MIM in the quad).
      - ``make xfmr-sweep`` (bench xfmr_sweep at the three capacitor cases),
-       and xfmr_ratio of the convert bench at every corner. In the full sign-off run of commit c374bab the
-       averaged transfer at 2.45 GHz reads 0.65, 0.84 and 0.86 at slow (wcs),
-       tt and fast (bcs), with one peak each at 2.34, 2.45 and 2.57 GHz, the
-       bridge included. The transient xfmr_ratio reads 0.59, 0.80 and 0.85.
+       and xfmr_ratio of the convert bench at every corner. In the full
+       sign-off run of commit 3dece62 the averaged transfer at 2.45 GHz reads
+       0.682, 0.827 and 0.826 at slow (wcs), tt and fast (bcs), with one peak
+       each at 2.36, 2.47 and 2.60 GHz, the bridge included. The transient
+       xfmr_ratio reads 0.610, 0.788 and 0.807.
    * - R2
      - Typical corner. A model built on the balanced switch load reads 0.6 to
        2.6 dB high, because one switch of each pair is on for most of the LO
        cycle.
      - serious
      - The model takes the switch load averaged over the LO cycle.
-     - The model bench and its averaging test. Not built yet, listed in
-       signoff/pending.
+     - The model bench and its averaging test, run. The model averages the
+       switch load over the LO cycle from 14 frozen gate offsets (263, 345
+       and 208 ohm differential at tt, slow and fast, against 160 to 200 ohm
+       balanced), and its gain agrees with the transistors within 0.15, 0.17
+       and 0.02 dB (sign-off run of commit 3dece62). ``make model-sweep`` on
+       the same commit reads the agreement within 0.3 dB at 150, 200 and
+       300 mV LO at every corner. tests/test_model_gain.py checks the
+       averaging against the closed form of a square-law pair.
    * - R3
      - psrr on a symmetric netlist reads the solver's floor at every corner and
        cannot fail.
@@ -94,8 +101,11 @@ Findings
      - minor
      - The winding loss is a term of its own and every term uses the measured
        transfer.
-     - The model prints each noise term. Not built yet, listed in
-       signoff/pending.
+     - The model prints each noise term, run. With the measured transfer
+       (0.769, 0.636 and 0.781 at tt, slow and fast) the winding loss reads
+       0.39, 0.31 and 0.42 of noise factor and the noise figure 10.35, 9.89
+       and 11.40 dB (sign-off run of commit 3dece62). The R_L and IF
+       amplifier term reads 6.7 to 9.4, above its budget of 2.0.
    * - R9
      - Typical corner, 1 MHz IF. One shared 1.2 mA tail makes the two on
        switches a differential pair for the whole LO cycle, so their flicker
@@ -105,10 +115,13 @@ Findings
      - The secondary tap is split, each half fed by its own 0.6 mA sink, and
        the halves are bridged by a 10 pF MIM.
      - Row quad_noise (bench quadnoise, LO frozen, switch output noise at
-       1 MHz) at every corner, and the R1 sweep with the bridge. The model's
-       on-state switch term is not built yet. Same run: 2.39, 1.61 and 3.20 nV per root Hz at
-       tt, slow and fast against 3.4. A trial run with one shared sink read
-       20.7 at tt.
+       1 MHz) at every corner, and the R1 sweep with the bridge. The model
+       prints the on-state switch term through the tap at every corner
+       (0.071, 0.053 and 0.115 of noise factor at tt, slow and fast, 20.4 to
+       20.7 dB below one shared tail, sign-off run of commit 3dece62). In
+       the same run the switch noise reads 1.76, 1.37 and 2.18 nV per root Hz
+       at tt, slow and fast against 3.4. A trial run with one shared sink
+       read 20.7 at tt on the first circuit.
    * - R10
      - Any corner. A 10 us supply ramp through 0.5 pF starts the reference with
        no working start-up circuit, and at 85 C leakage alone may start it.

@@ -1,0 +1,545 @@
+Okemira datasheet
+=================
+
+Okemira is a 2.45 GHz double-balanced active downconversion mixer for IHP
+SG13G2, built from sg13_lv MOS devices, rppd resistors and MIM capacitors. It
+converts a 2.45 GHz RF input to a 2 MHz IF output with at least 8 dB of
+conversion gain, and it keeps that gain with a small sinusoidal LO of 150 to
+300 mV peak. A common-source transconductor drives an NMOS switching quad
+through a DC-decoupling transformer tuned at 2.45 GHz. The quad runs at half
+the transconductor's current, so its switches sit at low overdrive and
+commutate sharply even with a small LO. A common-source LO buffer drives the
+quad gates, a resistively loaded IF amplifier with common-mode feedback drives
+the output, and a constant-gm reference with a start-up circuit biases every
+block.
+
+::
+
+ rfp,rfn ──> [gm] ──dp,dn──> [xfmr  Q=10] ──sp,sn──> [quad] ──op,on──> [ifamp] ──> ifp,ifn
+                              pct=vdd  sctp,sctn       ^                 |  ^
+ lop,lon ──> [lobuf] ─────────────── gp,gn ────────────┘          cmc <-[cmfb]
+ [bias: constant-gm reference, start-up, mirrors] ──> vbgm vblo vbqg vbif cmref itailp itailn
+
+The IP is delivered as hand-written SPICE subcircuits (ip/), KLayout scripts
+for the drawn quad and LO buffer (layout/), ngspice testbenches (benches/)
+and a Python model (model/). The transformer is a lumped model with a Q of 10
+and is not part of the drawn core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - substrate and return
+   * - rfp, rfn
+     - input
+     - RF at 2.45 GHz from a 100 ohm differential source, AC-coupled on chip
+   * - lop, lon
+     - input
+     - LO sine at 2.448 GHz, 150 to 300 mV differential peak, AC-coupled on chip
+   * - ifp, ifn
+     - output
+     - IF at 2 MHz into 10 kohm and 1 pF, both across ifp and ifn
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - rppd, MIM
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Unless a row says otherwise, the RF input is -30 dBm at 2.45 GHz, the LO is
+200 mV differential peak at 2.448 GHz from 100 ohm differential, and the IF
+is read over one 2 MHz period after 0.1 us of settling. Power levels are
+referred to 100 ohm differential (the pin amplitude squared over 200 ohm).
+The crossings of the ranges (doc/crossings.rst) add five more cases: ss and
+ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and each process with its
+passives at the opposite case.
+
+Views and runs
+--------------
+
+Each figure names its view:
+
+- extracted core: the whole mixer on transistors, with the quad and the LO
+  buffer simulated from their extracted netlists (capacitance only, parallel
+  fingers merged) and the other blocks from their schematics with estimated
+  wire loads between blocks. signoff prints these rows as "met on the
+  schematic" because five of the seven blocks are schematics.
+- model: the Python model, which takes every parameter from block
+  simulations at the same corner.
+
+Unless stated otherwise, figures come from the full sign-off run of commit
+3dece62 (``signoff run`` on each configuration), and the figures at the
+crossings from ``make crossings`` on the same commit.
+
+Electrical characteristics
+--------------------------
+
+The margin is the worst figure at the three corners less the limit, in the
+limit's unit. The crossings column gives the worst figure of the five
+crossings, which no locked row binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - slow
+     - fast
+     - Crossings, worst
+     - Margin
+   * - conversion gain
+     - at least 8 dB
+     - extracted core
+     - 13.06 dB
+     - 12.11 dB
+     - 12.82 dB
+     - 10.28 dB (ss_low_hot)
+     - 4.11 dB
+   * - gain drop, 300 to 150 mV LO
+     - at most 1.5 dB
+     - extracted core
+     - 0.48 dB
+     - 0.35 dB
+     - 0.88 dB
+     - 1.23 dB (ff_low_hot)
+     - 0.62 dB
+   * - supply rejection at 1 MHz, nominal
+     - at least 40 dB
+     - extracted core
+     - 103.6 dB
+     - 96.6 dB
+     - 113.7 dB
+     - not run
+     - (solver floor)
+   * - supply rejection at 1 MHz, 16 mismatch samples
+     - at least 40 dB
+     - extracted core
+     - 45.14 dB
+     - 47.31 dB
+     - 44.22 dB
+     - not run
+     - 4.22 dB
+   * - input 1 dB compression
+     - at least -18 dBm
+     - extracted core
+     - -12.26 dBm
+     - -11.98 dBm
+     - -12.64 dBm
+     - -13.53 dBm (ff_high_cold)
+     - 5.36 dB
+   * - DSB noise figure at 1 MHz IF
+     - at most 15 dB
+     - model estimate
+     - 10.35 dB
+     - 9.89 dB
+     - 11.40 dB
+     - 12.87 dB (ss_low_hot, four crossings)
+     - 3.60 dB
+   * - power
+     - at most 12 mW at tt
+     - extracted core
+     - 10.80 mW
+     - 7.00 mW
+     - 16.05 mW
+     - 14.21 mW (ff_high_cold)
+     - 1.20 mW
+   * - model gain against the transistors
+     - at most 1 dB
+     - model
+     - 0.15 dB
+     - 0.17 dB
+     - 0.02 dB
+     - 0.59 dB (ss_low_hot, four crossings)
+     - 0.83 dB
+   * - IIP3 (stretch)
+     - at least -8 dBm
+     - model
+     - 2.40 dBm
+     - 1.19 dBm
+     - 2.78 dBm
+     - 0.71 dBm (ff_high_cold, four crossings)
+     - 9.19 dB
+   * - common-mode loop phase margin, -40 and 85 C
+     - at least 45 degrees
+     - extracted core
+     - 66.1 degrees
+     - 71.3 degrees
+     - 61.9 degrees
+     - 61.9 degrees (ff_high_cold)
+     - 16.9 degrees
+   * - bias start-up, -40 and 85 C
+     - 0.98 to 1.02
+     - extracted core
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.02
+
+The supply rejection rows were not run at the crossings. The model bench
+stops at the crossing ss_passives_bcs, where its operating point at a large
+frozen gate offset leaves the idle bias, so the model rows there are not
+measured (doc/crossings.rst).
+
+Supply rejection with mismatch
+------------------------------
+
+Ripple reaches the differential output only through mismatch, so the psrr
+bench runs 16 fixed-seed mismatch samples at each corner. The spread of the
+48 samples in the same run was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least
+     - Median
+     - Greatest
+   * - tt
+     - 45.14 dB
+     - 53.09 dB
+     - 73.60 dB
+   * - slow
+     - 47.31 dB
+     - 52.52 dB
+     - 63.13 dB
+   * - fast
+     - 44.22 dB
+     - 51.73 dB
+     - 65.92 dB
+
+Power
+-----
+
+The supply power is read from the convert transient with the LO and RF
+applied. The specification bounds it at the typical corner only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Current
+     - Power
+   * - tt
+     - 1.2 V
+     - 9.0 mA
+     - 10.80 mW
+   * - slow
+     - 1.08 V
+     - 6.5 mA
+     - 7.00 mW
+   * - fast
+     - 1.32 V
+     - 12.2 mA
+     - 16.05 mW
+
+Gain against LO amplitude
+-------------------------
+
+.. image:: plots/gain_vs_lo.png
+
+The lines are the model and the points are the convert bench of the whole
+mixer at five LO amplitudes (``make model-sweep`` on commit 3dece62). Over the
+specified LO range of 150 to 300 mV the model agrees with the transistors
+within 0.3 dB at every corner. At 100 mV and below the model reads high, because its
+frozen-phase switching factor leaves out the switching dynamics, and the
+transistors' gain falls below 8 dB at 50 mV. Above 300 mV the model's gain at
+slow falls, which no transistor run checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (mV)
+     - tt model
+     - tt transistors
+     - slow model
+     - slow transistors
+     - fast model
+     - fast transistors
+   * - 50
+     - 8.28 dB
+     - 5.85 dB
+     - 9.03 dB
+     - 6.59 dB
+     - 6.79 dB
+     - 4.34 dB
+   * - 100
+     - 12.14 dB
+     - 11.28 dB
+     - 11.76 dB
+     - 11.05 dB
+     - 11.24 dB
+     - 10.17 dB
+   * - 150
+     - 12.95 dB
+     - 12.71 dB
+     - 12.16 dB
+     - 11.88 dB
+     - 12.43 dB
+     - 12.24 dB
+   * - 200
+     - 13.21 dB
+     - 13.06 dB
+     - 12.28 dB
+     - 12.11 dB
+     - 12.80 dB
+     - 12.82 dB
+   * - 300
+     - 13.39 dB
+     - 13.19 dB
+     - 12.35 dB
+     - 12.23 dB
+     - 13.07 dB
+     - 13.12 dB
+
+The model's gain is the product of its factors, each taken from a block
+simulation at the same corner. At 200 mV LO in the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - tt
+     - slow
+     - fast
+   * - gate over pin
+     - 0.970
+     - 0.972
+     - 0.969
+   * - transconductor gm per side
+     - 12.00 mS
+     - 12.09 mS
+     - 12.35 mS
+   * - transformer transfer, LO-averaged switch load
+     - 0.769
+     - 0.636
+     - 0.781
+   * - switch load, differential, averaged over the LO cycle
+     - 263 ohm
+     - 345 ohm
+     - 208 ohm
+   * - quad gate amplitude, differential peak
+     - 0.525 V
+     - 0.479 V
+     - 0.560 V
+   * - switch overdrive at equilibrium
+     - 81 mV
+     - 70 mV
+     - 107 mV
+   * - switching factor (times 2/pi)
+     - 0.974
+     - 0.982
+     - 0.966
+   * - quad load R_L with the IF amplifier input
+     - 429 ohm
+     - 477 ohm
+     - 383 ohm
+   * - IF amplifier gain into 10 kohm and 1 pF
+     - 1.92
+     - 1.85
+     - 1.98
+
+The overlap factor of Analysis of Current-Commutating Passive and Active
+Mixers for mmWave Applications, section II.C, is printed beside the
+switching factor. It reads 0.999 at every corner, because it counts a pair
+as steered past a fifth of its overdrive, so the model uses the pair's own
+measured current split instead (doc/design_notes.rst, Model).
+
+Compression
+-----------
+
+.. image:: plots/compression.png
+
+The points are the RF steps of the p1db bench (-30, -16, -13 and -10 dBm) and
+the dotted lines the model's gain against RF power from the third-order terms
+of the transconductor and the IF amplifier. The 1 dB compression point is
+read between steps on a chord, which errs low on the convex gain-loss curve.
+The transistors compress well before the model does, because the model's
+terms leave out the large-signal clipping that sets the compression point, so
+the model's IIP3 is optimistic against the transistors' compression. It is a
+stretch row and gates nothing.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figure is an estimate. The model adds noise-factor
+terms from .noise runs of the blocks with the quad frozen at one LO phase,
+each relative to the 100 ohm source seen from both sidebands.
+
+.. image:: plots/noise_terms.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - slow
+     - fast
+   * - transconductor
+     - 1.72
+     - 1.23
+     - 2.07
+   * - winding loss
+     - 0.39
+     - 0.31
+     - 0.42
+   * - bias and tail sinks at RF
+     - 0.002
+     - 0.001
+     - 0.006
+   * - switches at RF, on-state
+     - 0.077
+     - 0.187
+     - 0.145
+   * - switches during overlap
+     - 0.174
+     - 0.155
+     - 0.291
+   * - switches on-state at 1 MHz, through the tap
+     - 0.071
+     - 0.053
+     - 0.115
+   * - R_L and IF amplifier
+     - 7.26
+     - 6.72
+     - 9.42
+   * - switch flicker
+     - 0.130
+     - 0.088
+     - 0.333
+   * - total noise factor
+     - 10.83
+     - 9.74
+     - 13.80
+   * - DSB noise figure
+     - 10.35 dB
+     - 9.89 dB
+     - 11.40 dB
+
+The split centre tap keeps the switches' on-state noise 20.4 to 20.7 dB below
+what one shared tail would pass. The IF amplifier sets the noise figure.
+
+Gain over corners and crossings
+-------------------------------
+
+.. image:: plots/gain_corners.png
+
+The three corners come from the sign-off run and the five crossings from
+``make crossings``, both on commit 3dece62.
+
+Design checks of the project
+----------------------------
+
+The sign-off also holds rows of the project's own, each met in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bound
+     - Worst
+   * - transconductor gm per side
+     - 10.8 to 13.2 mS
+     - 12.00 to 12.35 mS
+   * - gate over pin voltage at 2.45 GHz
+     - at least 0.95
+     - 0.969
+   * - transformer transfer, .ac and transient
+     - at least 0.6
+     - 0.682 and 0.610 at slow
+   * - transfer peak, one from 1.5 to 5 GHz
+     - 2.3 to 2.6 GHz
+     - 2.36 to 2.60 GHz
+   * - LO buffer saturation margin at the LO trough, 300 mV LO
+     - at least 0 V
+     - 0.061 V, and 0.031 V at ff, 1.08 V, 85 C
+   * - switch noise at 1 MHz with the LO frozen
+     - at most 3.4 nV per root Hz
+     - 2.18
+   * - IF pair saturation margin
+     - at least 0.19 V
+     - 0.258 V, and 0.226 V at ff, 1.08 V, 85 C
+   * - common-mode loop gain and phase at 10 kHz
+     - at least 20 dB, within 20 degrees
+     - 33.7 dB, -1.6 degrees
+   * - quad tail servo phase margin, gain, phase
+     - 45 degrees, 20 dB, within 20 degrees
+     - 67.7 degrees, 47.1 dB, 0.0 degrees
+   * - threshold loop phase margin, gain, phase
+     - 45 degrees, 20 dB, within 20 degrees
+     - 87.1 degrees, 24.0 dB, 0.0 degrees
+   * - start-up of the reference, gm loop and threshold loop
+     - 0.98 to 1.02, held time at most 5 us
+     - 1.000, 0.38 us
+
+Six planted faults are caught in the same run: a swapped LO pair in the quad,
+a start-up leg that is stuck or open, an open gm-loop start-up leg, a swapped
+common-mode sense, and a swapped width and length of the transconductor's
+gate bias resistors, which the model's noise estimate catches (24.0 dB at
+fast against 15 dB).
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quad (28.6 by 31.5 um)
+     - LO buffer (111.2 by 132.7 um)
+   * - .. image:: plots/layout_okemira_quad.png
+     - .. image:: plots/layout_okemira_lobuf.png
+
+The quad is a common-centroid row of its four switches with one-finger
+dummies and mirror-symmetric LO and source routing. The LO buffer pair is
+interdigitated with common-centroid loads. ``signoff run signoff/quad.toml``
+and ``signoff run signoff/lobuf.toml`` end SIGNOFF PASS on commit 3dece62, with
+zero DRC errors, an LVS match and the row of each cell met at every corner:
+the quad's switching factor at least 0.5 (0.543 at fast) and the LO buffer's
+gain into the quad gates at least 2.5 (2.712, 2.538 and 2.870 at tt, slow and
+fast). The layout pictures are made by doc/plots/plot_layout.py (``make
+layout-plots``).
+
+Open items
+----------
+
+signoff/pending lists what is not met. At the crossings where the process
+and the resistor case move apart, the transconductor's gm leaves its 10 %
+window (10.15 to 14.26 mS), the on-switch's saturation margin read from node
+voltages is -0.051 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at -18 dBm,
+and the model bench stops at ss_passives_bcs. Every locked row holds at every
+crossing where it was measured.
