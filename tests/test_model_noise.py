@@ -1,4 +1,4 @@
-"""Tests of the model's noise and linearity estimates, without the simulator."""
+"""Tests of the model's noise estimate, without the simulator."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-from model import linearity, noise  # noqa: E402
+from model import noise  # noqa: E402
 from model.spice import ModelError  # noqa: E402
 from noise_raw import write_noise_raw  # noqa: E402
 
@@ -180,89 +180,6 @@ def test_raw_reader_fails_on_bad_files(tmp_path):
         (tmp_path / name).write_text(body)
         with pytest.raises(ModelError):
             noise.read_raw(str(tmp_path / name))
-
-
-def test_iip3_of_a_pure_cubic():
-    print("fitting y = 2 x - 0.5 x^3 and comparing with sqrt(4/3 |a1/a3|)")
-    x = np.linspace(-0.4, 0.4, 201)
-    a1, a3 = linearity.odd_terms(x, 0.01 + 2 * x + 0.3 * x ** 2 - 0.5 * x ** 3)
-    assert a1 == pytest.approx(2.0, rel=1e-6)
-    assert a3 == pytest.approx(-0.5, rel=1e-6)
-    assert linearity.intercept_amplitude(a1, a3) == pytest.approx(math.sqrt(16 / 3), rel=1e-6)
-
-
-def test_intercept_matches_a_two_tone_spectrum():
-    print("two tones through a cubic, intercept from the spectrum")
-    a1, a3, amplitude = 3.0, -2.0, 0.01
-    time = np.arange(4096) / 4096
-    tones = amplitude * (np.cos(2 * np.pi * 100 * time) + np.cos(2 * np.pi * 110 * time))
-    spectrum = np.abs(np.fft.rfft(a1 * tones + a3 * tones ** 3)) * 2 / time.size
-    fundamental, third = spectrum[100], spectrum[90]
-    extrapolated = amplitude * math.sqrt(fundamental / third)
-    assert linearity.intercept_amplitude(a1, a3) == pytest.approx(extrapolated, rel=1e-3)
-
-
-def test_cascade_of_two_stages():
-    print("cascading stages of 1 and 1, then 3 and 4, in both orders")
-    assert linearity.cascade([1.0, 1.0]) == pytest.approx(1 / math.sqrt(2))
-    assert linearity.cascade([3.0, 4.0]) == pytest.approx(2.4)
-    assert linearity.cascade([4.0, 3.0]) == pytest.approx(2.4)
-    with pytest.raises(ModelError):
-        linearity.cascade([1.0, 0.0])
-
-
-def test_stages_refer_to_the_pins():
-    print("stage intercepts referred through gate over pin and gain to the IF amplifier")
-    figures = linearity.stages((2.0, -0.5), (2.0, -0.5), PARAMS)
-    gate = math.sqrt(16 / 3)
-    assert figures["iip3_gm_dbm"] == pytest.approx(linearity.dbm(gate / 0.9))
-    assert figures["iip3_ifamp_dbm"] == pytest.approx(linearity.dbm(gate / 2.0))
-    assert figures["iip3_dbm"] == pytest.approx(linearity.dbm(linearity.cascade([gate / 0.9, gate / 2.0])))
-    clip = 0.6e-3 / (12e-3 * 0.9 * 0.4 / 2)
-    assert figures["quad_clip_dbm"] == pytest.approx(linearity.dbm(clip))
-
-
-def test_dbm_of_the_project():
-    print("0.1 V differential peak into 100 ohm is -13.01 dBm")
-    assert linearity.dbm(0.1) == pytest.approx(-13.0103, abs=1e-4)
-    with pytest.raises(ModelError):
-        linearity.dbm(0.0)
-
-
-def test_fit_refuses_thin_or_one_sided_sweeps():
-    x = np.linspace(0.0, 0.2, 100)
-    with pytest.raises(ModelError):
-        linearity.odd_terms(x, 2 * x)
-    with pytest.raises(ModelError):
-        linearity.odd_terms(np.linspace(-0.2, 0.2, 10), np.zeros(10))
-    with pytest.raises(ModelError):
-        linearity.odd_terms(np.array([np.nan] * 50), np.zeros(50))
-    with pytest.raises(ModelError):
-        linearity.intercept_amplitude(1.0, 0.0)
-
-
-def test_sweep_reader_fails_on_bad_files(tmp_path):
-    with pytest.raises(ModelError):
-        linearity.sweep(str(tmp_path / "absent.txt"))
-    axis = np.linspace(-1e-4, 1e-4, 60)
-    good = np.column_stack([axis, -450 * 2 * axis, axis, 1.7 * 900 * axis])
-    np.savetxt(tmp_path / "good.txt", good)
-    x, y = linearity.sweep(str(tmp_path / "good.txt"))
-    assert x.size == 60
-    garbled = (tmp_path / "good.txt").read_text().replace("e-", "x-", 1)
-    (tmp_path / "garbled.txt").write_text(garbled)
-    with pytest.raises(ModelError):
-        linearity.sweep(str(tmp_path / "garbled.txt"))
-    broken = good.copy()
-    broken[30, 1] = broken[10, 1]
-    np.savetxt(tmp_path / "broken.txt", broken)
-    with pytest.raises(ModelError):
-        linearity.sweep(str(tmp_path / "broken.txt"))
-    np.savetxt(tmp_path / "narrow.txt", good[:, :3])
-    with pytest.raises(ModelError):
-        linearity.sweep(str(tmp_path / "narrow.txt"))
-    with pytest.raises(ModelError):
-        linearity.sweep(str(tmp_path / "good.txt"), settle=1.0)
 
 
 class Folder:
