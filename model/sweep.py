@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
@@ -25,14 +24,6 @@ def write_csv(path, header, rows):
         writer.writerow(header)
         writer.writerows(rows)
     print(f"sweep: wrote {os.path.relpath(path, PROJECT)}", flush=True)
-
-
-def compressed(small_signal, terms, gate_over_pin, if_gain, pin_v):
-    """Gain at one pin amplitude from the third-order terms of the transconductor and IF amplifier."""
-    gm_a1, gm_a3, if_a1, if_a3 = terms
-    gate = gate_over_pin * pin_v
-    if_input = small_signal / if_gain * pin_v
-    return small_signal * (1 + 0.75 * gm_a3 / gm_a1 * gate ** 2) * (1 + 0.75 * if_a3 / if_a1 * if_input ** 2)
 
 
 def bench():
@@ -67,16 +58,12 @@ def bench():
               ["lo_mv", "model_gain_db", "gate_amplitude_v", "overlap_factor", "steering_factor", "transfer",
                "switch_load_ohm", "r_load_ohm"], rows)
 
-    # sweep the RF power at 200 mV LO, with the linearity part's third-order terms
+    # sweep the RF power at 200 mV LO through the large-signal stages
     main = chains[0.2]
     params = {name: value for name, value in main.items() if name != "gm_ms"}
     params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"]})
-    figures = linearity.iip3(corner, params)
-    terms = (figures["gm_a1_ms"], figures["gm_a3_ma_per_v3"], figures["ifamp_a1"], figures["ifamp_a3_per_v2"])
-    rows = []
-    for power in RF_DBM:
-        pin_v = math.sqrt(2 * 100 * 1e-3 * 10 ** (power / 10))
-        rows.append([power, gain.db(compressed(main["conversion_gain"], terms, gate_over_pin, main["if_gain"], pin_v))])
+    stages, _ = linearity.measure(corner, params)
+    rows = [[power, gain.db(linearity.cascade_gain(stages, linearity.amplitude(power)))] for power in RF_DBM]
     write_csv(os.path.join(OUTPUT, f"model_vs_rf_{corner.name}.csv"), ["rf_dbm", "model_gain_db"], rows)
     print("sweep_done = 1")
 
