@@ -452,3 +452,22 @@ Gate-bias slip caught only as a noise figure
    falls by about 4 dB, which the model follows, so the agreement row
    cannot catch it. The noise estimate reads 24.7 dB at tt against the
    15 dB limit, and the fault is aimed at that row.
+
+Model compression from third-order terms alone
+   The model first read the compression from the third-order terms of the
+   transconductor and of the IF amplifier, fitted over small swings. At
+   -10 dBm its gain had fallen by about 0.3 dB, where the p1db bench reads
+   1.8 dB at tt, and its IIP3 read +1.2 to +2.8 dBm. The IF amplifier's DC
+   transfer stops rising near 0.55 V differential at its output, which the
+   old sweep of plus and minus 250 uA never reached, and at slow the quad
+   clips first, when the RF current on one secondary side nears its tail
+   current. The model now drives the pins at 2.45 GHz through the
+   transconductor, transformer and quad in steps from -30 to -7 dBm, fits
+   their fundamentals with odd terms up to the seventh order, sweeps the IF
+   amplifier over plus and minus 900 uA and takes its describing-function
+   gain. Its 1 dB compression point reads -12.06, -12.20 and -12.37 dBm at
+   tt, slow and fast against -12.3, -12.0 and -12.6 dBm from the p1db bench.
+   The IIP3 comes from the small-signal third-order terms of the same
+   cascade and sits about 13 dB above the compression point, because the IF
+   amplifier's transfer is nearly flat before it bends sharply. That term
+   moves by about 1 dB with the width of its fit window.
