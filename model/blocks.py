@@ -104,19 +104,100 @@ def probed_top():
     return "\n".join(flat + probes)
 
 
+def phase_lines(number, offset, devices, pair):
+    """Control lines and figure names of one frozen phase, gates at common +- offset/2."""
+    lines = [
+        f"* phase {number}", "setplot const",
+        f"let vpos = common + {offset / 2}", f"let vneg = common - {offset / 2}",
+        "alter vgp dc = $&vpos", "alter vgn dc = $&vneg",
+        "alter itest acmag = 1e-3", "alter iif acmag = 0",
+        "op", f"let offset_{number} = v(gp) - v(gn)", f'echo "offset_{number} = $&offset_{number}"',
+        f"let gm_{number} = @n.xgm.xmp.nsg13_lv_nmos[gm]", f'echo "gm_{number} = $&gm_{number}"',
+        f"let quad_{number} = " + " + ".join(f"@n.xquad.{device}.nsg13_lv_nmos[ids]" for device in devices),
+        f'echo "quad_{number} = $&quad_{number}"',
+        f"let steer_{number} = (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) - abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))"
+        f" / (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) + abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))",
+        f'echo "steer_{number} = $&steer_{number}"',
+        "ac lin 1 2.45g 2.45g",
+        "let vsec = v(sp) - v(sn)", "let vpri = v(dp) - v(dn)", "let vtap = v(itailp) - v(itailn)",
+        "let ysec = (2e-3 - i(vprobesp) + i(vprobesn)) / vsec",
+        "let ypri = (i(vprobedn) - i(vprobedp)) / vpri",
+        "let ytap = (i(vprobeitailn) - i(vprobeitailp)) / vtap",
+    ]
+    names = []
+    for quantity in ("ysec", "ypri", "ytap"):
+        lines += [f"let {quantity}_re_{number} = real({quantity})", f"let {quantity}_im_{number} = imag({quantity})",
+                  f'echo "{quantity}_re_{number} = $&{quantity}_re_{number}"',
+                  f'echo "{quantity}_im_{number} = $&{quantity}_im_{number}"']
+        names += [f"{quantity}_re_{number}", f"{quantity}_im_{number}"]
+    lines += [
+        "alter itest acmag = 0", "alter iif acmag = 1e-3",
+        "ac lin 1 2e6 2e6",
+        "let zdrain = (v(op) - v(on)) / 2e-3",
+        "let ifgain = mag((v(ifp) - v(ifn)) / (v(op) - v(on)))",
+        f"let zdrain_re_{number} = real(zdrain)", f"let zdrain_im_{number} = imag(zdrain)",
+        f"let ifgain_{number} = ifgain",
+        f'echo "zdrain_re_{number} = $&zdrain_re_{number}"', f'echo "zdrain_im_{number} = $&zdrain_im_{number}"',
+        f'echo "ifgain_{number} = $&ifgain_{number}"',
+    ]
+    names += [f"offset_{number}", f"gm_{number}", f"quad_{number}", f"steer_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
+    return lines, names
+
+
+def kept_bias(figures, number, idle_quad):
+    """True when a frozen phase kept the idle gm of the transconductor and the idle quad current."""
+    return (abs(figures[f"gm_{number}"] / figures["gm_p"] - 1) <= 0.01
+            and abs(figures[f"quad_{number}"] / idle_quad - 1) <= 0.05)
+
+
+def sweep_steps(start, stop, largest=0.01):
+    """Number of equal steps from one gate offset to another, none wider than largest."""
+    if stop <= start:
+        raise ModelError(f"cannot walk the gate offset from {start} V down to {stop} V")
+    return max(1, math.ceil((stop - start) / largest - 1e-9))
+
+
+def last_point(path):
+    """Last point of every node voltage in an ngspice ASCII raw file, by node name."""
+    if not os.path.isfile(path):
+        raise ModelError(f"raw file {path} is missing")
+    with open(path) as raw:
+        lines = raw.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ModelError(f"raw file {path} has no variable table: {error}") from error
+    if points < 1 or len(values) != points * (count + 1):
+        raise ModelError(f"raw file {path} holds {len(values)} numbers, expected {points * (count + 1)}")
+    voltages = {}
+    for line, value in zip(lines[start:start + count], values[-count:]):
+        words = line.split()
+        match = re.fullmatch(r"v\((.+)\)", words[1]) if len(words) >= 3 and words[2] == "voltage" else None
+        if match and "#" not in match.group(1):
+            voltages[match.group(1)] = float(value)
+        elif len(words) < 3:
+            raise ModelError(f"raw file {path}: unreadable variable line {line!r}")
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise ModelError(f"raw file {path} holds no finite node voltages")
+    return voltages
+
+
 def network(corner, offsets=GATE_OFFSETS_V):
     """Operating point, frozen-phase port loads at 2.45 GHz and IF loads at 2 MHz."""
     devices, pair = quad_devices(corner)
     names = ["gm_p", "gm_n"]
-    lines = [probed_top(), IDLE_SOURCES.format(vdd=corner.vdd),
-             "rload ifp ifn 10k", "cload ifp ifn 1p",
-             "* quad gates, frozen at one LO phase for each analysis",
-             "vgp gpsource 0 dc 0.8", "rgp gpsource gp 50", "vgn gnsource 0 dc 0.8", "rgn gnsource gn 50",
-             "* differential test currents into the switch nodes and the quad drains",
-             "itest sn sp dc 0 ac 1e-3", "iif on op dc 0 ac 0",
-             ".control", "op",
-             "let gm_p = @n.xgm.xmp.nsg13_lv_nmos[gm]", "let gm_n = @n.xgm.xmn.nsg13_lv_nmos[gm]",
-             'echo "gm_p = $&gm_p"', 'echo "gm_n = $&gm_n"']
+    circuit = [probed_top(), IDLE_SOURCES.format(vdd=corner.vdd),
+               "rload ifp ifn 10k", "cload ifp ifn 1p",
+               "* quad gates, frozen at one LO phase for each analysis",
+               "vgp gpsource 0 dc 0.8", "rgp gpsource gp 50", "vgn gnsource 0 dc 0.8", "rgn gnsource gn 50",
+               "* differential test currents into the switch nodes and the quad drains",
+               "itest sn sp dc 0 ac 1e-3", "iif on op dc 0 ac 0"]
+    lines = circuit + [".control", "op",
+                       "let gm_p = @n.xgm.xmp.nsg13_lv_nmos[gm]", "let gm_n = @n.xgm.xmn.nsg13_lv_nmos[gm]",
+                       'echo "gm_p = $&gm_p"', 'echo "gm_n = $&gm_n"']
     for number, device in enumerate(devices):
         for quantity in ("vgs", "vth", "ids", "gm"):
             lines.append(f"let switch_{quantity}_{number} = @n.xquad.{device}.nsg13_lv_nmos[{quantity}]")
@@ -125,43 +206,20 @@ def network(corner, offsets=GATE_OFFSETS_V):
     lines += ["let common = v(vbqg)", "set bias = $curplot", "setplot const", "let common = {$bias}.common"]
 
     for number, offset in enumerate(offsets):
-        lines += [
-            f"* phase {number}", "setplot const",
-            f"let vpos = common + {offset / 2}", f"let vneg = common - {offset / 2}",
-            "alter vgp dc = $&vpos", "alter vgn dc = $&vneg",
-            "alter itest acmag = 1e-3", "alter iif acmag = 0",
-            "op", f"let offset_{number} = v(gp) - v(gn)", f'echo "offset_{number} = $&offset_{number}"',
-            f"let gm_{number} = @n.xgm.xmp.nsg13_lv_nmos[gm]", f'echo "gm_{number} = $&gm_{number}"',
-            f"let quad_{number} = " + " + ".join(f"@n.xquad.{device}.nsg13_lv_nmos[ids]" for device in devices),
-            f'echo "quad_{number} = $&quad_{number}"',
-            f"let steer_{number} = (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) - abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))"
-            f" / (abs(@n.xquad.{pair['gp']}.nsg13_lv_nmos[ids]) + abs(@n.xquad.{pair['gn']}.nsg13_lv_nmos[ids]))",
-            f'echo "steer_{number} = $&steer_{number}"',
-            "ac lin 1 2.45g 2.45g",
-            "let vsec = v(sp) - v(sn)", "let vpri = v(dp) - v(dn)", "let vtap = v(itailp) - v(itailn)",
-            "let ysec = (2e-3 - i(vprobesp) + i(vprobesn)) / vsec",
-            "let ypri = (i(vprobedn) - i(vprobedp)) / vpri",
-            "let ytap = (i(vprobeitailn) - i(vprobeitailp)) / vtap",
-        ]
-        for quantity in ("ysec", "ypri", "ytap"):
-            lines += [f"let {quantity}_re_{number} = real({quantity})", f"let {quantity}_im_{number} = imag({quantity})",
-                      f'echo "{quantity}_re_{number} = $&{quantity}_re_{number}"',
-                      f'echo "{quantity}_im_{number} = $&{quantity}_im_{number}"']
-            names += [f"{quantity}_re_{number}", f"{quantity}_im_{number}"]
-        lines += [
-            "alter itest acmag = 0", "alter iif acmag = 1e-3",
-            "ac lin 1 2e6 2e6",
-            "let zdrain = (v(op) - v(on)) / 2e-3",
-            "let ifgain = mag((v(ifp) - v(ifn)) / (v(op) - v(on)))",
-            f"let zdrain_re_{number} = real(zdrain)", f"let zdrain_im_{number} = imag(zdrain)",
-            f"let ifgain_{number} = ifgain",
-            f'echo "zdrain_re_{number} = $&zdrain_re_{number}"', f'echo "zdrain_im_{number} = $&zdrain_im_{number}"',
-            f'echo "ifgain_{number} = $&ifgain_{number}"',
-        ]
-        names += [f"offset_{number}", f"gm_{number}", f"quad_{number}", f"steer_{number}", f"zdrain_re_{number}", f"zdrain_im_{number}", f"ifgain_{number}"]
+        phase, phase_names = phase_lines(number, offset, devices, pair)
+        lines += phase
+        names += phase_names
     lines.append(".endc")
     figures = simulate(corner, "network", "\n".join(lines), names, top=False)
     check_op(corner, "network")
+
+    # Every ngspice op starts afresh, and at a large gate offset at ss with a low supply
+    # it can settle with the tail servo latched off. Re-solve such a phase from nodesets
+    # at the end of a DC sweep that walks the offset up from the last good phase.
+    idle_quad = sum(figures[f"switch_ids_{k}"] for k in range(len(devices)))
+    left = [k for k in range(len(offsets)) if not kept_bias(figures, k, idle_quad)]
+    if left and left[0] > 0:
+        figures.update(continue_phases(corner, circuit, offsets, left, devices, pair))
 
     # gather the tables
     count = len(offsets)
@@ -178,9 +236,8 @@ def network(corner, offsets=GATE_OFFSETS_V):
         raise ModelError(f"the frozen gate offsets came out as {np.round(table['offset_v'], 4).tolist()} V")
     # Some corners need the transient fallback of the operating point, so check
     # that every frozen phase kept the idle bias of the transconductor and the quad.
-    idle_quad = sum(figures[f"switch_ids_{k}"] for k in range(len(devices)))
     for k in range(count):
-        if abs(figures[f"gm_{k}"] / figures["gm_p"] - 1) > 0.01 or abs(figures[f"quad_{k}"] / idle_quad - 1) > 0.05:
+        if not kept_bias(figures, k, idle_quad):
             raise ModelError(f"frozen phase {k} left the idle bias: gm {figures[f'gm_{k}'] * 1e3:.4g} mS, "
                              f"quad current {figures[f'quad_{k}'] * 1e3:.4g} mA")
     overdrive = [figures[f"switch_vgs_{k}"] - figures[f"switch_vth_{k}"] for k in range(len(devices))]
@@ -193,6 +250,40 @@ def network(corner, offsets=GATE_OFFSETS_V):
         "switch_gm_s": float(np.mean([figures[f"switch_gm_{k}"] for k in range(len(devices))])),
     })
     return table
+
+
+def continue_phases(corner, circuit, offsets, left, devices, pair):
+    """Figures of the phases that left the idle bias, re-solved along the gate offset."""
+    # drive gn as the mirror of gp about vcm, so one source sweeps the offset
+    mirrored = {"vgp gpsource 0 dc 0.8": "vcm cm 0 dc 0.8\nvgp gpsource cm dc 0",
+                "vgn gnsource 0 dc 0.8": "egn cm gnsource gpsource cm 1"}
+    lines = [mirrored.get(line, line) for line in circuit]
+    lines += [".control", "set filetype=ascii", "op", "let common = v(vbqg)", 'echo "common = $&common"',
+              "alter vcm dc = $&common"]
+
+    # sweep from the last good phase below each failing one
+    for number in left:
+        good = max(k for k in range(number) if k not in left)
+        steps = sweep_steps(offsets[good], offsets[number])
+        lines += [f"dc vgp {offsets[good] / 2} {offsets[number] / 2} {(offsets[number] - offsets[good]) / 2 / steps}",
+                  f"write continuation_{number}.raw"]
+    lines.append(".endc")
+    common = simulate(corner, "continuation", "\n".join(lines), ["common"], top=False)["common"]
+    check_op(corner, "continuation")
+
+    # solve each phase from its nodeset
+    figures = {}
+    for number in left:
+        voltages = last_point(os.path.join(corner.folder, f"continuation_{number}.raw"))
+        if abs(voltages.get("v-sweep", math.inf) - offsets[number] / 2) > 1e-6:
+            raise ModelError(f"continuation_{number}: the sweep did not reach the {offsets[number]} V gate offset")
+        nodesets = [f".nodeset v({node})={value:.10g}" for node, value in voltages.items()
+                    if node not in ("v-sweep", "cm")]
+        phase, names = phase_lines(number, offsets[number], devices, pair)
+        body = circuit + nodesets + [".control", f"let common = {common:.10g}"] + phase + [".endc"]
+        figures.update(simulate(corner, f"network_phase{number}", "\n".join(body), names, top=False))
+        check_op(corner, f"network_phase{number}")
+    return figures
 
 
 def mims(corner, transformer):

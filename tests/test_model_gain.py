@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import integrate, special
 
-from model import gain
+from model import blocks, gain
 from model.spice import ModelError, parse_figures, read_columns
 
 PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -262,3 +262,52 @@ def test_read_columns_reads_and_refuses(tmp_path):
     for path, columns in ((tmp_path / "missing.txt", 2), (garbled, 2), (short, 2), (good, 3)):
         with pytest.raises(ModelError):
             read_columns(str(path), columns)
+
+
+RAW = """Title: continuation
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(xbias.tailgate)\tvoltage
+\t2\tv(n.xquad.xm0.nsg13_lv_nmos#GP)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t2.75e-01
+\t4.07e-01
+\t1.0e-01
+\t-2.0e-03
+ 1\t3.50e-01
+\t4.04e-01
+\t1.1e-01
+\t-2.1e-03
+"""
+
+
+def test_last_point_keeps_the_node_voltages_of_the_last_point(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW)
+    assert blocks.last_point(str(path)) == {"v-sweep": 0.35, "xbias.tailgate": 0.404}
+    path.write_text(RAW.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(ModelError):
+        blocks.last_point(str(path))
+    with pytest.raises(ModelError):
+        blocks.last_point(str(tmp_path / "missing.raw"))
+
+
+def test_sweep_steps_stay_within_ten_millivolts():
+    assert blocks.sweep_steps(0.55, 0.7) == 15
+    assert blocks.sweep_steps(0.55, 0.9) == 35
+    assert blocks.sweep_steps(0.4, 0.401) == 1
+    with pytest.raises(ModelError):
+        blocks.sweep_steps(0.7, 0.55)
+
+
+def test_kept_bias_holds_the_idle_tolerances():
+    figures = {"gm_p": 10e-3, "gm_0": 10.05e-3, "quad_0": 0.97e-3, "gm_1": 10e-3, "quad_1": 3e-9,
+               "gm_2": 10.2e-3, "quad_2": 1e-3}
+    assert blocks.kept_bias(figures, 0, 1e-3)
+    assert not blocks.kept_bias(figures, 1, 1e-3)
+    assert not blocks.kept_bias(figures, 2, 1e-3)
