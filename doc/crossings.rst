@@ -43,7 +43,10 @@ extra corners of benches/crossings.toml. It is not part of CI.
 
 Every figure below comes from one run of ``make crossings`` on commit 3dece62,
 with the quad and the LO buffer simulated from their merged extracted
-netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
+netlists. The model rows come from a run of the model bench of commit
+7cb744e at the same crossings, whose linearity part is newer and which
+re-solves a frozen gate phase that leaves the idle bias. Its other figures
+equal those of the first run at the four crossings where that run finished. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
 85 C on each crossing.
 
 .. list-table::
@@ -152,22 +155,29 @@ netlists. Rows with ``at = {vdd = 1.08, temp = 85}`` also ran at 1.08 V and
      - 12.87
      - 12.30
      - 8.58
-     - **not measured**
+     - 9.01
      - 11.97
    * - model against transistors (dB)
      - at most 1
      - 0.59
      - 0.09
      - 0.23
-     - **not measured**
+     - 0.18
      - 0.48
+   * - input 1 dB compression, model (dBm)
+     -
+     - -10.15
+     - -11.85
+     - -13.01
+     - -11.71
+     - -12.42
    * - IIP3, model (dBm)
      - at least -8 (stretch)
-     - 4.24
-     - 2.64
-     - 0.71
-     - **not measured**
-     - 4.23
+     - 2.12
+     - 2.91
+     - 0.47
+     - -0.35
+     - 1.92
 
 Start-up (every ratio 1.000, held time at most 0.38 us), the stability and
 loop-sign rows of the common-mode loop, the gate over pin ratio (at least
@@ -179,8 +189,8 @@ target; both stay within their rows.
 Misses
 ------
 
-The figures in bold miss a row or were not measured. They are listed in
-signoff/pending with these figures.
+The figures in bold miss a row. They are listed in signoff/pending with
+these figures.
 
 - The transconductor's gm leaves its 10 % window where the process and the
   resistor case are crossed (14.26 mS at ff and -40 C with rppd bcs, 10.15 mS
@@ -192,6 +202,9 @@ signoff/pending with these figures.
   voltages, a reading that errs low by 34 to 38 mV against the device's own
   Vds - Vdsat. The wide LO buffer puts a larger LO on the quad gates than
   the buffer of commit af0527b, where the same reading was -0.030 V.
-- The model bench stops at ss_passives_bcs: at the frozen gate offset of
-  0.7 V its operating point leaves the idle bias (the quad current falls to
-  3 nA), and the bench's own check stops it rather than report a figure.
+- Mended: on commit 3dece62 the model bench stopped at ss_passives_bcs. At
+  the frozen gate offsets of 0.7 and 0.9 V its operating point fell into a
+  latched state with the quad and its tail sinks off, and the bench's own
+  check stopped it rather than report a figure. The bench now re-solves such
+  a phase from a DC sweep along the gate offset, and reads 0.18 dB of
+  agreement there.

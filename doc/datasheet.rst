@@ -100,7 +100,10 @@ Each figure names its view:
 
 Unless stated otherwise, figures come from the full sign-off run of commit
 3dece62 (``signoff run`` on each configuration), and the figures at the
-crossings from ``make crossings`` on the same commit.
+crossings from ``make crossings`` on the same commit. The model's linearity
+part changed after that run, so the IIP3 and the model's compression come
+from model bench runs of commit 7cb744e at the corners and the crossings. On
+that commit every other model figure reads exactly as in the sign-off run.
 
 Electrical characteristics
 --------------------------
@@ -166,7 +169,7 @@ crossings, which no locked row binds.
      - 10.35 dB
      - 9.89 dB
      - 11.40 dB
-     - 12.87 dB (ss_low_hot, four crossings)
+     - 12.87 dB (ss_low_hot)
      - 3.60 dB
    * - power
      - at most 12 mW at tt
@@ -182,16 +185,16 @@ crossings, which no locked row binds.
      - 0.15 dB
      - 0.17 dB
      - 0.02 dB
-     - 0.59 dB (ss_low_hot, four crossings)
+     - 0.59 dB (ss_low_hot)
      - 0.83 dB
    * - IIP3 (stretch)
      - at least -8 dBm
      - model
-     - 2.40 dBm
-     - 1.19 dBm
-     - 2.78 dBm
-     - 0.71 dBm (ff_high_cold, four crossings)
-     - 9.19 dB
+     - 1.40 dBm
+     - -2.04 dBm
+     - 2.72 dBm
+     - -0.35 dBm (ss_passives_bcs)
+     - 5.96 dB
    * - common-mode loop phase margin, -40 and 85 C
      - at least 45 degrees
      - extracted core
@@ -209,10 +212,10 @@ crossings, which no locked row binds.
      - 1.000
      - 0.02
 
-The supply rejection rows were not run at the crossings. The model bench
-stops at the crossing ss_passives_bcs, where its operating point at a large
-frozen gate offset leaves the idle bias, so the model rows there are not
-measured (doc/crossings.rst).
+The supply rejection rows were not run at the crossings. At the crossing
+ss_passives_bcs the model rows come from the model bench of commit 7cb744e,
+which re-solves a frozen gate phase whose operating point leaves the idle
+bias (doc/crossings.rst).
 
 Supply rejection with mismatch
 ------------------------------
@@ -272,8 +275,9 @@ Gain against LO amplitude
 
 .. image:: plots/gain_vs_lo.png
 
-The lines are the model and the points are the convert bench of the whole
-mixer at five LO amplitudes (``make model-sweep`` on commit 3dece62). Over the
+The lines are the model (model sweep bench of commit 7cb744e) and the points
+are the convert bench of the whole mixer at five LO amplitudes (``make
+model-sweep`` on commit 3dece62). Over the
 specified LO range of 150 to 300 mV the model agrees with the transistors
 within 0.3 dB at every corner. At 100 mV and below the model reads high, because its
 frozen-phase switching factor leaves out the switching dynamics, and the
@@ -384,14 +388,46 @@ Compression
 
 .. image:: plots/compression.png
 
-The points are the RF steps of the p1db bench (-30, -16, -13 and -10 dBm) and
-the dotted lines the model's gain against RF power from the third-order terms
-of the transconductor and the IF amplifier. The 1 dB compression point is
-read between steps on a chord, which errs low on the convex gain-loss curve.
-The transistors compress well before the model does, because the model's
-terms leave out the large-signal clipping that sets the compression point, so
-the model's IIP3 is optimistic against the transistors' compression. It is a
-stretch row and gates nothing.
+The points are the RF steps of the p1db bench (-30, -16, -13 and -10 dBm,
+sign-off run of commit 3dece62) and the dotted lines the model's gain against
+RF power (model sweep bench of commit 7cb744e). The 1 dB compression point of
+the transistors is read between steps on a chord, which errs low on the
+convex gain-loss curve. The model drives the transconductor, transformer and
+quad at 2.45 GHz in RF steps and takes the IF amplifier's describing-function
+gain from its DC transfer over its whole swing. The IF amplifier compresses
+first at tt and fast, and the quad at slow, where its RF current on one side
+of the secondary nears the tail current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - input 1 dB compression, transistors
+     - -12.26 dBm
+     - -11.98 dBm
+     - -12.64 dBm
+   * - input 1 dB compression, model
+     - -12.06 dBm
+     - -12.20 dBm
+     - -12.37 dBm
+   * - IIP3, model
+     - 1.40 dBm
+     - -2.04 dBm
+     - 2.72 dBm
+   * - IIP3 of the transconductor, quad and IF amplifier alone, model
+     - 10.7, 4.9, 3.1 dBm
+     - 10.7, -0.6, 2.6 dBm
+     - 10.5, 8.9, 3.0 dBm
+
+The IIP3 comes from the small-signal third-order terms of the cascade and
+sits 10 to 15 dB above the compression point, more than the 9.6 dB of a
+stage with a pure third-order term, because the IF amplifier's transfer is
+nearly flat before it bends sharply. Its third-order term moves by about
+1 dB with the width of the fit window. IIP3 is a stretch row and gates
+nothing.
 
 Noise
 -----
@@ -539,7 +575,7 @@ Open items
 
 signoff/pending lists what is not met. At the crossings where the process
 and the resistor case move apart, the transconductor's gm leaves its 10 %
-window (10.15 to 14.26 mS), the on-switch's saturation margin read from node
-voltages is -0.051 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at -18 dBm,
-and the model bench stops at ss_passives_bcs. Every locked row holds at every
-crossing where it was measured.
+window (10.15 to 14.26 mS), and the on-switch's saturation margin read from
+node voltages is -0.051 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
+-18 dBm.
+Every locked row holds at every crossing where it was measured.

@@ -24,13 +24,13 @@ Every figure below comes from the full sign-off run of commit 3dece62 (`signoff 
 | DSB noise figure at 1 MHz | at most 15 dB | model estimate | 11.40 dB at fast | 3.60 dB | sign-off run of 3dece62 |
 | power, typical | at most 12 mW | extracted core | 10.80 mW | 1.20 mW | sign-off run of 3dece62 |
 | model against transistors | within 1 dB | model | 0.17 dB at slow | 0.83 dB | sign-off run of 3dece62 |
-| IIP3 (stretch) | at least -8 dBm | model | 1.19 dBm at slow | 9.19 dB | sign-off run of 3dece62 |
+| IIP3 (stretch) | at least -8 dBm | model | -2.04 dBm at slow | 5.96 dB | model bench of 7cb744e |
 | CMFB phase margin, -40 and 85 C | at least 45 degrees | extracted core | 61.9 degrees at fast, -40 C | 16.9 degrees | sign-off run of 3dece62 |
 | bias start-up, -40 and 85 C | 0.98 to 1.02 | extracted core | 1.000 | 0.02 | sign-off run of 3dece62 |
 
 The specification bounds power at the typical corner only. At fast the mixer draws 12.2 mA (16.05 mW at 1.32 V) with the LO and RF applied, and at slow 6.5 mA (7.00 mW).
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: the model adds the .noise of each block with the quad frozen at one LO phase. The model's IIP3 comes from the third-order terms of the transconductor and the IF amplifier, and the transistors compress earlier than those terms say (see the datasheet).
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the model adds the .noise of each block with the quad frozen at one LO phase. The model's IIP3 comes from the third-order terms of the transconductor, the quad and the IF amplifier, measured at the same corner. Its 1 dB compression point agrees with the transistors' within 0.3 dB (see the datasheet).
 
 The project adds rows of its own, all met in the same run: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (worst 0.031 V at fast, 1.08 V, 85 C), the transient transformer transfer (at least 0.6, 0.610 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.969), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.226 V), and the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Six planted faults are caught: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg, a swapped CMFB sense and a swapped gate bias resistor of the transconductor, which the model's noise estimate catches.
 
