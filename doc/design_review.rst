@@ -210,8 +210,9 @@ Findings
      - Two short psrr runs of opposite ripple, shorter settling and fewer
        compression steps, and the drawn cells simulated with their parallel
        fingers merged. The step stays at 10 ps.
-     - doc/cpu_time.rst: 7,127 s for the three configurations of commit
-       c51534c.
+     - doc/cpu_time.rst: 7,760 s for the three configurations of commit
+       3dece62, the model bench and its planted fault included, with two of
+       the compression steps given up to make room for them.
 
 Three benches copied the top level by hand (stability, xfmr_sweep,
 quadnoise), and the loop benches of the tail servo and the threshold loop
