@@ -157,15 +157,17 @@ Findings
        sit near 0.2 V of Vds, the devices enter triode at each LO trough and
        the gain drop reads 1.94 dB at ff, 1.08 V, 85 C.
      - serious
-     - The buffer's bias holds its drain voltage near (vdd + 2 Vgs)/3, with
-       355 ohm loads and a wider pair. The load comments are true.
+     - The buffer's bias holds its drain voltage near (vdd + 2 Vgs)/3. The
+       pair is 192 um wide at a low current density, with 210 ohm loads and
+       larger input MIMs, and the transformer was retuned for the larger LO
+       at the quad gates. The load comments are true.
      - Rows lobuf_margin and lobuf_margin_hot (bench lobufsat, Vds - Vdsat at
        the LO trough with 300 mV LO, node voltages only) at every corner and
-       at 1.08 V, 85 C. In the CI run of commit 5592043 the worst is 0.006 V at
-       fast, 1.08 V, 85 C (see the merged-finger note in the design notes)
-       and the gain drop reads 1.01 dB at fast. The buffer's own gain budget
-       of 2.5 is missed at slow (2.32, three attempts recorded) and stays in
-       signoff/pending.
+       at 1.08 V, 85 C, and the row lobuf_gain of signoff/lobuf.toml. In the
+       sign-off run of commit 3dece62 the worst margin is 0.031 V at fast,
+       1.08 V, 85 C, the gain drop reads 0.88 dB at fast, and the buffer's
+       gain into the quad gates reads 2.538 at slow against its budget of
+       2.5.
    * - R13
      - Slow corner once the quad and LO buffer are extracted. The transfer
        peak at slow sits at 2.34 GHz and the transient transfer reads 0.59.
@@ -175,9 +177,11 @@ Findings
        and the primary was retuned against the extracted quad.
      - Row xfmr_ratio (convert.xfmr_ratio at least 0.6) at every corner, read
        from the secondary current in phase with the switch nodes, and the
-       gain row on the extracted core. In the CI run of commit 5592043 the
-       slow ratio reads 0.604 and the fast peak 2.60 GHz, so both rows hold
-       with no margin. The gain at slow reads 11.17 dB, 3.2 dB above 8 dB.
+       gain row on the extracted core. In the sign-off run of commit 3dece62,
+       with the primary and secondary staggered for the wide LO buffer, the
+       slow ratio reads 0.610 and the fast peak 2.60 GHz, so the peak row
+       holds with no margin. The gain at slow reads 12.11 dB, 4.1 dB above
+       8 dB.
    * - R14
      - Any corner, a common-mode loop of the wrong sign passes the margin
        row or fails it unmeasured.
