@@ -149,9 +149,10 @@ Findings
      - Row gm_tracking (bench gmbias, within 10 % of 12 mS) at every corner,
        with start-up rows for the gm and threshold loops and loop-gain rows
        for the threshold loop, and the planted fault gm_loop_kick_open. In
-       the full run of commit c51534c gm reads 12.09, 12.00 and 12.35 mS at
-       slow, tt and fast, and the supply at fast is 10.0 mA with the LO
-       applied (13.25 mW at 1.32 V).
+       the sign-off run of commit 3dece62 gm reads 12.09, 12.00 and 12.35 mS
+       at slow, tt and fast, and the supply at fast is 12.2 mA with the LO
+       applied (16.05 mW at 1.32 V), more than before because the wide LO
+       buffer draws more.
    * - R12
      - ff or ss with rppd bcs, 1.08 V, 85 C, LO 300 mV. The LO buffer drains
        sit near 0.2 V of Vds, the devices enter triode at each LO trough and
