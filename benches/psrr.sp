@@ -23,7 +23,7 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ifp) v(ifn)
-.tran 10p 0.3u 0 10p
+.tran 10p 0.26u 0 10p
 
 .control
 * Run once with each sign of the ripple. The post script takes the

@@ -168,6 +168,10 @@ def cascade_gain(stages, peak):
     return gain
 
 
+class CompressionNotReached(ModelError):
+    pass
+
+
 def compression_point(stages, low, high):
     """Input amplitude where the cascade has lost 1 dB against its gain at low."""
     reference = abs(cascade_gain(stages, low))
@@ -176,7 +180,7 @@ def compression_point(stages, low, high):
         return abs(cascade_gain(stages, peak)) / reference - ONE_DB
 
     if not loss(high) < 0:
-        raise ModelError(f"the cascade has not lost 1 dB at amplitude {high:.4g}")
+        raise CompressionNotReached(f"the cascade has not lost 1 dB at amplitude {high:.4g}")
 
     # bisect on a log scale
     for _ in range(60):
@@ -258,7 +262,14 @@ def stages_from_runs(steps, if_sweep, params):
     stages = [polynomial_stage(gm_terms, np.max(pins)), polynomial_stage(quad_terms, np.max(gm_currents)),
               lambda peak: load, ifamp]
     small = amplitude(STEP_DBM[0]) / 100
-    p1db = compression_point(stages, small, np.max(pins))
+
+    # Take the top RF step as a lower bound when the cascade has not lost 1 dB
+    # there, as the p1db bench does, so that the run still prints its figures.
+    try:
+        p1db, lower_bound = compression_point(stages, small, np.max(pins)), 0.0
+    except CompressionNotReached as error:
+        print(f"model: {error}, so model_ip1db_dbm is a lower bound", flush=True)
+        p1db, lower_bound = float(np.max(pins)), 1.0
 
     # split the loss at the compression point between the stages
     losses, peak = [], p1db
@@ -275,6 +286,7 @@ def stages_from_runs(steps, if_sweep, params):
                            (if_a1, if_a3)])
     figures = {
         "model_ip1db_dbm": dbm(p1db),
+        "model_ip1db_is_lower_bound": lower_bound,
         "iip3_dbm": dbm(intercept_amplitude(1, total)),
         "iip3_gm_dbm": dbm(intercept_amplitude(1, gm_ratio)),
         "iip3_quad_dbm": dbm(intercept_amplitude(1, quad_ratio)),

@@ -74,7 +74,7 @@ def test_one_db_point_of_a_pure_cubic():
     assert point == pytest.approx(math.sqrt(ONE_DB_SQUARED * 4), rel=1e-6)
     assert point == pytest.approx(math.sqrt(0.145 * 4), rel=1e-3)
     assert point / linearity.intercept_amplitude(2.0, -0.5) == pytest.approx(10 ** (-9.64 / 20), rel=2e-3)
-    with pytest.raises(ModelError):
+    with pytest.raises(linearity.CompressionNotReached):
         linearity.compression_point(stages, 1e-4, 0.5)
 
 

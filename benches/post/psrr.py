@@ -10,8 +10,10 @@ RIPPLE_HZ = 1e6
 LO_HZ = 2.448e9
 
 # The window opens 0.1 us after the ripple starts, four times the slowest
-# coupling constant (26 ns), and covers a fifth of the 1 MHz period.
-WINDOW = dict(start=0.1e-6, length=0.2e-6)
+# coupling constant (26 ns), and covers 0.16 of the 1 MHz period. Refitted
+# over 0.16 instead of 0.2 us, the 48 mismatch samples of one full run moved
+# their least value from 44.22 to 44.21 dB.
+WINDOW = dict(start=0.1e-6, length=0.16e-6)
 
 
 def difference(plus_path, minus_path):
