@@ -367,6 +367,15 @@ Supply rejection window too long for the CPU budget
    whole-period DFT after 0.3 us of the same samples, whose window still
    holds part of the settling. The two runs take 0.6 us together.
 
+Sign-off over its CPU budget once the model was in
+   The CI run of commit 93f7273 took 8,197 s of CPU, past the 8,000 s budget,
+   once the model bench and its planted fault were in (about 400 and 340 s).
+   The psrr runs were 5,044 s of it. Each psrr run now stops at 0.26 us and
+   fits the tone over 0.1 to 0.26 us, which saves about 13 % of them. Refitted
+   over the shorter window, the waveforms of all 48 mismatch samples of that
+   run moved their least value from 44.22 to 44.21 dB. The samples above
+   60 dB move by up to 6 dB, where the leak is near the solver's floor.
+
 Quad devices renumbered by the extraction
    The convert, xfmr_sweep and quadnoise benches read the quad current and
    the switch noise from the switches by name (xma1 to xmb2). The extracted
@@ -471,3 +480,14 @@ Model compression from third-order terms alone
    cascade and sits about 13 dB above the compression point, because the IF
    amplifier's transfer is nearly flat before it bends sharply. That term
    moves by about 1 dB with the width of its fit window.
+
+Compression search hid the planted fault's noise figure
+   With the transconductor's gate bias resistors swapped, the gain falls by
+   about 5 dB and the cascade never loses 1 dB over the RF steps of the
+   linearity deck. The search for the compression point raised an error,
+   the whole model bench exited, and nf_dsb printed no value at any corner,
+   so the CI run of commit 93f7273 did not count the fault as caught. The
+   model now prints the top RF step as a lower bound of its compression
+   point, with model_ip1db_is_lower_bound set, as the p1db bench does. On a
+   patched copy nf_dsb then reads 21.0 to 24.0 dB against the 15 dB limit.
+
