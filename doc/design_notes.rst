@@ -458,9 +458,10 @@ Overlap factor reads the quad as ideal
 Gate-bias slip caught only as a noise figure
    The planted fault that swaps the width and length of the transconductor's
    gate bias resistors leaves 16.5 ohm from each gate to vbgm. The gain
-   falls by about 4 dB, which the model follows, so the agreement row
-   cannot catch it. The noise estimate reads 24.7 dB at tt against the
-   15 dB limit, and the fault is aimed at that row.
+   falls by 3 to 5 dB (8.97, 8.85 and 7.67 dB at tt, slow and fast), which
+   the model follows within 0.31 dB, so the agreement row cannot catch it.
+   The noise estimate reads 22.2, 21.0 and 24.0 dB against the 15 dB limit,
+   and the fault is aimed at that row.
 
 Model compression from third-order terms alone
    The model first read the compression from the third-order terms of the
@@ -489,5 +490,6 @@ Compression search hid the planted fault's noise figure
    so the CI run of commit 93f7273 did not count the fault as caught. The
    model now prints the top RF step as a lower bound of its compression
    point, with model_ip1db_is_lower_bound set, as the p1db bench does. On a
-   patched copy nf_dsb then reads 21.0 to 24.0 dB against the 15 dB limit.
+   patched copy of commit 9da9b8a nf_dsb then reads 21.0 to 24.0 dB against
+   the 15 dB limit.
 
