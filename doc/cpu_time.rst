@@ -2,12 +2,12 @@ CPU time of the sign-off
 ========================
 
 The whole sign-off must stay within 8,000 s of CPU, so that CI finishes within
-its 120 minutes on a machine with only two cores. The figures below come from the full ``signoff run`` of each configuration
-of commit 3dece62, on the 8-core development machine. The crossings and the
-model sweep ran beside it at the lowest scheduling priority, which can lift
-the CPU time of each run a little where two runs share a core. The whole run
-is the user and system CPU time that ``/usr/bin/time`` reported for each
-``signoff run``. The time of one run of a bench is the time from its deck
+its 120 minutes on a machine with only two cores. The figures below come from the CI run of commit 9da9b8a (``bash .ci/run`` on
+a clean clone with an empty HOME), on the 8-core development machine with
+nothing else running. The whole run is the user and system CPU time that
+``/usr/bin/time`` reported for ``bash .ci/run``, which holds the measurement
+tests, the layouts, their extraction and ``signoff run`` on the three
+configurations. The time of one run of a bench is the time from its deck
 being written to its last output file, while it had a core of its own
 (ngspice runs one thread a run). These are measurements, not timed tests,
 and CI does not check them.
@@ -22,71 +22,62 @@ and CI does not check them.
      - CPU in all
    * - psrr
      - 51 (3 corners, 16 mismatch samples at each)
-     - 2 x 0.3 us
-     - 100 s (131 s at most)
-     - 5,099 s
+     - 2 x 0.26 us
+     - 90 s (123 s at most)
+     - 4,611 s
    * - p1db
      - 3
      - 2.25 us
-     - 293 s
-     - 879 s
+     - 306 s
+     - 918 s
    * - lodrop
      - 3
      - 2 x 0.6 us
-     - 164 s
-     - 492 s
+     - 183 s
+     - 548 s
    * - model
      - 3
      - block .op, .ac, .noise and short transients, then 0.6 us of convert
-     - 107 s
-     - 320 s
+     - 126 s
+     - 377 s
    * - convert
      - 3
      - 0.6 us
-     - 81 s
-     - 244 s
+     - 95 s
+     - 283 s
    * - lobufsat
      - 6 (corners, and 1.08 V at 85 C)
      - 0.11 us
-     - 19 s
-     - 113 s
+     - 20 s
+     - 121 s
    * - startup
      - 6 (corners at -40 and 85 C)
      - 2 x 30 us
      - 4 s
-     - 22 s
+     - 23 s
    * - stability, tailloop, thloop, ifbias, xfmr_sweep, quadnoise, gmbias, gatein
      - 3 or 6 each
      - .op, .ac, .noise
-     - 0.4 to 1.2 s
+     - 0.6 to 1.4 s
      - 29 s
    * - planted faults of the mixer
      - 6
      -
      -
-     - about 400 s, most of it the model bench at three corners for the gate bias fault
+     - about 450 s, most of it the model bench at three corners for the gate bias fault
 
 .. list-table::
    :header-rows: 1
 
-   * - Configuration
+   * - Run
      - CPU
      - Wall time on 8 cores
-   * - signoff/okemira.toml
-     - 7,653 s
-     - 23.2 min
-   * - signoff/quad.toml
-     - 90 s
-     - 0.5 min
-   * - signoff/lobuf.toml
-     - 17 s
-     - 0.1 min
-   * - total
-     - 7,760 s
-     - 23.8 min
+   * - ``bash .ci/run``, whole
+     - 7,686 s
+     - 24.4 min
 
-The total leaves 240 s of the 8,000 s budget. On two cores the same run
-needs about 65 minutes of wall time.
+The whole run leaves 314 s of the 8,000 s budget. On two cores it needs
+about 65 minutes of wall time.
 
 How the budget was reached
 --------------------------
@@ -96,8 +87,10 @@ The first full run took 13,479 s of CPU, 70 % of it in the psrr mismatch runs
 1.1 dB low. The levers were the windows and the netlists:
 
 - The psrr bench runs twice for each sample, with ripple of each sign, and
-  fits the 1 MHz tone to the difference over 0.1 to 0.3 us. The settling after
-  the LO starts cancels in the difference.
+  fits the 1 MHz tone to the difference over 0.1 to 0.26 us. The settling
+  after the LO starts cancels in the difference. The window was 0.1 to 0.3 us
+  until the model bench came in and the CI run of commit 93f7273 took
+  8,197 s.
 - The convert and lodrop windows open after 0.1 us instead of 0.3 us, four
   times the slowest coupling constant (26 ns). The gain read from 0.05 us
   differed from the 0.3 us reading by under 0.001 dB.

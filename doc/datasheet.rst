@@ -104,6 +104,7 @@ crossings from ``make crossings`` on the same commit. The model's linearity
 part changed after that run, so the IIP3 and the model's compression come
 from model bench runs of commit 7cb744e at the corners and the crossings. On
 that commit every other model figure reads exactly as in the sign-off run.
+The CI run of commit 9da9b8a ends SIGNOFF PASS on the three configurations.
 
 Electrical characteristics
 --------------------------
@@ -142,19 +143,19 @@ crossings, which no locked row binds.
    * - supply rejection at 1 MHz, nominal
      - at least 40 dB
      - extracted core
-     - 103.6 dB
-     - 96.6 dB
-     - 113.7 dB
+     - 103.1 dB
+     - 90.9 dB
+     - 107.3 dB
      - not run
      - (solver floor)
    * - supply rejection at 1 MHz, 16 mismatch samples
      - at least 40 dB
      - extracted core
-     - 45.14 dB
+     - 45.21 dB
      - 47.31 dB
-     - 44.22 dB
+     - 44.21 dB
      - not run
-     - 4.22 dB
+     - 4.21 dB
    * - input 1 dB compression
      - at least -18 dBm
      - extracted core
@@ -221,8 +222,10 @@ Supply rejection with mismatch
 ------------------------------
 
 Ripple reaches the differential output only through mismatch, so the psrr
-bench runs 16 fixed-seed mismatch samples at each corner. The spread of the
-48 samples in the same run was:
+bench runs 16 fixed-seed mismatch samples at each corner. The supply
+rejection rows come from the CI run of commit 9da9b8a, whose psrr window
+(0.1 to 0.26 us) is shorter than that of the run of 3dece62; the circuit is
+the same. The spread of its 48 samples was:
 
 .. list-table::
    :header-rows: 1
@@ -232,17 +235,17 @@ bench runs 16 fixed-seed mismatch samples at each corner. The spread of the
      - Median
      - Greatest
    * - tt
-     - 45.14 dB
-     - 53.09 dB
-     - 73.60 dB
+     - 45.21 dB
+     - 53.07 dB
+     - 73.32 dB
    * - slow
      - 47.31 dB
-     - 52.52 dB
-     - 63.13 dB
+     - 52.67 dB
+     - 63.38 dB
    * - fast
-     - 44.22 dB
-     - 51.73 dB
-     - 65.92 dB
+     - 44.21 dB
+     - 52.25 dB
+     - 66.67 dB
 
 Power
 -----

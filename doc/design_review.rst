@@ -215,9 +215,10 @@ Findings
      - Two short psrr runs of opposite ripple, shorter settling and fewer
        compression steps, and the drawn cells simulated with their parallel
        fingers merged. The step stays at 10 ps.
-     - doc/cpu_time.rst: 7,760 s for the three configurations of commit
-       3dece62, the model bench and its planted fault included, with two of
-       the compression steps given up to make room for them.
+     - doc/cpu_time.rst: 7,686 s for the whole CI run of commit 9da9b8a,
+       the model bench and its planted fault included. Two compression steps
+       were given up and the psrr window shortened to 0.16 us to make room
+       for them.
 
 Three benches copied the top level by hand (stability, xfmr_sweep,
 quadnoise), and the loop benches of the tail servo and the threshold loop

@@ -11,15 +11,15 @@ Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the full sign-off run of commit 3dece62 (`signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The quad and the LO buffer are simulated from their extracted netlists (capacitance only, parallel fingers merged by `make extract`), and the other blocks from their schematics with estimated wire loads between blocks. That view is called the extracted core below. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
+Unless the table names another run, every figure below comes from the full sign-off run of commit 3dece62 (`signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The quad and the LO buffer are simulated from their extracted netlists (capacitance only, parallel fingers merged by `make extract`), and the other blocks from their schematics with estimated wire loads between blocks. That view is called the extracted core below. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
 
 | Row | Limit | View | Worst figure | Margin | Run |
 |---|---|---|---|---|---|
 | conversion gain, typical | at least 8 dB | extracted core | 13.06 dB at tt | 5.06 dB | sign-off run of 3dece62 |
 | conversion gain, every corner | at least 8 dB | extracted core | 12.11 dB at slow (12.82 at fast) | 4.11 dB | sign-off run of 3dece62 |
 | gain drop, 300 to 150 mV LO | at most 1.5 dB | extracted core | 0.88 dB at fast | 0.62 dB | sign-off run of 3dece62 |
-| supply rejection at 1 MHz, nominal | at least 40 dB | extracted core | 96.6 dB (the solver's floor on a symmetric netlist) | | sign-off run of 3dece62 |
-| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | extracted core | 44.22 dB at fast | 4.22 dB | sign-off run of 3dece62 |
+| supply rejection at 1 MHz, nominal | at least 40 dB | extracted core | 90.9 dB (the solver's floor on a symmetric netlist) | | CI run of 9da9b8a |
+| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | extracted core | 44.21 dB at fast | 4.21 dB | CI run of 9da9b8a |
 | input 1 dB compression | at least -18 dBm | extracted core | -12.64 dBm at fast | 5.36 dB | sign-off run of 3dece62 |
 | DSB noise figure at 1 MHz | at most 15 dB | model estimate | 11.40 dB at fast | 3.60 dB | sign-off run of 3dece62 |
 | power, typical | at most 12 mW | extracted core | 10.80 mW | 1.20 mW | sign-off run of 3dece62 |
@@ -43,6 +43,8 @@ The drawn cells pass their own configurations. `signoff run signoff/quad.toml` a
 ![gain against LO amplitude](doc/plots/gain_vs_lo.png)
 
 The plot is made by doc/plots/plot_datasheet.py (`make plots`) from `make model-sweep` on commit 3dece62: the model's gain against LO amplitude at the three corners, with the transistors' gain at five LO amplitudes.
+
+The CI run of commit 9da9b8a (`bash .ci/run` on a clean clone) ends SIGNOFF PASS on all three configurations and took 7,686 s of CPU, within the 8,000 s budget. Its psrr window is shorter than that of the run of 3dece62, which is why the supply rejection rows name it. The circuit is the same in both.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
