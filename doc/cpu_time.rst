@@ -77,7 +77,9 @@ and CI does not check them.
      - 24.4 min
 
 The whole run leaves 314 s of the 8,000 s budget. On two cores it needs
-about 65 minutes of wall time.
+about 65 minutes of wall time. The CI run of commit 65aaa2c, which changed
+only documents, took 6,921 s and 22.7 minutes on the same machine, so two
+runs of the same netlists differ by about 10 %.
 
 How the budget was reached
 --------------------------
