@@ -8,9 +8,8 @@ import sys
 import numpy as np
 
 from model import gain
-from model.spice import TOP, ModelError, read_columns, simulate
+from model.spice import PROJECT, TOP, ModelError, check_op, read_columns, simulate
 
-PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
 import convert as convert_post  # noqa: E402
 import measure  # noqa: E402
@@ -35,14 +34,6 @@ rrfn rfn 0 50
 rlop lop 0 50
 rlon lon 0 50
 """
-
-def check_op(corner, name):
-    """Fail when an operating point that fell back to a transient did not finish."""
-    with open(os.path.join(corner.folder, f"{name}.log")) as handle:
-        log = handle.read().lower()
-    if log.count("transient op started") != log.count("transient op finished successfully"):
-        raise ModelError(f"{name}: an operating point fell back to a transient that failed")
-
 
 def quad_devices(corner):
     """Names of the switch devices in the simulated quad netlist, and the two that share sp, by gate."""

@@ -72,17 +72,21 @@ def read_transformer(text):
     return network
 
 
-def overlap_factor(gate_peak_single_ended_v, overdrive_v):
-    """Gain factor of the switch overlap, cos((pi/2) T/T_LO), on top of 2/pi."""
+def overlap_time(gate_peak_single_ended_v, overdrive_v):
+    """Active overlap time over the LO period, (2/pi) asin(Vov / 10 Vp), a whole period once 10 Vp falls below Vov."""
     if not (gate_peak_single_ended_v > 0 and overdrive_v > 0):
         raise ModelError(f"gate peak {gate_peak_single_ended_v} V and overdrive {overdrive_v} V must be positive")
-    ratio = overdrive_v / (10 * gate_peak_single_ended_v)
+    return 2 / math.pi * math.asin(min(1.0, overdrive_v / (10 * gate_peak_single_ended_v)))
+
+
+def overlap_factor(gate_peak_single_ended_v, overdrive_v):
+    """Gain factor of the switch overlap, cos((pi/2) T/T_LO), on top of 2/pi."""
+    overlap = overlap_time(gate_peak_single_ended_v, overdrive_v)
 
     # below 10 Vp = Vov the pairs never steer fully, so take the linear pair's fundamental, (pi/2) Vp / Vov
     linear = math.pi / 2 * gate_peak_single_ended_v / overdrive_v
-    if ratio >= 1:
+    if overdrive_v >= 10 * gate_peak_single_ended_v:
         return linear
-    overlap = 2 / math.pi * math.asin(ratio)
     return max(math.cos(math.pi / 2 * overlap), min(linear, math.pi / 20))
 
 

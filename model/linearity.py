@@ -329,7 +329,7 @@ def measure(corner, params):
             os.remove(path)
 
     spice.simulate(corner, "linearity", fixture + control, ["gate_common_v"], top=False)
-    noise.check_op(corner, "linearity")
+    spice.check_op(corner, "linearity")
     return stages_from_runs(fundamentals(paths[0]), sweep(paths[1]), params)
 
 

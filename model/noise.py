@@ -4,8 +4,8 @@ import math
 import os
 import sys
 
-from model import spice
-from model.spice import PROJECT, ModelError
+from model import gain, spice
+from model.spice import PROJECT, ModelError, check_op
 
 sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
 import measure  # noqa: E402
@@ -123,17 +123,6 @@ def fixture(rf_p="ac 0.5", rf_n="ac 0.5 180"):
     return FIXTURE.replace("{rf_p}", rf_p).replace("{rf_n}", rf_n)
 
 
-def check_op(corner, name):
-    """Fail when an operating point fell back to a transient that did not finish."""
-    path = os.path.join(corner.folder, f"{name}.log")
-    if not os.path.isfile(path):
-        raise ModelError(f"{path} is missing")
-    with open(path) as handle:
-        log = handle.read().lower()
-    if log.count("transient op started") != log.count("transient op finished successfully"):
-        raise ModelError(f"{name}: an operating point fell back to a transient that failed")
-
-
 def read_raw(path):
     """Every (name, value) of the first point of an ngspice ASCII raw file, in order."""
     try:
@@ -186,14 +175,6 @@ def flicker_power(entries, found, instance, least=1):
     if count < least:
         raise ModelError(f"the noise run gives flicker for {count} devices in {instance}, expected {least}")
     return power
-
-
-def overlap_fraction(overdrive, gate_amplitude):
-    """Effective overlap time of an active pair over the LO period."""
-    if not (overdrive > 0 and gate_amplitude > 0):
-        raise ModelError(f"overdrive {overdrive} V and gate amplitude {gate_amplitude} V must be positive")
-    single_peak = gate_amplitude / 2
-    return 2 / math.pi * math.asin(min(1.0, overdrive / (10 * single_peak)))
 
 
 def noise_window(overlap):
@@ -256,7 +237,8 @@ def terms_from_runs(rf, on, balanced, params, echoed, temp_c):
 
     # weigh the IF terms against the source seen through the conversion gain
     source_if = source_power_if(params["conversion_gain"], echoed["pin_over_emf"])
-    window = noise_window(overlap_fraction(params["overdrive_v"], params["gate_amplitude_v"]))
+    overlap = gain.overlap_time(params["gate_amplitude_v"] / 2, params["overdrive_v"])
+    window = noise_window(overlap)
     ifamp = group_power(on_found, "xifamp", least=4) + group_power(on_found, "xcmfb")
     loads = [value for name, value in on_found.items() if name.startswith("onoise_n.xifamp.xrl")]
     if len(loads) != 2 or min(loads) <= 0:
@@ -295,7 +277,7 @@ def estimate(corner, params):
 
     # Mark every figure as an estimate, because ngspice has no periodic noise analysis.
     figures = {f"noise_{name}": value for name, value in terms.items()}
-    figures.update({"noise_overlap_fraction": overlap_fraction(params["overdrive_v"], params["gate_amplitude_v"]),
+    figures.update({"noise_overlap_fraction": gain.overlap_time(params["gate_amplitude_v"] / 2, params["overdrive_v"]),
                     "noise_window": window, "noise_pin_over_emf": echoed["pin_over_emf"],
                     "noise_deck_transfer": echoed["deck_transfer"], "noise_tap_rejection_db": rejection,
                     "noise_factor_total": factor,

@@ -48,6 +48,14 @@ def chain(table, transformer, mims, gate_over_pin, gate_peak_v):
     return factors
 
 
+def parameters(main, table):
+    """What the noise and linearity parts take from the gain chain and the network run."""
+    params = {name: value for name, value in main.items() if name != "gm_ms"}
+    params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"],
+                   "switch_gm_s": table["switch_gm_s"]})
+    return params
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -92,9 +100,7 @@ def main():
         report(figures)
 
         # hand the parameters to the noise and linearity parts
-        params = {name: value for name, value in main.items() if name != "gm_ms"}
-        params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"],
-                       "switch_gm_s": table["switch_gm_s"]})
+        params = parameters(main, table)
         report(noise.estimate(corner, params))
         report(linearity.iip3(corner, params))
 

@@ -91,6 +91,17 @@ def read_columns(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def check_op(corner, name):
+    """Fail when an operating point fell back to a transient that did not finish."""
+    path = os.path.join(corner.folder, f"{name}.log")
+    if not os.path.isfile(path):
+        raise ModelError(f"{path} is missing")
+    with open(path) as handle:
+        log = handle.read().lower()
+    if log.count("transient op started") != log.count("transient op finished successfully"):
+        raise ModelError(f"{name}: an operating point fell back to a transient that failed")
+
+
 def simulate(corner, name, body, names, top=True):
     """Run one deck at the corner and return the figures it echoes."""
     write_init(corner.folder)

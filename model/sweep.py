@@ -35,9 +35,9 @@ def bench():
     gate_over_pin = blocks.gate_over_pin(corner)
     gate_peaks = {lo_v: blocks.gate_amplitude(corner, lo_v) for lo_v in MODEL_LO_V}
 
-    # Extend the frozen phases just past the largest gate swing, because an
-    # offset far past it can put a gate above the supply at slow, where the
-    # operating point leaves the idle bias.
+    # Extend the frozen phases just past the largest gate swing, which is all
+    # that the averaging needs, because each extra phase costs an operating
+    # point that may need the slow re-solve from a DC sweep.
     offsets = list(blocks.GATE_OFFSETS_V)
     if max(gate_peaks.values()) > offsets[-1]:
         offsets.append(1.02 * max(gate_peaks.values()))
@@ -60,8 +60,7 @@ def bench():
 
     # sweep the RF power at 200 mV LO through the large-signal stages
     main = chains[0.2]
-    params = {name: value for name, value in main.items() if name != "gm_ms"}
-    params.update({"gm_s": table["gm_s"], "tail_current_a": table["tail_current_a"]})
+    params = run.parameters(main, table)
     stages, _ = linearity.measure(corner, params)
     rows = [[power, gain.db(linearity.cascade_gain(stages, linearity.amplitude(power)))] for power in RF_DBM]
     write_csv(os.path.join(OUTPUT, f"model_vs_rf_{corner.name}.csv"), ["rf_dbm", "model_gain_db"], rows)

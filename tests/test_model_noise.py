@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-from model import noise  # noqa: E402
+from model import gain, noise, spice  # noqa: E402
 from model.spice import ModelError  # noqa: E402
 from noise_raw import write_noise_raw  # noqa: E402
 
@@ -107,10 +107,10 @@ def test_source_power_both_sidebands():
 def test_overlap_fraction_of_the_paper():
     print("overlap fraction at 75 mV overdrive and 0.52 V gate amplitude")
     expected = 2 / math.pi * math.asin(0.075 / (10 * 0.26))
-    assert noise.overlap_fraction(0.075, 0.52) == pytest.approx(expected, rel=1e-9)
-    assert noise.overlap_fraction(0.075, 0.52) == pytest.approx(0.01836, rel=1e-3)
+    assert gain.overlap_time(0.26, 0.075) == pytest.approx(expected, rel=1e-9)
+    assert gain.overlap_time(0.26, 0.075) == pytest.approx(0.01836, rel=1e-3)
     with pytest.raises(ModelError):
-        noise.overlap_fraction(0.075, 0.0)
+        gain.overlap_time(0.0, 0.075)
 
 
 @pytest.mark.parametrize("overdrive, amplitude", [(0.075, 0.52), (0.1, 0.3), (0.05, 0.6)])
@@ -121,7 +121,7 @@ def test_noise_window_matches_a_square_law_pair(overdrive, amplitude):
     inside = np.abs(x) < np.sqrt(2)
     conductance = np.zeros_like(x)
     conductance[inside] = (2 - x[inside] ** 2) / np.sqrt(4 - x[inside] ** 2)
-    window = noise.noise_window(noise.overlap_fraction(overdrive, amplitude))
+    window = noise.noise_window(gain.overlap_time(amplitude / 2, overdrive))
     assert window == pytest.approx(conductance.mean(), rel=0.01)
 
 
@@ -190,12 +190,12 @@ class Folder:
 def test_failed_operating_point_fails(tmp_path):
     print("a log whose transient operating point never finished")
     (tmp_path / "noise.log").write_text("Transient op started\nNote: transient op finished successfully\n")
-    noise.check_op(Folder(tmp_path), "noise")
+    spice.check_op(Folder(tmp_path), "noise")
     (tmp_path / "noise.log").write_text("Transient op started\ntimestep too small\n")
     with pytest.raises(ModelError):
-        noise.check_op(Folder(tmp_path), "noise")
+        spice.check_op(Folder(tmp_path), "noise")
     with pytest.raises(ModelError):
-        noise.check_op(Folder(tmp_path), "absent")
+        spice.check_op(Folder(tmp_path), "absent")
 
 
 def test_tap_rejection():
