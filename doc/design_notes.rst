@@ -455,6 +455,21 @@ Overlap factor reads the quad as ideal
    model then agrees with the transistors within 0.12 dB at the three
    corners (model runs of commit f85ef8e).
 
+Frozen phase latched off at a crossing
+   At ss_passives_bcs (make crossings on commit 3dece62) the model bench
+   stopped at the frozen gate offsets of 0.7 and 0.9 V. There the mixer has
+   two operating points, and after gmin and source stepping failed the
+   transient operating point found the one with the tail servo output at
+   0.04 V, so the quad and its tail sinks were off (3 nA). The model sweep at
+   slow met the same state at an offset of 1.1 V. The normal state exists at
+   those offsets, since a DC sweep along the offset stays in it. The bench
+   now re-solves a phase that fails its idle-bias check from a DC sweep that
+   walks the offset up from the last good phase, with a nodeset from the
+   sweep's last point, and it reads 0.18 dB of agreement there. The phases
+   that converged before are solved as before, and the model's figures at
+   tt, slow and fast did not change. The sweep also stops its table just
+   past the largest gate swing that it needs.
+
 Gate-bias slip caught only as a noise figure
    The planted fault that swaps the width and length of the transconductor's
    gate bias resistors leaves 16.5 ohm from each gate to vbgm. The gain

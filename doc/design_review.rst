@@ -158,7 +158,7 @@ Findings
        sit near 0.2 V of Vds, the devices enter triode at each LO trough and
        the gain drop reads 1.94 dB at ff, 1.08 V, 85 C.
      - serious
-     - The buffer's bias holds its drain voltage near (vdd + 2 Vgs)/3. The
+     - The buffer's bias holds its drain voltage near (vdd + 1.1 Vgs)/2.1. The
        pair is 192 um wide at a low current density, with 210 ohm loads and
        larger input MIMs, and the transformer was retuned for the larger LO
        at the quad gates. The load comments are true.

@@ -7,7 +7,7 @@ xcinn gaten lon cap_cmim w=50u l=50u $ same as xcinp
 
 * drain-sensing bias
 * The pair mirrors a two-finger diode whose current comes from both drains, so
-* the drains settle near (vdd + 2 Vgs)/3 instead of vdd less a fixed drop. A
+* the drains settle near (vdd + 1.1 Vgs)/2.1 instead of vdd less a fixed drop. A
 * plain mirror let the drain fall to 0.34 V at ff, 1.08 V and 85 C, and the
 * device left saturation at each LO trough. The LO cancels at the diode.
 xrsensep drainp replica vss rppd w=0.5u l=34u $ about 17.8 kohm, sets the diode current from the drain voltage and loads each drain lightly
