@@ -79,7 +79,10 @@ and CI does not check them.
 The whole run leaves 314 s of the 8,000 s budget. On two cores it needs
 about 65 minutes of wall time. The CI run of commit 65aaa2c, which changed
 only documents, took 6,921 s and 22.7 minutes on the same machine, so two
-runs of the same netlists differ by about 10 %.
+runs of the same netlists differ by about 10 %. The CI run of commit
+99c64cf, which changed the model's code but none of its figures (each row's
+figure in its report equals the one the README quotes), took 6,416 s and 20.4
+minutes.
 
 How the budget was reached
 --------------------------
