@@ -150,27 +150,15 @@ def sweep_steps(start, stop, largest=0.01):
 
 def last_point(path):
     """Last point of every node voltage in an ngspice ASCII raw file, by node name."""
-    if not os.path.isfile(path):
-        raise ModelError(f"raw file {path} is missing")
-    with open(path) as raw:
-        lines = raw.read().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError) as error:
-        raise ModelError(f"raw file {path} has no variable table: {error}") from error
-    if points < 1 or len(values) != points * (count + 1):
-        raise ModelError(f"raw file {path} holds {len(values)} numbers, expected {points * (count + 1)}")
+        variables, rows = measure.read_ascii_table(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
     voltages = {}
-    for line, value in zip(lines[start:start + count], values[-count:]):
-        words = line.split()
-        match = re.fullmatch(r"v\((.+)\)", words[1]) if len(words) >= 3 and words[2] == "voltage" else None
+    for (name, kind), value in zip(variables, rows[-1]):
+        match = re.fullmatch(r"v\((.+)\)", name) if kind == "voltage" else None
         if match and "#" not in match.group(1):
             voltages[match.group(1)] = float(value)
-        elif len(words) < 3:
-            raise ModelError(f"raw file {path}: unreadable variable line {line!r}")
     if not voltages or not all(math.isfinite(value) for value in voltages.values()):
         raise ModelError(f"raw file {path} holds no finite node voltages")
     return voltages

@@ -117,3 +117,44 @@ def test_period_average_keeps_a_slow_tone():
     late = time > 0.01e-6
     shifted = np.sin(2 * math.pi * 1e6 * (time - 0.5 / 2.448e9))
     assert np.max(np.abs(smooth[late] - shifted[late])) < 1e-3
+
+
+TABLE = """Title: table
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tv(out)\tvoltage
+Values:
+ 0\t1.0e+06,0.0e+00
+\t2.5e-01,-1.0e-01
+ 1\t2.0e+06,0.0e+00
+\t-4.0e-01,3.0e-01
+"""
+
+
+def test_ascii_table_reads_every_point(tmp_path):
+    path = tmp_path / "table.raw"
+    path.write_text(TABLE)
+    variables, rows = measure.read_ascii_table(path)
+    assert variables == [("frequency", "frequency"), ("v(out)", "voltage")]
+    assert rows.tolist() == [[1e6, 0.25], [2e6, -0.4]]
+    assert measure.read_ascii_pairs(path) == [("frequency", 1e6), ("v(out)", 0.25)]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("No. Points: 2", "No. Points: 3"),
+    (" 1\t2.0e+06", " 0\t2.0e+06"),
+    ("-4.0e-01", "minus"),
+    ("Values:", "Data:"),
+    ("\t1\tv(out)\tvoltage", "\tv(out)"),
+])
+def test_ascii_table_refuses_a_bad_file(tmp_path, old, new):
+    path = tmp_path / "table.raw"
+    path.write_text(TABLE.replace(old, new))
+    with pytest.raises(measure.MeasureError):
+        measure.read_ascii_table(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_ascii_table(tmp_path / "absent.raw")

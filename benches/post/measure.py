@@ -42,32 +42,45 @@ def read_ascii_raw(path):
 
 def read_ascii_pairs(path):
     """Read the first point of every vector in an ngspice ASCII raw file, in file order."""
+    variables, rows = read_ascii_table(path)
+    return [(name, value) for (name, _), value in zip(variables, rows[0])]
+
+
+def read_ascii_table(path):
+    """Every point of an ngspice ASCII raw file of one plot: its variables as
+    (name, type) and a row of values a point, the real part where complex."""
     if not os.path.isfile(path):
         raise MeasureError(f"raw file {path} is missing")
     with open(path) as raw:
         lines = raw.read().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError) as error:
         raise MeasureError(f"raw file {path} has no variable table: {error}") from error
-    names = []
+    variables = []
     for line in lines[start:start + count]:
         words = line.split()
         if len(words) < 3 or not words[0].isdigit():
             raise MeasureError(f"raw file {path}: unreadable variable line {line!r}")
-        names.append(words[1])
+        variables.append((words[1], words[2]))
 
-    # the first point holds its index before the first value
+    # each point holds its index before its values
     numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) < count + 1:
-        raise MeasureError(f"raw file {path} holds {len(numbers) - 1} values for {count} variables")
-    try:
-        values = [float(word.split(",")[0]) for word in numbers[1:count + 1]]
-    except ValueError as error:
-        raise MeasureError(f"raw file {path} is garbled: {error}") from error
-    return list(zip(names, values))
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise MeasureError(f"raw file {path} holds {len(numbers)} numbers, expected {points} points of {count} variables")
+    rows = []
+    for point in range(points):
+        first = point * (count + 1)
+        if numbers[first] != str(point):
+            raise MeasureError(f"raw file {path}: point {point} is indexed {numbers[first]!r}")
+        try:
+            rows.append([float(word.split(",")[0]) for word in numbers[first + 1:first + count + 1]])
+        except ValueError as error:
+            raise MeasureError(f"raw file {path} is garbled: {error}") from error
+    return variables, np.array(rows)
 
 
 def window(time, start=SETTLE_S, length=IF_PERIOD_S):
