@@ -107,17 +107,18 @@ def intercept_amplitude(a1, a3):
     return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
-def cascade_ratio(terms):
-    """Ratio a3 / a1 of stages (a1, a3) in order, each with its own sign."""
+def referred_ratios(terms):
+    """Ratio a3 / a1 of each of the stages (a1, a3), in order, referred to the
+    cascade's input with its own sign: a3 / a1 times the square of the gain before it."""
     if not terms:
         raise ModelError("no stages to cascade")
-    gain, ratio = 1.0, 0.0
+    gain, ratios = 1.0, []
     for a1, a3 in terms:
         if not (math.isfinite(a1) and math.isfinite(a3)) or a1 == 0:
             raise ModelError(f"unusable stage terms a1 = {a1}, a3 = {a3}")
-        ratio += a3 / a1 * gain ** 2
+        ratios.append(a3 / a1 * gain ** 2)
         gain *= a1
-    return ratio
+    return ratios
 
 
 def describing_gain(x, y, peak):
@@ -279,11 +280,10 @@ def stages_from_runs(steps, if_sweep, params):
 
     # Refer each stage's third-order term to the pins with its sign kept,
     # because the transconductor expands and offsets part of the other two.
-    gm_ratio = gm_terms[1] / gm_terms[0]
-    quad_ratio = quad_terms[1] / quad_terms[0] * gm_terms[0] ** 2
-    if_ratio = if_a3 / if_a1 * (conversion_gain / if_gain) ** 2
-    total = cascade_ratio([(gm_terms[0], gm_terms[1]), (quad_terms[0] * load, quad_terms[1] * load),
-                           (if_a1, if_a3)])
+    ratios = referred_ratios([(gm_terms[0], gm_terms[1]), (quad_terms[0] * load, quad_terms[1] * load),
+                              (if_a1, if_a3)])
+    gm_ratio, quad_ratio, if_ratio = ratios
+    total = sum(ratios)
     figures = {
         "model_ip1db_dbm": dbm(p1db),
         "model_ip1db_is_lower_bound": lower_bound,

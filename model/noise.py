@@ -277,7 +277,7 @@ def estimate(corner, params):
 
     # Mark every figure as an estimate, because ngspice has no periodic noise analysis.
     figures = {f"noise_{name}": value for name, value in terms.items()}
-    figures.update({"noise_overlap_fraction": gain.overlap_time(params["gate_amplitude_v"] / 2, params["overdrive_v"]),
+    figures.update({"noise_overlap_fraction": gain.overlap_time(half_gate, params["overdrive_v"]),
                     "noise_window": window, "noise_pin_over_emf": echoed["pin_over_emf"],
                     "noise_deck_transfer": echoed["deck_transfer"], "noise_tap_rejection_db": rejection,
                     "noise_factor_total": factor,

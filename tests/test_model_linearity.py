@@ -81,18 +81,18 @@ def test_one_db_point_of_a_pure_cubic():
 def test_two_stages_in_both_orders():
     print("cubic stages (2, -0.5) and (3, -1) cascaded each way")
     first, second = (2.0, -0.5), (3.0, -1.0)
-    assert linearity.cascade_ratio([first, second]) == pytest.approx(-0.25 - 4 / 3, rel=1e-9)
-    assert linearity.cascade_ratio([second, first]) == pytest.approx(-1 / 3 - 0.25 * 9, rel=1e-9)
-    assert linearity.cascade_ratio([(2.0, 0.5), second]) == pytest.approx(0.25 - 4 / 3, rel=1e-9)
+    assert linearity.referred_ratios([first, second]) == pytest.approx([-0.25, -4 / 3], rel=1e-9)
+    assert linearity.referred_ratios([second, first]) == pytest.approx([-1 / 3, -0.25 * 9], rel=1e-9)
+    assert linearity.referred_ratios([(2.0, 0.5), second]) == pytest.approx([0.25, -4 / 3], rel=1e-9)
     for order in ([first, second], [second, first]):
         stages = [cubic_stage(*terms) for terms in order]
         assert linearity.cascade_gain(stages, 1e-6) == pytest.approx(6.0, rel=1e-9)
         point = linearity.compression_point(stages, 1e-5, 0.5)
         assert point == pytest.approx(one_db_on_a_grid(stages, 0.5), rel=1e-4)
     with pytest.raises(ModelError):
-        linearity.cascade_ratio([first, (0.0, 1.0)])
+        linearity.referred_ratios([first, (0.0, 1.0)])
     with pytest.raises(ModelError):
-        linearity.cascade_ratio([])
+        linearity.referred_ratios([])
 
 
 def test_amplitude_terms_of_a_quintic():
