@@ -9,11 +9,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from model.spice import ModelError, parse_figures  # noqa: E402
+
 CORNERS = ["tt", "slow", "fast"]
 CROSSINGS = ["ss_low_hot", "ff_low_hot", "ff_high_cold", "ss_passives_bcs", "ff_passives_wcs"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 STEP = re.compile(r"^step at (\S+) dBm: gain (\S+) dB$")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NOISE_TERMS = [
     ("noise_gm", "transconductor"),
     ("noise_winding", "winding loss"),
@@ -47,20 +49,15 @@ def column(rows, name, path):
         raise PlotError(f"{path}: column {name} is missing or garbled: {error}") from error
 
 
-def read_figures(path):
-    """Every 'name = value' line of a bench log."""
+def read_figures(path, names):
+    """The named 'name = value' lines of a bench log, each one there and finite."""
     if not os.path.isfile(path):
         raise PlotError(f"{path} is missing")
-    figures = {}
     with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    continue
-    return figures
+        try:
+            return parse_figures(handle.read(), names)
+        except ModelError as error:
+            raise PlotError(f"{path}: {error}") from error
 
 
 def read_steps(path):
@@ -128,10 +125,8 @@ def noise_terms(run, output):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
     width = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):
-        figures = read_figures(bench_file(run, "model", corner, "command.log"))
-        missing = [name for name, _ in NOISE_TERMS + [("nf_dsb_db", "")] if name not in figures]
-        if missing:
-            raise PlotError(f"the model log at {corner} lacks {', '.join(missing)}")
+        figures = read_figures(bench_file(run, "model", corner, "command.log"),
+                               [name for name, _ in NOISE_TERMS] + ["nf_dsb_db"])
         values = [figures[name] for name, _ in NOISE_TERMS]
         positions = [k + (index - 1) * width for k in range(len(NOISE_TERMS))]
         axes.bar(positions, values, width, color=COLOURS[corner],
