@@ -10,16 +10,17 @@ xcsn outn cms cap_cmim w=18u l=18u $ same as xcsp
 
 * tail bias
 * The block has no bias input, so its tail current comes from vdd through one rppd.
-xrb vdd bias vss rppd w=0.5u l=66.6u $ 34 kohm, about 20 uA
+xrb vdd bias vss rppd w=0.5u l=66.6u $ 34 kohm, 23 uA at tt (17 to 30 uA over the corners)
 xmb bias bias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 2 um fingers like the tail
-xmt tail bias vss vss sg13_lv_nmos w=16u l=1u ng=8 $ four times the diode, 80 uA
+xmt tail bias vss vss sg13_lv_nmos w=16u l=1u ng=8 $ four times the diode, 92 uA at tt
 
 * error amplifier
 xma mirror cms tail vss sg13_lv_nmos w=20u l=1u ng=4 $ wide and long for weak inversion, low offset and headroom above the tail
 xmr cmc cmref tail vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xma
-* Size the mirror so that cmc sits near the gate voltage of the IF amplifier's
-* cmc sources when the loop is balanced (within 60 mV at every corner).
-xml mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ half the 80 uA tail
+* Size the mirror so that its diode voltage sits near cmc, the gate of the IF
+* amplifier's cmc sources, when the loop is balanced (19, 56 and 25 mV apart
+* at tt, slow and fast).
+xml mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ half the tail, 46 uA at tt
 xmo cmc mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ same as xml
 
 * loop compensation
