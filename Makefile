@@ -90,11 +90,11 @@ model-sweep:
 # The datasheet plots read the whole sign-off run in build/signoff/okemira, the
 # model sweep in build/model_sweep and the crossings in build/crossings/run.
 plots: convert
-	$(PYTHON) doc/plots/plot_convert.py build/make/convert/spec/convert/tt/convert.txt "convert bench at tt" doc/plots/convert_tt.png
-	$(PYTHON) doc/plots/plot_datasheet.py lo build/model_sweep doc/plots/gain_vs_lo.png
-	$(PYTHON) doc/plots/plot_datasheet.py compression build/signoff/okemira build/model_sweep doc/plots/compression.png
-	$(PYTHON) doc/plots/plot_datasheet.py noise build/signoff/okemira doc/plots/noise_terms.png
-	$(PYTHON) doc/plots/plot_datasheet.py corners build/signoff/okemira build/crossings/run doc/plots/gain_corners.png
+	$(PYTHON) -m doc.plots.plot_convert build/make/convert/spec/convert/tt/convert.txt "convert bench at tt" doc/plots/convert_tt.png
+	$(PYTHON) -m doc.plots.plot_datasheet lo build/model_sweep doc/plots/gain_vs_lo.png
+	$(PYTHON) -m doc.plots.plot_datasheet compression build/signoff/okemira build/model_sweep doc/plots/compression.png
+	$(PYTHON) -m doc.plots.plot_datasheet noise build/signoff/okemira doc/plots/noise_terms.png
+	$(PYTHON) -m doc.plots.plot_datasheet corners build/signoff/okemira build/crossings/run doc/plots/gain_corners.png
 
 # extract the drawn cells and merge their parallel fingers for simulation
 # Magic extracts every finger as its own device, which more than doubles the

@@ -3,16 +3,13 @@
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
+from benches.post import convert as convert_post
 from model import gain
 from model.spice import PROJECT, TOP, ModelError, check_op, read_columns, simulate
-
-sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
-import convert as convert_post  # noqa: E402
-import measure  # noqa: E402
+from okemira import measure
 
 LO_HZ = 2.448e9
 IF_HZ = 2e6

@@ -2,13 +2,10 @@
 
 import math
 import os
-import sys
 
 from model import gain, spice
-from model.spice import PROJECT, ModelError, check_op
-
-sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
-import measure  # noqa: E402
+from model.spice import ModelError, check_op
+from okemira import measure
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0

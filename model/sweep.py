@@ -6,8 +6,10 @@ import os
 import subprocess
 import sys
 
+from benches.post import convert as convert_post
 from model import blocks, gain, linearity, run
 from model.spice import Corner, ModelError
+from okemira import measure
 
 PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(PROJECT, "build", "model_sweep")
@@ -91,15 +93,11 @@ def drive(corners, jobs):
         with open(os.path.join(OUTPUT, f"{name}.sp"), "w") as handle:
             handle.write(convert_deck(lo_v))
         config += ["", "[[bench]]", f'name = "{name}"', f'deck = "build/model_sweep/{name}.sp"',
-                   'post = "python3 benches/post/convert.py"']
+                   'post = "python3 -m benches.post.convert"']
         names.append(name)
     path = os.path.join(OUTPUT, "sweep.toml")
     with open(path, "w") as handle:
         handle.write("\n".join(config) + "\n")
-
-    sys.path.insert(0, os.path.join(PROJECT, "benches", "post"))
-    import convert as convert_post
-    import measure
 
     status = 0
     for corner in corners:

@@ -1,14 +1,11 @@
 """Tests of the waveform measurements."""
 
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
-import measure  # noqa: E402
+from okemira import measure
 
 
 def grid(stop=0.8e-6, step=10e-12):

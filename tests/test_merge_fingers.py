@@ -6,9 +6,9 @@ import sys
 
 import pytest
 
+from layout import merge_fingers
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-sys.path.insert(0, os.path.join(ROOT, "layout"))
-import merge_fingers  # noqa: E402
 
 PAIR = """* cell, extracted by Magic
 .subckt cell a b g vss

@@ -1,15 +1,12 @@
 """Tests of the model's compression and intercept, without the simulator."""
 
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import linearity  # noqa: E402
-from model.spice import ModelError  # noqa: E402
+from model import linearity
+from model.spice import ModelError
 
 PARAMS = {"conversion_gain": 4.0, "if_gain": 2.0, "gm_s": 12e-3, "gate_over_pin": 0.9, "transfer": 0.4,
           "tail_current_a": 0.6e-3}

@@ -1,17 +1,13 @@
 """Tests of the model's noise estimate, without the simulator."""
 
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-from model import gain, noise, spice  # noqa: E402
-from model.spice import ModelError  # noqa: E402
-from noise_raw import write_noise_raw  # noqa: E402
+from model import gain, noise, spice
+from model.spice import ModelError
+from tests.cases.noise_raw import write_noise_raw
 
 SOURCE_IF = 2 * 4 * 1.380649e-23 * 290 * 100 * 16
 

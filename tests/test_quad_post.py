@@ -8,12 +8,10 @@ import sys
 import numpy as np
 import pytest
 
+from benches.post import quad_switching
+from tests.cases import waveforms
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-POST = os.path.join(ROOT, "benches", "post")
-sys.path.insert(0, POST)
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-import quad_switching  # noqa: E402
-import waveforms  # noqa: E402
 
 
 def quad_waveforms(path, factor, switch_ua=60.0, shunt_deg=0.0, load_ohm=450.0, stop=0.535e-6, step=10e-12):
@@ -32,7 +30,7 @@ def quad_waveforms(path, factor, switch_ua=60.0, shunt_deg=0.0, load_ohm=450.0, 
 
 def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(POST, "quad_switching.py")], env=environment,
+    return subprocess.run([sys.executable, "-m", "benches.post.quad_switching"], env=environment,
                           capture_output=True, text=True, cwd=ROOT)
 
 

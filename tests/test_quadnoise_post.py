@@ -1,15 +1,10 @@
 """Tests of the quadnoise post script on synthetic noise files."""
 
-import os
-import sys
-
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-import measure  # noqa: E402
-import quadnoise  # noqa: E402
-from noise_raw import write_noise_raw  # noqa: E402
+from benches.post import quadnoise
+from okemira import measure
+from tests.cases.noise_raw import write_noise_raw
 
 SCHEMATIC = {
     "onoise_n.xquad.xma1.nsg13_lv_nmos": 1e-9,

@@ -9,10 +9,9 @@ import sys
 import numpy as np
 import pytest
 
+from tests.cases import startup_waveforms
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-POST = os.path.join(ROOT, "benches", "post", "startup.py")
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
-import startup_waveforms  # noqa: E402
 
 
 GM_LOOP_A = 60e-6
@@ -38,7 +37,7 @@ def settled_loops(tmp_path):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, cwd=ROOT)
+    return subprocess.run([sys.executable, "-m", "benches.post.startup"], env=environment, capture_output=True, text=True, cwd=ROOT)
 
 
 def figures(folder):

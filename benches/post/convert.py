@@ -1,9 +1,8 @@
 """Convert bench figures: gain, power and transformer transfer."""
 
 import os
-import sys
 
-import measure
+from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6

@@ -2,7 +2,7 @@
 
 import os
 
-import measure
+from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6

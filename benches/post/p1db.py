@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-import measure
+from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-import measure
+from okemira import measure
 
 RIPPLE_HZ = 1e6
 LO_HZ = 2.448e9

@@ -18,7 +18,7 @@ import os
 
 import numpy as np
 
-import measure
+from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6

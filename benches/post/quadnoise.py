@@ -4,7 +4,7 @@ import math
 import os
 import re
 
-import measure
+from okemira import measure
 
 # device totals of the quad, schematic or extracted names alike
 SWITCH = re.compile(r"^onoise_n\.xquad\.[^.]+\.nsg13_lv_nmos$")

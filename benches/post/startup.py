@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-import measure
+from okemira import measure
 
 SETTLED_FRACTION = 0.9
 

@@ -1,6 +1,5 @@
 """Convert bench plots for the datasheet."""
 
-import os
 import sys
 
 import matplotlib
@@ -8,8 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches", "post"))
-import measure  # noqa: E402
+from okemira import measure
 
 
 def main():

@@ -9,8 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from model.spice import ModelError, parse_figures  # noqa: E402
+from model.spice import ModelError, parse_figures
 
 CORNERS = ["tt", "slow", "fast"]
 CROSSINGS = ["ss_low_hot", "ff_low_hot", "ff_high_cold", "ss_passives_bcs", "ff_passives_wcs"]

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waveforms import write_wrdata
+from tests.cases.waveforms import write_wrdata
 
 REFERENCE_A = 20e-6
 STOP_S = 30e-6

@@ -1,0 +1,1 @@
+"""Okemira bench post scripts."""

@@ -1,0 +1,1 @@
+"""Okemira shared Python code."""

@@ -1,0 +1,1 @@
+"""Okemira tests."""

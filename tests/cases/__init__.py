@@ -1,0 +1,1 @@
+"""Synthetic inputs of the tests."""
