@@ -12,6 +12,7 @@ space := $(subst ,, )
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := convert lodrop p1db model gatein gmbias xfmr_sweep quadnoise quadhead lobufsat ifbias stability startup
 DRAWN := okemira_quad okemira_lobuf
+MERGED := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -19,7 +20,7 @@ export KLAYOUT_PATH
 .PHONY: convert test unit layout extract signoff pending crossings xfmr-sweep gate-input quad-noise if-bias model-sweep plots layout-plots clean
 
 # convert at the typical corner
-convert:
+convert: $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/make/convert
 
 test: unit extract signoff pending
@@ -38,7 +39,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration, whole
-signoff:
+signoff: $(MERGED)
 	@set -e; for config in $(RUN_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -50,32 +51,32 @@ pending:
 	@cat signoff/pending
 
 # run the main benches and each block's shortest bench at the crossings of the ranges
-crossings: extract
+crossings: $(MERGED)
 	@mkdir -p build/crossings
 	@status=0; $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/run > build/crossings/crossings.log 2>&1 || status=$$?; \
 		cat build/crossings/crossings.log; exit $$status
 
 # sweep the transformer transfer at the three capacitor cases
-xfmr-sweep:
+xfmr-sweep: $(MERGED)
 	@set -e; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) xfmr_sweep --corner $$corner --out build/make/xfmr_sweep_$$corner; \
 	done
 
 # read the gate over pin ratio of the transconductor
-gate-input:
+gate-input: $(MERGED)
 	@set -e; for corner in tt slow; do \
 		$(SIGNOFF) sim $(CONFIG) gatein --corner $$corner --out build/make/gatein_$$corner; \
 	done
 
 # read the switch noise with the LO frozen
-quad-noise:
+quad-noise: $(MERGED)
 	@set -e; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) quadnoise --corner $$corner --out build/make/quadnoise_$$corner; \
 	done
 
 # read the IF pair headroom at the corners and the hot crossings
-if-bias:
+if-bias: $(MERGED)
 	@set -e; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) ifbias --corner $$corner --out build/make/ifbias_$$corner; \
 	done
@@ -83,7 +84,7 @@ if-bias:
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08,temp=85 --out build/make/ifbias_slow_hot
 
 # sweep the model gain against LO amplitude and RF power, with the transistors' gain at five LO amplitudes
-model-sweep:
+model-sweep: $(MERGED)
 	$(PYTHON) -m model.sweep --corners $(subst $(space),$(comma),$(CORNERS)) --jobs 2
 
 # draw the datasheet plot from the convert run at tt
@@ -107,6 +108,12 @@ extract: layout
 	@set -e; for cell in $(DRAWN); do \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice; \
 	done
+
+# build the merged extractions when missing or older than their scripts
+# The benches simulate the drawn cells from these netlists, so every target that
+# simulates needs them. A grouped target runs the extraction once for both cells.
+$(MERGED) &: $(DRAWN:%=layout/%.py) layout/merge_fingers.py
+	$(MAKE) extract
 
 # draw the layout pictures for the datasheet
 layout-plots: layout

@@ -50,12 +50,14 @@ What is not met or not built yet is listed in signoff/pending, which CI prints. 
 
 ## Use
 
+Start with `make convert` on a fresh clone. It draws and extracts the quad and the LO buffer, then runs the convert bench at the typical corner and prints its gain, power and transformer transfer. CI runs it first as well. Every target that simulates builds the merged extractions when they are missing or older than their layout scripts.
+
 | Command | What it does |
 |---|---|
-| `make test` | what CI runs: the measurement tests, the layouts and their merged extractions, `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make convert` | runs the convert bench at the typical corner |
+| `make test` | what CI runs after `make convert`: the measurement tests, the layouts and their merged extractions, `signoff run` on each configuration in signoff/, then signoff/pending |
 | `make layout` | draws the quad and the LO buffer into build/layout from their scripts in layout/ |
 | `make extract` | extracts the drawn cells and merges their parallel fingers into build/merged, the netlists that the benches simulate |
-| `make convert` | runs the convert bench at the typical corner |
 | `make crossings` | runs the main benches and each block's shortest bench at the five crossings of benches/crossings.toml (outside CI) |
 | `make xfmr-sweep`, `make gate-input`, `make quad-noise`, `make if-bias` | the transformer transfer, the gate over pin ratio, the switch noise and the IF pair headroom at the corners |
 | `make model-sweep` | the model's gain against LO amplitude and RF power at the three corners, with the transistors' gain at five LO amplitudes, into build/model_sweep (outside CI) |
