@@ -127,8 +127,11 @@ def period_average(time, value, period):
     return (integral - earlier) / period
 
 
-def fitted_tone(time, value, frequency, start, length):
-    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
+def fitted_phasor(time, value, frequency, start, length):
+    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period.
+
+    The phasor is that of measure.phasor: value = Re(P exp(j 2 pi f t)).
+    """
     if length * frequency > 1.0 + 1e-9:
         raise MeasureError("a fitted window longer than one period should use the DFT")
     samples = int(np.count_nonzero(window(time, start, length)))
@@ -140,7 +143,12 @@ def fitted_tone(time, value, frequency, start, length):
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
         raise MeasureError("the window is too short to tell the tone from its offset")
-    return float(math.hypot(coefficients[0], coefficients[1]))
+    return complex(coefficients[1], -coefficients[0])
+
+
+def fitted_tone(time, value, frequency, start, length):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
+    return abs(fitted_phasor(time, value, frequency, start, length))
 
 
 def average(time, value, start=SETTLE_S, length=IF_PERIOD_S):

@@ -1,0 +1,94 @@
+"""Iq_convert bench figures: gain, power, gain drop and compression of each output."""
+
+import os
+
+import numpy as np
+
+from benches.post import p1db
+from okemira import measure
+
+RF_HZ = 2.45e9
+IF_HZ = 2e6
+WINDOW_S = 0.1e-6
+LEVEL_TOLERANCE_DB = 1.5
+
+# step name, window start, LO differential peak in mV, RF level in dBm
+STEPS = [
+    ("lo200", 0.20e-6, 200, -30),
+    ("rf16", 0.38e-6, 200, -16),
+    ("rf13", 0.56e-6, 200, -13),
+    ("rf10", 0.74e-6, 200, -10),
+    ("lo300", 1.04e-6, 300, -30),
+    ("lo150", 1.34e-6, 150, -30),
+]
+LADDER = ["lo200", "rf16", "rf13", "rf10"]
+
+
+def readings(path):
+    """Pin power and each output's gain at every step, and the supply current of the first."""
+    time, (rf, in_phase, quadrature, supply) = measure.read_waveform(path, 4)
+    steps = {}
+    for name, start, _, level in STEPS:
+        window = dict(start=start, length=WINDOW_S)
+        rf_amplitude = measure.tone(time, rf, RF_HZ, **window)
+        power = measure.dbm(rf_amplitude)
+        if abs(power - level) > LEVEL_TOLERANCE_DB:
+            raise measure.MeasureError(f"step {name} at {level} dBm reads {power:.2f} dBm at the pins")
+        steps[name] = {
+            "power": power,
+            "i": measure.ratio_db(measure.fitted_tone(time, in_phase, IF_HZ, **window), rf_amplitude),
+            "q": measure.ratio_db(measure.fitted_tone(time, quadrature, IF_HZ, **window), rf_amplitude),
+        }
+    current = measure.average(time, supply, start=STEPS[0][1], length=WINDOW_S)
+    return steps, current
+
+
+def compression(steps, output):
+    """Input 1 dB compression point of one output, and whether the ladder reached it."""
+    powers = np.array([steps[name]["power"] for name in LADDER])
+    gains = np.array([steps[name][output] for name in LADDER])
+    point = p1db.compression_point(powers, gains)
+    if point is None:
+        return powers[-1], False
+    return point, True
+
+
+def figures(steps, current, vdd):
+    result = {"power_mw": current * vdd * 1e3}
+    for output in ("i", "q"):
+        result[f"gain_{output}_db"] = steps["lo200"][output]
+        result[f"gain_300_{output}_db"] = steps["lo300"][output]
+        result[f"gain_150_{output}_db"] = steps["lo150"][output]
+        result[f"drop_{output}_db"] = steps["lo300"][output] - steps["lo150"][output]
+        result[f"ip1db_{output}_dbm"], result[f"ip1db_{output}_reached"] = compression(steps, output)
+    result["gain_db"] = min(result["gain_i_db"], result["gain_q_db"])
+    result["drop_db"] = max(result["drop_i_db"], result["drop_q_db"])
+    result["ip1db_dbm"] = min(result["ip1db_i_dbm"], result["ip1db_q_dbm"])
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"iq_convert: reading {len(STEPS)} steps in {folder}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        steps, current = readings(os.path.join(folder, "iq_convert.txt"))
+        result = figures(steps, current, vdd)
+    except (KeyError, ValueError, measure.MeasureError) as error:
+        measure.main_fail(error)
+
+    # print each step, then the figures
+    for name, _, lo_mv, _ in STEPS:
+        step = steps[name]
+        print(f"step {name}, LO {lo_mv} mV, {step['power']:.2f} dBm: gain I {step['i']:.3f} dB, Q {step['q']:.3f} dB")
+    for output in ("i", "q"):
+        if not result.pop(f"ip1db_{output}_reached"):
+            print(f"output {output.upper()}: no 1 dB compression up to {result[f'ip1db_{output}_dbm']:.2f} dBm, printed as a lower bound")
+    for name in ("gain_db", "gain_i_db", "gain_q_db", "power_mw", "drop_db", "drop_i_db", "drop_q_db",
+                 "gain_300_i_db", "gain_300_q_db", "gain_150_i_db", "gain_150_q_db",
+                 "ip1db_dbm", "ip1db_i_dbm", "ip1db_q_dbm"):
+        print(f"{name} = {result[name]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+"""Iq_reject bench figures: image rejection of an ideal 90 degree combination."""
+
+import cmath
+import math
+import os
+
+from okemira import measure
+
+RF_HZ = 2.45e9
+IF_HZ = 2e6
+
+# The window opens 0.1 us after the LO starts, four times the gate MIM's 26 ns.
+# The buffer bias still settles then, but alike in both chains, so the ratio
+# of the outputs holds while each output's gain still moves.
+START_S = 0.1e-6
+LENGTH_S = 0.2e-6
+
+
+def rejection_db(ratio, phase_error_deg):
+    """Image rejection from the wanted tone's Q over I amplitude ratio and phase error.
+
+    With the RF above the LO and Q's LO lagging I's by 90 degrees, Q's IF
+    output leads I's by 90 degrees for the wanted tone, so the phase error is
+    phi_Q - phi_I - 90 degrees. A circuit that selects the image reads negative.
+    """
+    theta = math.radians(phase_error_deg)
+    wanted = 1 + 2 * ratio * math.cos(theta) + ratio ** 2
+    image = 1 - 2 * ratio * math.cos(theta) + ratio ** 2
+    if not (wanted > 0 and image > 0):
+        raise measure.MeasureError(f"no finite rejection from a ratio of {ratio} and a phase error of {phase_error_deg} degrees")
+    value = 10 * math.log10(wanted / image)
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"the rejection is not finite ({value})")
+    return value
+
+
+def phase_error_deg(in_phase, quadrature):
+    """phi_Q - phi_I - 90 degrees, wrapped into -180 to 180 degrees."""
+    if not (abs(in_phase) > 0 and abs(quadrature) > 0):
+        raise measure.MeasureError("an output has no IF tone, so no phase can be read")
+    return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-0.5j * math.pi)))
+
+
+def outputs(path, rf_hz=RF_HZ):
+    """RF amplitude at the pins and the I and Q phasors at the IF, over whole RF periods."""
+    time, (rf, in_phase, quadrature) = measure.read_waveform(path, 3)
+    window = dict(start=START_S, length=math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz)
+    return (measure.tone(time, rf, rf_hz, **window),
+            measure.fitted_phasor(time, in_phase, IF_HZ, **window),
+            measure.fitted_phasor(time, quadrature, IF_HZ, **window))
+
+
+def figures(path):
+    rf, in_phase, quadrature = outputs(path)
+    ratio = abs(quadrature) / abs(in_phase)
+    error = phase_error_deg(in_phase, quadrature)
+    return {
+        "irr_db": rejection_db(ratio, error),
+        "gain_ratio_db": measure.ratio_db(abs(quadrature), abs(in_phase)),
+        "phase_error_deg": error,
+        "if_i_mv": abs(in_phase) * 1e3,
+        "if_q_mv": abs(quadrature) * 1e3,
+        "rf_dbm": measure.dbm(rf),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"iq_reject: fitting the I and Q tones in {folder}")
+    try:
+        result = figures(os.path.join(folder, "iq_reject.txt"))
+    except measure.MeasureError as error:
+        measure.main_fail(error)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
