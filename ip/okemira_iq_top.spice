@@ -23,11 +23,12 @@ xcmfbq vdd vss ifqp ifqn cmref cmcq okemira_cmfb
 xbias vdd vss vbgm vblo vbqg vbif cmref itailip itailin itailqp itailqn okemira_iq_bias
 
 * estimated wire loads
-* These are the routes between the blocks in the floorplan of
-* doc/iq_floorplan.rst, at the mixer's 0.25 fF per um of Metal5. Chain I is the
-* mirror image of chain Q about the RF input, so every route inside a chain is
-* the mixer's and equal in both chains; the switch-node and quad-gate routes
-* above all, where 10 fF between the chains would cost 3 degrees. The drawn
+* These are the routes between the blocks in the quadrature floorplan (the
+* document of that name, section Routes), at the mixer's 0.25 fF per um of
+* Metal5. Chain I is the mirror image of chain Q about the RF input, so every
+* route inside a chain is the mixer's and equal in both chains. This matters
+* most on the switch nodes and quad gates, where 10 fF between the chains would
+* cost 3 degrees. The drawn
 * quads and LO buffers bring their own wiring in their extracted netlists.
 * RF pins to both transconductors' input MIMs, one branch to each chain
 * rfp 58 um to I and 62 um to Q, rfn 70 um to I and 66 um to Q: rfn's terminals sit 8 um higher
