@@ -127,8 +127,8 @@ def period_average(time, value, period):
     return (integral - earlier) / period
 
 
-def fitted_phasor(time, value, frequency, start, length):
-    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period.
+def fitted_phasor(time, value, frequency, start, length, harmonics=()):
+    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone, its listed harmonics and an offset over part of its period.
 
     The phasor is that of measure.phasor: value = Re(P exp(j 2 pi f t)).
     """
@@ -138,17 +138,20 @@ def fitted_phasor(time, value, frequency, start, length):
     if samples < 16:
         raise MeasureError("too few samples in the window")
     grid, v = resample(time, value, start, length, samples)
-    phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    columns = []
+    for order in (1, *harmonics):
+        phase = 2 * math.pi * frequency * order * grid
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns + [np.ones_like(grid)])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from its offset")
+        raise MeasureError("the window is too short to tell the tone from its harmonics and offset")
     return complex(coefficients[1], -coefficients[0])
 
 
-def fitted_tone(time, value, frequency, start, length):
-    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
-    return abs(fitted_phasor(time, value, frequency, start, length))
+def fitted_tone(time, value, frequency, start, length, harmonics=()):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone, its listed harmonics and an offset over part of its period."""
+    return abs(fitted_phasor(time, value, frequency, start, length, harmonics))
 
 
 def average(time, value, start=SETTLE_S, length=IF_PERIOD_S):

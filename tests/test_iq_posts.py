@@ -16,9 +16,9 @@ from tests.cases import iq_waveforms
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
-# gains of the six steps: 200 mV, the three RF steps, 300 and 150 mV
-IN_GAINS = [12.0, 11.8, 11.4, 10.6, 12.6, 11.5]
-QUADRATURE_GAINS = [12.3, 12.2, 12.0, 11.9, 12.8, 11.9]
+# gains of the five steps: 200 mV, the two RF steps, 300 and 150 mV
+IN_GAINS = [12.0, 11.4, 10.6, 12.6, 11.5]
+QUADRATURE_GAINS = [12.3, 12.0, 11.9, 12.8, 11.9]
 
 
 def run_post(name, folder, vdd="1.2"):
@@ -79,6 +79,13 @@ def test_reject_reads_known_errors(tmp_path, ratio, error, expected):
     assert figure(result.stdout, "if_i_mv") == pytest.approx(14.142 * 10 ** (12 / 20), rel=1e-3)
 
 
+def test_reject_reads_through_a_third_harmonic(tmp_path):
+    iq_waveforms.rejection_pair(tmp_path / "iq_reject.txt", 0.99, 0.0, third=0.003)
+    result = run_post("iq_reject", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "irr_db") == pytest.approx(45.98, abs=0.05)
+
+
 def test_reject_wanted_sideband_from_multipliers_is_positive(tmp_path):
     iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.RF_HZ)
     result = run_post("iq_reject", tmp_path)
@@ -105,7 +112,7 @@ def test_reject_balanced_outputs_fail(tmp_path):
 # stepped bench
 # The RF reads up to 0.02 dB low where the window's samples fall between those
 # of the waveform, because a linear interpolation of 41 samples a period
-# flattens the peaks.
+# flattens the peaks, and the compression point moves by twice that.
 def test_convert_reads_every_step(tmp_path):
     iq_waveforms.stepped(tmp_path / "iq_convert.txt", IN_GAINS, QUADRATURE_GAINS, supply_ma=17.5)
     result = run_post("iq_convert", tmp_path)
@@ -120,10 +127,10 @@ def test_convert_reads_every_step(tmp_path):
     assert figure(output, "power_mw") == pytest.approx(21.0, abs=0.03)
 
     # I falls by 0.6 and 1.4 dB at -13 and -10 dBm, Q only by 0.4 dB
-    assert figure(output, "ip1db_i_dbm") == pytest.approx(-11.5, abs=0.03)
+    assert figure(output, "ip1db_i_dbm") == pytest.approx(-11.5, abs=0.05)
     assert figure(output, "ip1db_q_dbm") == pytest.approx(-10.0, abs=0.03)
     assert "output Q: no 1 dB compression" in output
-    for name in ("lo200", "rf16", "rf13", "rf10", "lo300", "lo150"):
+    for name in ("lo200", "rf13", "rf10", "lo300", "lo150"):
         assert f"step {name}," in output
 
 
@@ -132,7 +139,7 @@ def test_convert_worst_of_in_one_order(tmp_path):
     output = run_post("iq_convert", tmp_path).stdout
     assert figure(output, "gain_db") == pytest.approx(12.0, abs=0.03)
     assert figure(output, "drop_db") == pytest.approx(1.1, abs=0.03)
-    assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.03)
+    assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.05)
 
 
 def test_convert_worst_of_in_the_other_order(tmp_path):
@@ -142,7 +149,7 @@ def test_convert_worst_of_in_the_other_order(tmp_path):
     assert figure(output, "gain_db") == pytest.approx(12.0, abs=0.03)
     assert figure(output, "drop_db") == pytest.approx(1.1, abs=0.03)
     assert figure(output, "ip1db_i_dbm") == pytest.approx(-10.0, abs=0.03)
-    assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.03)
+    assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.05)
 
 
 def test_convert_catches_halved_output(tmp_path):
@@ -156,6 +163,27 @@ def test_convert_power_follows_vdd(tmp_path):
     iq_waveforms.stepped(tmp_path / "iq_convert.txt", IN_GAINS, QUADRATURE_GAINS, supply_ma=10.0)
     output = run_post("iq_convert", tmp_path, vdd="1.08").stdout
     assert figure(output, "power_mw") == pytest.approx(10.8, abs=0.03)
+
+
+# separate runs
+def test_plain_reads_the_same_figures(tmp_path):
+    iq_waveforms.plain_runs(tmp_path, IN_GAINS, QUADRATURE_GAINS)
+    result = run_post("iq_plain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    output = result.stdout
+    assert figure(output, "gain_db") == pytest.approx(12.0, abs=0.03)
+    assert figure(output, "gain_q_db") == pytest.approx(12.3, abs=0.03)
+    assert figure(output, "drop_db") == pytest.approx(1.1, abs=0.03)
+    assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.05)
+    assert figure(output, "power_mw") == pytest.approx(21.0, abs=0.01)
+
+
+def test_plain_without_one_run_fails(tmp_path):
+    iq_waveforms.plain_runs(tmp_path, IN_GAINS, QUADRATURE_GAINS)
+    (tmp_path / "iq_plain_rf10.txt").unlink()
+    result = run_post("iq_plain", tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
 
 
 # missing or garbled input

@@ -1,5 +1,6 @@
 """Iq_convert bench figures: gain, power, gain drop and compression of each output."""
 
+import math
 import os
 
 import numpy as np
@@ -9,37 +10,38 @@ from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6
-WINDOW_S = 0.1e-6
 LEVEL_TOLERANCE_DB = 1.5
 
-# step name, window start, LO differential peak in mV, RF level in dBm
+# step name, window start and length, harmonics fitted beside the tone, LO differential peak in mV, RF level in dBm
+# The ladder's windows are half a period, over which the odd harmonics of a
+# compressed output are orthogonal to the tone. Over a fifth of a period they
+# moved a trial's gain at -10 dBm by several dB.
 STEPS = [
-    ("lo200", 0.20e-6, 200, -30),
-    ("rf16", 0.38e-6, 200, -16),
-    ("rf13", 0.56e-6, 200, -13),
-    ("rf10", 0.74e-6, 200, -10),
-    ("lo300", 1.04e-6, 300, -30),
-    ("lo150", 1.34e-6, 150, -30),
+    ("lo200", 0.15e-6, 0.20e-6, (), 200, -30),
+    ("rf13", 0.43e-6, 0.25e-6, (3, 5), 200, -13),
+    ("rf10", 0.76e-6, 0.25e-6, (3, 5), 200, -10),
+    ("lo300", 1.16e-6, 0.20e-6, (), 300, -30),
+    ("lo150", 1.51e-6, 0.20e-6, (), 150, -30),
 ]
-LADDER = ["lo200", "rf16", "rf13", "rf10"]
+LADDER = ["lo200", "rf13", "rf10"]
 
 
 def readings(path):
     """Pin power and each output's gain at every step, and the supply current of the first."""
     time, (rf, in_phase, quadrature, supply) = measure.read_waveform(path, 4)
     steps = {}
-    for name, start, _, level in STEPS:
-        window = dict(start=start, length=WINDOW_S)
-        rf_amplitude = measure.tone(time, rf, RF_HZ, **window)
+    for name, start, length, harmonics, _, level in STEPS:
+        window = dict(start=start, length=length)
+        rf_amplitude = measure.tone(time, rf, RF_HZ, start=start, length=math.floor(length * RF_HZ + 1e-6) / RF_HZ)
         power = measure.dbm(rf_amplitude)
         if abs(power - level) > LEVEL_TOLERANCE_DB:
             raise measure.MeasureError(f"step {name} at {level} dBm reads {power:.2f} dBm at the pins")
         steps[name] = {
             "power": power,
-            "i": measure.ratio_db(measure.fitted_tone(time, in_phase, IF_HZ, **window), rf_amplitude),
-            "q": measure.ratio_db(measure.fitted_tone(time, quadrature, IF_HZ, **window), rf_amplitude),
+            "i": measure.ratio_db(measure.fitted_tone(time, in_phase, IF_HZ, harmonics=harmonics, **window), rf_amplitude),
+            "q": measure.ratio_db(measure.fitted_tone(time, quadrature, IF_HZ, harmonics=harmonics, **window), rf_amplitude),
         }
-    current = measure.average(time, supply, start=STEPS[0][1], length=WINDOW_S)
+    current = measure.average(time, supply, start=STEPS[0][1], length=STEPS[0][2])
     return steps, current
 
 
@@ -77,8 +79,12 @@ def main():
     except (KeyError, ValueError, measure.MeasureError) as error:
         measure.main_fail(error)
 
-    # print each step, then the figures
-    for name, _, lo_mv, _ in STEPS:
+    report(steps, result)
+
+
+def report(steps, result):
+    """Print each step, then the figures."""
+    for name, _, _, _, lo_mv, _ in STEPS:
         step = steps[name]
         print(f"step {name}, LO {lo_mv} mV, {step['power']:.2f} dBm: gain I {step['i']:.3f} dB, Q {step['q']:.3f} dB")
     for output in ("i", "q"):

@@ -4,16 +4,23 @@ import cmath
 import math
 import os
 
+import numpy as np
+
 from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6
 
 # The window opens 0.1 us after the LO starts, four times the gate MIM's 26 ns.
-# The buffer bias still settles then, but alike in both chains, so the ratio
-# of the outputs holds while each output's gain still moves.
+# The buffer bias still settles then, but alike in both chains.
 START_S = 0.1e-6
 LENGTH_S = 0.2e-6
+
+# Fit I - jQ with the IF harmonics of a balanced pair beside the two
+# sidebands. Separate fits of I and Q over part of a period take the third
+# harmonic, some 55 dB down, as a different tone error on each output, which
+# limited two identical chains to 51 dB. With it in the fit they read 72 dB.
+WANTED_ORDERS = (1, -1, 0, -3, 5)
 
 
 def rejection_db(ratio, phase_error_deg):
@@ -41,17 +48,40 @@ def phase_error_deg(in_phase, quadrature):
     return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-0.5j * math.pi)))
 
 
-def outputs(path, rf_hz=RF_HZ):
-    """RF amplitude at the pins and the I and Q phasors at the IF, over whole RF periods."""
+def sidebands(time, in_phase, quadrature, start, length, image=False):
+    """Phasors at +IF and -IF of I - jQ, by a least-squares fit of both, the
+    third and fifth harmonics of the stronger and an offset.
+
+    +IF carries (I - jQ) / 2 in phasors, which an ideal combination passes for
+    the wanted tone, and -IF carries the conjugate of (I + jQ) / 2. With the
+    tone at the image the harmonics fall on the other side.
+    """
+    samples = int(np.count_nonzero(measure.window(time, start, length)))
+    if samples < 16:
+        raise measure.MeasureError("too few samples in the window")
+    grid, real = measure.resample(time, in_phase, start, length, samples)
+    _, imaginary = measure.resample(time, quadrature, start, length, samples)
+    orders = [-order for order in WANTED_ORDERS] if image else list(WANTED_ORDERS)
+    basis = np.column_stack([np.exp(2j * math.pi * IF_HZ * order * grid) for order in orders])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, real - 1j * imaginary, rcond=None)
+    if rank < basis.shape[1]:
+        raise measure.MeasureError("the window is too short to tell the sidebands from the harmonics")
+    by_order = dict(zip(orders, coefficients))
+    return complex(by_order[1]), complex(by_order[-1])
+
+
+def outputs(path, rf_hz=RF_HZ, image=False):
+    """RF amplitude at the pins over whole RF periods, and the sidebands of I - jQ."""
     time, (rf, in_phase, quadrature) = measure.read_waveform(path, 3)
-    window = dict(start=START_S, length=math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz)
-    return (measure.tone(time, rf, rf_hz, **window),
-            measure.fitted_phasor(time, in_phase, IF_HZ, **window),
-            measure.fitted_phasor(time, quadrature, IF_HZ, **window))
+    length = math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz
+    upper, lower = sidebands(time, in_phase, quadrature, START_S, length, image)
+    return measure.tone(time, rf, rf_hz, start=START_S, length=length), upper, lower
 
 
 def figures(path):
-    rf, in_phase, quadrature = outputs(path)
+    rf, upper, lower = outputs(path)
+    in_phase = upper + lower.conjugate()
+    quadrature = 1j * (upper - lower.conjugate())
     ratio = abs(quadrature) / abs(in_phase)
     error = phase_error_deg(in_phase, quadrature)
     return {

@@ -11,20 +11,26 @@ LO_HZ = 2.448e9
 IMAGE_HZ = 2.446e9
 IF_HZ = 2e6
 
-# step boundaries of the iq_convert deck, its LO steps at 0.84 and 1.14 us
-STEP_EDGES_S = [0.0, 0.30e-6, 0.48e-6, 0.66e-6, 0.84e-6, 1.14e-6, 1.44e-6]
-STEP_LEVELS_DBM = [-30, -16, -13, -10, -30, -30]
+# step boundaries of the iq_convert deck, its LO steps at 1.01 and 1.36 us
+STEP_EDGES_S = [0.0, 0.35e-6, 0.68e-6, 1.01e-6, 1.36e-6, 1.71e-6]
+STEP_LEVELS_DBM = [-30, -13, -10, -30, -30]
+# third and fifth harmonics of a compressed output, relative to its tone, at each step
+STEP_HARMONICS = [(0.0, 0.0), (0.03, 0.01), (0.1, 0.03), (0.0, 0.0), (0.0, 0.0)]
 
 
-def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, stop=0.3e-6, step=10e-12):
-    """RF, I and Q as the iq_reject deck writes them: Q leads I by 90 degrees plus the phase error."""
+def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, third=0.0, stop=0.3e-6, step=10e-12):
+    """RF, I and Q as the iq_reject deck writes them: Q leads I by 90 degrees plus the phase error.
+
+    Each output carries a third harmonic of the given share of its tone.
+    """
     time = np.arange(0, stop + step / 2, step)
     rf_amplitude = amplitude_of_dbm(rf_dbm)
     in_amplitude = rf_amplitude * 10 ** (gain_db / 20)
     phase = 2 * math.pi * IF_HZ * time + 0.4
     rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
-    in_phase = in_amplitude * np.cos(phase) + 3e-3
-    quadrature = ratio * in_amplitude * np.cos(phase + math.radians(90 + phase_error_deg)) - 2e-3
+    in_phase = in_amplitude * (np.cos(phase) + third * np.cos(3 * phase)) + 3e-3
+    phase = phase + math.radians(90 + phase_error_deg)
+    quadrature = ratio * in_amplitude * (np.cos(phase) + third * np.cos(3 * phase)) - 2e-3
     write_wrdata(path, time, [rf, in_phase, quadrature])
 
 
@@ -68,9 +74,27 @@ def stepped(path, in_gains_db, quadrature_gains_db, supply_ma=17.5, step=10e-12)
     rf_amplitude = np.array([amplitude_of_dbm(level) for level in STEP_LEVELS_DBM])[index]
     in_amplitude = rf_amplitude * 10 ** (np.asarray(in_gains_db)[index] / 20)
     quadrature_amplitude = rf_amplitude * 10 ** (np.asarray(quadrature_gains_db)[index] / 20)
-    phase = 2 * math.pi * IF_HZ * time
+    third, fifth = np.array(STEP_HARMONICS)[index].T
     rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
-    in_phase = in_amplitude * np.cos(phase + 0.2) + 1e-3
-    quadrature = quadrature_amplitude * np.cos(phase + 0.2 + math.pi / 2) - 1e-3
+    phase = 2 * math.pi * IF_HZ * time + 0.2
+    in_phase = in_amplitude * (np.cos(phase) + third * np.cos(3 * phase) + fifth * np.cos(5 * phase)) + 1e-3
+    phase = phase + math.pi / 2
+    quadrature = quadrature_amplitude * (np.cos(phase) + third * np.cos(3 * phase) + fifth * np.cos(5 * phase)) - 1e-3
     supply = supply_ma * 1e-3 + 0.5e-3 * np.sin(2 * math.pi * 2 * LO_HZ * time)
     write_wrdata(path, time, [rf, in_phase, quadrature, supply])
+
+
+def plain_runs(folder, in_gains_db, quadrature_gains_db, supply_ma=17.5, stop=0.7e-6, step=10e-12):
+    """RF, I, Q and supply current as the iq_plain deck writes them, one file a setting."""
+    time = np.arange(0, stop + step / 2, step)
+    names = ["lo200", "rf13", "rf10", "lo300", "lo150"]
+    for k, name in enumerate(names):
+        rf_amplitude = amplitude_of_dbm(STEP_LEVELS_DBM[k])
+        third, fifth = STEP_HARMONICS[k]
+        rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
+        outputs = []
+        for gain, shift in ((in_gains_db[k], 0.0), (quadrature_gains_db[k], math.pi / 2)):
+            phase = 2 * math.pi * IF_HZ * time + 0.2 + shift
+            outputs.append(rf_amplitude * 10 ** (gain / 20) * (np.cos(phase) + third * np.cos(3 * phase) + fifth * np.cos(5 * phase)))
+        supply = supply_ma * 1e-3 + 0.5e-3 * np.sin(2 * math.pi * 2 * LO_HZ * time)
+        write_wrdata(folder / f"iq_plain_{name}.txt", time, [rf, *outputs, supply])
