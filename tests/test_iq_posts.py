@@ -86,6 +86,13 @@ def test_reject_reads_through_a_third_harmonic(tmp_path):
     assert figure(result.stdout, "irr_db") == pytest.approx(45.98, abs=0.05)
 
 
+def test_reject_image_selected_through_a_third_harmonic_reads_negative(tmp_path):
+    iq_waveforms.rejection_pair(tmp_path / "iq_reject.txt", 0.99, 180.0, third=0.003)
+    result = run_post("iq_reject", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "irr_db") == pytest.approx(-45.98, abs=0.05)
+
+
 def test_reject_wanted_sideband_from_multipliers_is_positive(tmp_path):
     iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.RF_HZ)
     result = run_post("iq_reject", tmp_path)

@@ -8,15 +8,15 @@ from okemira import measure
 IMAGE_HZ = 2.446e9
 
 
-def response(path, rf_hz, image):
+def response(path, rf_hz):
     """Gain through an ideal 90 degree combination that passes the wanted tone, I - jQ in phasors."""
-    rf, upper, _ = iq_reject.outputs(path, rf_hz, image)
+    rf, upper, _ = iq_reject.outputs(path, rf_hz)
     return 2 * abs(upper) / rf
 
 
 def figures(wanted_path, image_path):
     one_run = iq_reject.figures(wanted_path)["irr_db"]
-    direct = measure.ratio_db(response(wanted_path, iq_reject.RF_HZ, False), response(image_path, IMAGE_HZ, True))
+    direct = measure.ratio_db(response(wanted_path, iq_reject.RF_HZ), response(image_path, IMAGE_HZ))
     return {"irr_db": one_run, "irr_direct_db": direct, "irr_difference_db": one_run - direct}
 
 

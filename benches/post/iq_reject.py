@@ -48,33 +48,42 @@ def phase_error_deg(in_phase, quadrature):
     return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-0.5j * math.pi)))
 
 
-def sidebands(time, in_phase, quadrature, start, length, image=False):
+def sidebands(time, in_phase, quadrature, start, length):
     """Phasors at +IF and -IF of I - jQ, by a least-squares fit of both, the
     third and fifth harmonics of the stronger and an offset.
 
     +IF carries (I - jQ) / 2 in phasors, which an ideal combination passes for
-    the wanted tone, and -IF carries the conjugate of (I + jQ) / 2. With the
-    tone at the image the harmonics fall on the other side.
+    the wanted tone, and -IF carries the conjugate of (I + jQ) / 2. A tone at
+    the image, or a circuit that selects it, puts the harmonics on the other side.
     """
     samples = int(np.count_nonzero(measure.window(time, start, length)))
     if samples < 16:
         raise measure.MeasureError("too few samples in the window")
     grid, real = measure.resample(time, in_phase, start, length, samples)
     _, imaginary = measure.resample(time, quadrature, start, length, samples)
-    orders = [-order for order in WANTED_ORDERS] if image else list(WANTED_ORDERS)
+    signal = real - 1j * imaginary
+
+    # find the stronger sideband, then fit its harmonics too
+    upper, lower = fit_orders(grid, signal, (1, -1, 0))
+    orders = WANTED_ORDERS if abs(upper) >= abs(lower) else tuple(-order for order in WANTED_ORDERS)
+    return fit_orders(grid, signal, orders)
+
+
+def fit_orders(grid, signal, orders):
+    """Least-squares phasors of the listed multiples of the IF, returned at +IF and -IF."""
     basis = np.column_stack([np.exp(2j * math.pi * IF_HZ * order * grid) for order in orders])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, real - 1j * imaginary, rcond=None)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
     if rank < basis.shape[1]:
         raise measure.MeasureError("the window is too short to tell the sidebands from the harmonics")
     by_order = dict(zip(orders, coefficients))
     return complex(by_order[1]), complex(by_order[-1])
 
 
-def outputs(path, rf_hz=RF_HZ, image=False):
+def outputs(path, rf_hz=RF_HZ):
     """RF amplitude at the pins over whole RF periods, and the sidebands of I - jQ."""
     time, (rf, in_phase, quadrature) = measure.read_waveform(path, 3)
     length = math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz
-    upper, lower = sidebands(time, in_phase, quadrature, START_S, length, image)
+    upper, lower = sidebands(time, in_phase, quadrature, START_S, length)
     return measure.tone(time, rf, rf_hz, start=START_S, length=length), upper, lower
 
 
