@@ -67,6 +67,88 @@ Switch headroom at the hot crossings with rppd at bcs
    common-mode operating points at every corner and has not been tried, so
    the case stays listed in signoff/pending.
 
+   The fix was then tried on a trial copy of the bias of commit 59f9149. The
+   tail copy and the quad gate replica each take half their current from the
+   reference, as before, and half from the threshold-referenced mirror, whose
+   current falls with temperature. The idle tail at ff, 1.08 V, 85 C with
+   rppd at bcs falls to 0.671 mA (1.12 times its typical 0.6 mA), and the
+   quadhead bench there reads a switch margin of +0.050 V against -0.051 V,
+   with the tail sink margin at 0.153 V and the LO lifting the tail by
+   -0.8 %. The row is met. The mixer's figures move as follows (convert and
+   lodrop benches with the same trial bias, folder build/repairs/tail):
+
+   =============================================  =============  =============  =============
+   Figure                                         tt             slow           fast
+   =============================================  =============  =============  =============
+   convert gain (dB), signed-off then trial       13.06, 13.05   12.11, 12.74   12.82, 12.50
+   lodrop drop (dB)                               0.48, 0.48     0.35, 0.45     0.88, 0.65
+   power with LO and RF (mW)                      10.80, 10.79   7.00, 7.36     16.05, 15.49
+   =============================================  =============  =============  =============
+
+   The signed-off figures are those of the sign-off run of commit 3dece62.
+   The slow tail rises with the threshold current, and the convert transfer
+   at slow rises from 0.610 to 0.698 (0.760 at fast against 0.807 in
+   build/trial_tune/final). The gain moves by up to 0.62 dB, so the change
+   is kept out of the netlist until the rows that the tail sets (the IF pair
+   headroom, the common-mode and tail loops, the switch noise and the
+   mismatch supply rejection) have been run with it. This is the first
+   recorded attempt on the case.
+
+Transconductor gm at the crossed corners
+   At the crossings of benches/crossings.toml the gm leaves its 10.8 to
+   13.2 mS window: 14.26 mS at ff_high_cold, 13.92 at ss_passives_bcs, 10.75
+   at ff_passives_wcs and 10.15 at ss_low_hot (make crossings on commit
+   3dece62). A gmbias run at every corner, with the replica current taken
+   from either share alone, splits each share's gm into four terms by a
+   least-squares fit. Each term is half the change from one end of its range
+   to the other (ff, 1.32 V, 85 C and rppd bcs taken as the positive ends),
+   and the fit holds every corner within 1.9 %.
+
+   ================================================  =======  ======  ===========  =====
+   Gate bias                                         process  supply  temperature  rppd
+   ================================================  =======  ======  ===========  =====
+   present, 2 to 3 shares (%)                        -1.2     +3.2    -8.0         +7.0
+   constant-gm loop alone (%)                        +4.2     +4.0    -1.3         +7.4
+   threshold-over-R alone (%)                        -5.1     +3.4    -11.9        +6.9
+   loop alone, supply-tracking replica (%)           +0.5     -0.3    -1.0         +8.8
+   ================================================  =======  ======  ===========  =====
+
+   The locked corners move all four terms together, so the threshold share's
+   temperature slope cancels the resistor case there. At ff_high_cold the
+   four add to +17 %, and at ss_low_hot to -17 %, whatever the share. The
+   loop's own process and supply terms come from its replica, which sat
+   diode-connected at vbgm (0.45 to 0.67 V) while the transconductor's drain
+   sits at vdd, so the replica missed the transconductor's drain-induced
+   barrier lowering.
+
+   The change tried gives the replica a drain one PMOS gate-source voltage
+   below vdd, copies its current down and sinks it from vbgm against the
+   loop's share, and takes the whole replica current from the loop (the
+   threshold share is left out). Its supply and process terms then fall
+   below 0.5 %, and the rppd case (+8.8 %) and its temperature coefficient
+   (-1.0 %) are left. The gmbias bench with that trial bias (folder
+   build/repairs/gm) reads:
+
+   ===============================  =====  =====  =====  ==========  ============
+   gm (mS)                          tt     slow   fast   ss_low_hot  ff_high_cold
+   ===============================  =====  =====  =====  ==========  ============
+   signed-off bias                  12.00  12.09  12.35  10.15       14.26
+   trial bias                       11.87  10.83  13.00  10.81       13.15
+   ===============================  =====  =====  =====  ==========  ============
+
+   With the loop share 1.5 % lower, the other three crossings read 12.94
+   (ff_low_hot), 12.87 (ss_passives_bcs) and 10.85 mS (ff_passives_wcs), and
+   at the final share they were not run. The row is met at the runs above,
+   by 0.01 mS at ss_low_hot, and no bias referred to rppd can do better by
+   much, because the rppd case alone spans 234 to 286 ohm per square, the
+   window's own ratio of 1.22. The trial raises the transconductor current
+   at fast from 1.39 to 1.50 mA per side and lowers it at slow, so the gain
+   would move by about -0.96 dB at slow and +0.45 dB at fast (the gm ratio,
+   not a convert run). The start-up and the stability of the new replica
+   loop were not run. With the threshold share gone, the threshold-referenced
+   current would feed nothing, unless the tail copy above takes half of it.
+   This is the first recorded attempt on the case.
+
 LO buffer out of saturation at the LO trough
    The LO buffer took its current from a mirror of the reference, so each
    drain sat at vdd less a current that follows the corner, and its loads
