@@ -123,3 +123,21 @@ layout-plots: layout
 
 clean:
 	rm -rf build spec
+
+.PHONY: iq-sensitivity iq-crossings
+
+# read the quadrature rejection with chain Q's winding or LO phase off, at the corners
+# signoff sim exits 0 when a row is missed, so the alter check's log is searched.
+iq-sensitivity: $(MERGED)
+	@mkdir -p build/iq_extra
+	$(SIGNOFF) sim benches/iq_extra.toml iq_winding --corner tt --out build/iq_extra/winding > build/iq_extra/winding.log
+	@cat build/iq_extra/winding.log; ! grep -q missed build/iq_extra/winding.log
+	$(SIGNOFF) sim benches/iq_extra.toml iq_reject --corner tt,slow,fast --samples 0 -j 2 --out build/iq_extra/nominal
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at winding=1.01 -j 2 --out build/iq_extra/winding_1pct
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at qlag=91,92 -j 2 --out build/iq_extra/lo_phase
+
+# run the quadrature bias benches at the crossings, and the stepped bench at the hot low-supply ones
+iq-crossings: $(MERGED)
+	@mkdir -p build/iq_extra
+	$(SIGNOFF) sim benches/iq_extra.toml iq_startup iq_tailloop --corner $(CROSSINGS) -j 2 --out build/iq_extra/crossings_bias
+	$(SIGNOFF) sim benches/iq_extra.toml iq_convert --corner ss_low_hot,ff_low_hot -j 2 --out build/iq_extra/crossings_convert
