@@ -1,0 +1,203 @@
+Quadrature rejection against winding and LO phase errors
+========================================================
+
+The image rejection of the quadrature version rests on how well chain I and
+chain Q match. The transformers are ideal lumped models with no mismatch of
+their own, and the bench drives the two LO pairs exactly 90 degrees apart, so
+the nominal rejection reads the solver's floor. This page gives the rejection
+with one winding of chain Q's transformer 1 % larger and with Q's LO lagging
+I's by 91 and by 92 degrees, at the three corners of the mixer. The rejection
+is stated as the project's own rows state it, as an ideal 90 degree
+combination of the I and Q outputs would give it, from the Q over I amplitude
+ratio and the phase error of the wanted tone (phi_Q - phi_I - 90 degrees). A
+phase error of 1 degree alone gives 41.2 dB and 2 degrees 35.1 dB.
+
+Running the sensitivity
+-----------------------
+
+You can repeat every run with ``make iq-sensitivity``, which takes about
+12 minutes on two cores and is not part of CI. It uses benches/iq_extra.toml,
+which includes the quadrature configuration and adds the benches below, and
+writes its runs into build/iq_extra.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setting
+     - What it gives
+   * - iq_winding
+     - winding = 1.01, tt
+     - the check that alter scales the secondary with its couplings kept
+   * - iq_reject
+     - as in CI, no mismatch samples
+     - the nominal rejection
+   * - iq_skew
+     - ``--at winding=1.01``
+     - both halves of chain Q's secondary 1 % larger
+   * - iq_skew
+     - ``--at qlag=91,92``
+     - Q's LO lagging I's by 91 and by 92 degrees
+
+The bench iq_skew is a copy of the rejection bench with two parameters,
+winding (1 by default) and qlag (90 by default), and the rejection bench's
+post script reads its waveform file. tests/test_iq_skew_copy.py checks that
+it stays a copy apart from those settings. qlag sets the phase of Q's LO
+sources. winding scales ls1 and ls2 of chain Q's transformer (xdut.xxfmrq)
+with ``alter`` in the control block, before the transient starts, so the
+coupling factors stay as they are and the mutual inductances follow the new
+values. The bench prints the scaled inductance over chain I's as
+winding_q1 and winding_q2, which read 1.01 in every winding run.
+
+Checking the scaled winding
+---------------------------
+
+ngspice recomputes the mutual inductances from the altered inductors when the
+analysis starts. The bench iq_winding shows it on the transformer alone: it
+drives the product transformer, the same transformer altered as iq_skew
+alters it, a copy written with the scaled secondary, and a copy whose
+couplings are lowered so that the mutual inductances keep their old values.
+Its rows in benches/iq_extra.toml require the altered transformer to equal
+the scaled copy and to differ from the copy with the old mutual inductances.
+
+.. list-table:: iq_winding at tt, commit 842ae3e
+   :header-rows: 1
+
+   * - Altered transformer against
+     - Transient, over the peak
+     - 1 to 4 GHz, relative
+   * - the copy with the scaled secondary
+     - 7.0e-14
+     - 1.7e-15
+   * - the copy with the old mutual inductances
+     - 5.5e-3
+     - 5.3e-3
+   * - the product transformer, unchanged
+     - 5.2e-3
+     - 6.3e-3
+
+The whole circuit was checked once as well. iq_skew with winding = 1.01 at tt
+was compared with a copy of the quadrature top level whose chain Q uses the
+scaled transformer copy, run with no alter. The two runs wrote the same
+waveform file to the last digit, and both read 41.93 dB.
+
+Results
+-------
+
+Every figure below comes from one run of ``make iq-sensitivity`` on commit
+842ae3e, with the quads and the LO buffers simulated from their merged
+extracted netlists. Each run is 0.3 us of transient, read from 0.1 to 0.3 us.
+
+.. list-table:: Image rejection (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Winding 1 % larger
+     - LO lag 91 degrees
+     - LO lag 92 degrees
+   * - tt
+     - 70.46
+     - 41.93
+     - 41.12
+     - 35.24
+   * - slow
+     - 59.04
+     - 42.28
+     - 41.02
+     - 35.12
+   * - fast
+     - 66.91
+     - 43.39
+     - 41.48
+     - 35.48
+
+.. list-table:: Q over I gain (dB) and phase error (degrees) of the wanted tone
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Winding 1 % larger
+     - LO lag 91 degrees
+     - LO lag 92 degrees
+   * - tt
+     - 0.002, 0.031
+     - -0.024, -0.903
+     - 0.006, 1.007
+     - 0.009, 1.981
+   * - slow
+     - -0.019, 0.020
+     - -0.069, -0.754
+     - -0.020, 1.010
+     - -0.020, 2.004
+   * - fast
+     - 0.008, -0.012
+     - 0.017, -0.768
+     - 0.010, 0.964
+     - 0.010, 1.927
+
+A secondary 1 % larger tunes chain Q about 0.5 % lower, which puts its
+wanted tone 0.75 to 0.90 degrees behind and moves its gain by 0.07 dB at
+most. The winding error is worth somewhat less than 1 degree of LO phase, and
+the rejection stays above 41 dB at every corner. An LO phase error reaches
+the IF tone almost whole (0.96 to 1.01 degrees for each degree), so the
+rejection follows the ideal 41.2 and 35.1 dB within 0.35 dB. With 2 degrees
+of LO phase error alone, the rejection is below the 40 dB of the nominal row
+at every corner, though above the 30 dB that the mismatch row asks of each
+sample.
+
+Reading the waveforms
+---------------------
+
+Before the figures were taken, the waveforms of each skewed run were read.
+Over 0.1 to 0.3 us the quad gates swing 513 mV at tt, 464 mV at slow and
+550 mV at fast on both chains, and Q's gates lag I's by 90.00 (+-0.01) degrees
+in the winding runs, and by 91.00 and 92.00 (+-0.01) degrees in the LO runs.
+I - jQ rotates at +2 MHz, the wanted tone, from 0.04 us on, and its
+magnitude ripples at 4 MHz by the amount that the image leaves (0.8 % at
+tt with the winding 1 % larger, for 42 dB). The nominal runs save no gate
+waveforms.
+
+Runs
+----
+
+The CPU time of a run is the time from its deck being written to its post
+script's log, with a core of its own (two runs side by side on the 8-core
+machine). The whole target took 1,183 s of CPU by ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setting
+     - tt
+     - slow
+     - fast
+   * - iq_reject
+     - nominal
+     - 87 s
+     - 86 s
+     - 106 s
+   * - iq_skew
+     - winding = 1.01
+     - 104 s
+     - 99 s
+     - 110 s
+   * - iq_skew
+     - qlag = 91
+     - 91 s
+     - 91 s
+     - 108 s
+   * - iq_skew
+     - qlag = 92
+     - 90 s
+     - 90 s
+     - 111 s
+   * - iq_winding
+     - winding = 1.01
+     - under 1 s
+     -
+     -
+
+The whole-circuit check of the scaled winding was one more run of 91 s at tt.
+Mismatch samples of the skewed settings were not run.
