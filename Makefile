@@ -132,7 +132,7 @@ iq-sensitivity: $(MERGED)
 	@mkdir -p build/iq_extra
 	$(SIGNOFF) sim benches/iq_extra.toml iq_winding --corner tt --out build/iq_extra/winding > build/iq_extra/winding.log
 	@cat build/iq_extra/winding.log; ! grep -q missed build/iq_extra/winding.log
-	$(SIGNOFF) sim benches/iq_extra.toml iq_reject --corner tt,slow,fast --samples 0 -j 2 --out build/iq_extra/nominal
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast -j 2 --out build/iq_extra/nominal
 	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at winding=1.01 -j 2 --out build/iq_extra/winding_1pct
 	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at qlag=91,92 -j 2 --out build/iq_extra/lo_phase
 

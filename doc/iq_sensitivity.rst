@@ -29,8 +29,8 @@ writes its runs into build/iq_extra.
    * - iq_winding
      - winding = 1.01, tt
      - the check that alter scales the secondary with its couplings kept
-   * - iq_reject
-     - as in CI, no mismatch samples
+   * - iq_skew
+     - as set in the deck
      - the nominal rejection
    * - iq_skew
      - ``--at winding=1.01``
@@ -84,9 +84,14 @@ waveform file to the last digit, and both read 41.93 dB.
 Results
 -------
 
-Every figure below comes from one run of ``make iq-sensitivity`` on commit
-842ae3e, with the quads and the LO buffers simulated from their merged
-extracted netlists. Each run is 0.3 us of transient, read from 0.1 to 0.3 us.
+Every figure below comes from the benches of commit 842ae3e, run by the
+commands of ``make iq-sensitivity``, with the quads and the LO buffers
+simulated from their merged extracted netlists. Each run is 0.3 us of
+transient, read from 0.1 to 0.3 us. The nominal column is iq_skew at its
+default settings. The rejection bench itself reads 70.46, 59.04 and 66.91 dB
+at tt, slow and fast in runs of the same commit. Near the solver's floor, writing Q's LO
+as a shifted sine instead of a cosine moves the figure at fast by 0.4 dB. The
+skewed runs lie far from that floor.
 
 .. list-table:: Image rejection (dB)
    :header-rows: 1
@@ -102,12 +107,12 @@ extracted netlists. Each run is 0.3 us of transient, read from 0.1 to 0.3 us.
      - 41.12
      - 35.24
    * - slow
-     - 59.04
+     - 59.03
      - 42.28
      - 41.02
      - 35.12
    * - fast
-     - 66.91
+     - 66.49
      - 43.39
      - 41.48
      - 35.48
@@ -131,7 +136,7 @@ extracted netlists. Each run is 0.3 us of transient, read from 0.1 to 0.3 us.
      - -0.020, 1.010
      - -0.020, 2.004
    * - fast
-     - 0.008, -0.012
+     - 0.008, -0.004
      - 0.017, -0.768
      - 0.010, 0.964
      - 0.010, 1.927
@@ -152,18 +157,18 @@ Reading the waveforms
 Before the figures were taken, the waveforms of each skewed run were read.
 Over 0.1 to 0.3 us the quad gates swing 513 mV at tt, 464 mV at slow and
 550 mV at fast on both chains, and Q's gates lag I's by 90.00 (+-0.01) degrees
-in the winding runs, and by 91.00 and 92.00 (+-0.01) degrees in the LO runs.
+in the nominal and winding runs, and by 91.00 and 92.00 (+-0.01) degrees in
+the LO runs.
 I - jQ rotates at +2 MHz, the wanted tone, from 0.04 us on, and its
 magnitude ripples at 4 MHz by the amount that the image leaves (0.8 % at
-tt with the winding 1 % larger, for 42 dB). The nominal runs save no gate
-waveforms.
+tt with the winding 1 % larger, for 42 dB).
 
 Runs
 ----
 
 The CPU time of a run is the time from its deck being written to its post
 script's log, with a core of its own (two runs side by side on the 8-core
-machine). The whole target took 1,183 s of CPU by ``/usr/bin/time``.
+machine). The commands took 1,483 s of CPU in all by ``/usr/bin/time``.
 
 .. list-table::
    :header-rows: 1
@@ -173,11 +178,11 @@ machine). The whole target took 1,183 s of CPU by ``/usr/bin/time``.
      - tt
      - slow
      - fast
-   * - iq_reject
+   * - iq_skew
      - nominal
-     - 87 s
-     - 86 s
-     - 106 s
+     - 100 s
+     - 95 s
+     - 103 s
    * - iq_skew
      - winding = 1.01
      - 104 s
@@ -199,5 +204,6 @@ machine). The whole target took 1,183 s of CPU by ``/usr/bin/time``.
      -
      -
 
-The whole-circuit check of the scaled winding was one more run of 91 s at tt.
+The rejection bench's own runs took 87, 86 and 106 s at tt, slow and fast,
+and the whole-circuit check of the scaled winding one more run of 91 s at tt.
 Mismatch samples of the skewed settings were not run.
