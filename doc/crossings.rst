@@ -208,3 +208,100 @@ these figures.
   check stopped it rather than report a figure. The bench now re-solves such
   a phase from a DC sweep along the gate offset, and reads 0.18 dB of
   agreement there.
+
+Quadrature version
+------------------
+
+The quadrature version is run at the same five crossings with
+``make iq-crossings``, which uses benches/iq_extra.toml, a configuration that
+includes the quadrature one and copies the crossings of benches/crossings.toml.
+It is not part of CI. The quadrature bias benches (iq_tailloop and
+iq_startup, both short) run at all five crossings. Their rows ask for -40 and
+85 C, so each crossing runs at both temperatures, one of which is its own.
+
+Every figure of the bias benches below comes from the benches of commit
+842ae3e, run by the first command of ``make iq-crossings``. The table gives
+each crossing at its own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_low_hot
+     - ff_low_hot
+     - ff_high_cold
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - tail servo phase margin (degrees)
+     - at least 45
+     - 75.9
+     - 75.9
+     - 69.1
+     - 70.6
+     - 76.0
+   * - tail servo loop gain at 10 Hz (dB)
+     - at least 20
+     - 47.5
+     - 46.4
+     - 50.8
+     - 50.6
+     - 47.1
+   * - tail servo crossover (MHz)
+     -
+     - 17.3
+     - 22.3
+     - 31.7
+     - 25.4
+     - 20.2
+   * - each tail sink (uA)
+     -
+     - 583
+     - 840
+     - 643
+     - 490
+     - 727
+   * - start-up, held time (us)
+     - at most 5
+     - 0.29
+     - 0.14
+     - 0.13
+     - 0.37
+     - 0.11
+   * - start-up, first point of the held run
+     - at most 0.01
+     - 3.4e-4
+     - 3.7e-3
+     - 1.4e-5
+     - 2.1e-7
+     - 4.9e-3
+   * - start-up leg over the reference current
+     - at most 0.01
+     - 4.6e-12
+     - 5.9e-10
+     - 4.7e-15
+     - 5.7e-19
+     - 1.5e-9
+
+The loop phase at 10 Hz lies within 0.01 degree of zero, and the reference,
+gm loop and threshold currents after start-up are 1.000 of their
+operating-point values, at every crossing. At the other temperature of each
+crossing the figures stay within the same rows: the phase margin is at least
+69.1 degrees, the loop gain at least 46.4 dB and the held time at most
+0.38 us.
+
+.. list-table:: Runs of the bias benches
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - iq_startup
+     - 10 (five crossings at -40 and 85 C)
+     - 6 to 9 s
+     - 74 s
+   * - iq_tailloop
+     - 10 (five crossings at -40 and 85 C)
+     - 1.4 to 2.0 s
+     - 17 s
