@@ -89,9 +89,9 @@ commands of ``make iq-sensitivity``, with the quads and the LO buffers
 simulated from their merged extracted netlists. Each run is 0.3 us of
 transient, read from 0.1 to 0.3 us. The nominal column is iq_skew at its
 default settings. The rejection bench itself reads 70.46, 59.04 and 66.91 dB
-at tt, slow and fast in runs of the same commit. Near the solver's floor, writing Q's LO
-as a shifted sine instead of a cosine moves the figure at fast by 0.4 dB. The
-skewed runs lie far from that floor.
+at tt, slow and fast in runs of the same commit. Near the solver's floor,
+writing Q's LO as a shifted sine instead of a cosine moves the figure at
+fast by 0.4 dB. The skewed runs lie far from that floor.
 
 .. list-table:: Image rejection (dB)
    :header-rows: 1
