@@ -127,8 +127,8 @@ def period_average(time, value, period):
     return (integral - earlier) / period
 
 
-def fitted_phasor(time, value, frequency, start, length, harmonics=()):
-    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone, its listed harmonics and an offset over part of its period.
+def fitted_phasor(time, value, frequency, start, length):
+    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period.
 
     The phasor is that of measure.phasor: value = Re(P exp(j 2 pi f t)).
     """
@@ -138,20 +138,60 @@ def fitted_phasor(time, value, frequency, start, length, harmonics=()):
     if samples < 16:
         raise MeasureError("too few samples in the window")
     grid, v = resample(time, value, start, length, samples)
-    columns = []
-    for order in (1, *harmonics):
-        phase = 2 * math.pi * frequency * order * grid
-        columns += [np.sin(phase), np.cos(phase)]
-    basis = np.column_stack(columns + [np.ones_like(grid)])
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from its harmonics and offset")
+        raise MeasureError("the window is too short to tell the tone from its offset")
     return complex(coefficients[1], -coefficients[0])
 
 
-def fitted_tone(time, value, frequency, start, length, harmonics=()):
-    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone, its listed harmonics and an offset over part of its period."""
-    return abs(fitted_phasor(time, value, frequency, start, length, harmonics))
+def fitted_tone(time, value, frequency, start, length):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
+    return abs(fitted_phasor(time, value, frequency, start, length))
+
+
+def fitted_sidebands(time, in_phase, quadrature, frequency, start, length, harmonics=(3, 5)):
+    """Phasors at +f and -f of I - jQ over part of a period, by a least-squares
+    fit of both, the listed odd harmonics of the stronger and an offset.
+
+    +f carries (I - jQ) / 2 in phasors and -f the conjugate of (I + jQ) / 2.
+    Where Q leads I by 90 degrees, the tone lies at +f and its harmonics at
+    +5f, +9f and -3f, -7f, because harmonic n of Q leads that of I by n times
+    90 degrees. Where Q lags, all lie mirrored.
+    Fitting the two outputs apart instead leaves each harmonic as a tone error
+    that differs between I and Q with their phase in the window.
+    """
+    if length * frequency > 1.0 + 1e-9:
+        raise MeasureError("a fitted window longer than one period should use the DFT")
+    samples = int(np.count_nonzero(window(time, start, length)))
+    if samples < 16:
+        raise MeasureError("too few samples in the window")
+    grid, real = resample(time, in_phase, start, length, samples)
+    _, imaginary = resample(time, quadrature, start, length, samples)
+    signal = real - 1j * imaginary
+
+    # find the stronger sideband, then fit its harmonics too
+    upper, lower = _fit_orders(grid, signal, frequency, (1, -1, 0))
+    orders = [1, -1, 0] + [order if order % 4 == 1 else -order for order in harmonics]
+    if abs(lower) > abs(upper):
+        orders = [-order for order in orders]
+    return _fit_orders(grid, signal, frequency, orders)
+
+
+def _fit_orders(grid, signal, frequency, orders):
+    """Least-squares phasors of the listed multiples of a frequency, returned at +f and -f."""
+    basis = np.column_stack([np.exp(2j * math.pi * frequency * order * grid) for order in orders])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the window is too short to tell the sidebands from the harmonics")
+    by_order = dict(zip(orders, coefficients))
+    return complex(by_order[1]), complex(by_order[-1])
+
+
+def outputs_of_sidebands(upper, lower):
+    """I and Q phasors from the sidebands of I - jQ."""
+    return upper + lower.conjugate(), 1j * (upper - lower.conjugate())
 
 
 def average(time, value, start=SETTLE_S, length=IF_PERIOD_S):

@@ -18,7 +18,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 # gains of the five steps: 200 mV, the two RF steps, 300 and 150 mV
 IN_GAINS = [12.0, 11.4, 10.6, 12.6, 11.5]
-QUADRATURE_GAINS = [12.3, 12.0, 11.9, 12.8, 11.9]
+QUADRATURE_GAINS = [12.05, 11.5, 10.85, 12.55, 11.55]
 
 
 def run_post(name, folder, vdd="1.2"):
@@ -126,17 +126,16 @@ def test_convert_reads_every_step(tmp_path):
     assert result.returncode == 0, result.stderr
     output = result.stdout
     assert figure(output, "gain_i_db") == pytest.approx(12.0, abs=0.03)
-    assert figure(output, "gain_q_db") == pytest.approx(12.3, abs=0.03)
+    assert figure(output, "gain_q_db") == pytest.approx(12.05, abs=0.03)
     assert figure(output, "gain_300_i_db") == pytest.approx(12.6, abs=0.03)
-    assert figure(output, "gain_150_q_db") == pytest.approx(11.9, abs=0.03)
+    assert figure(output, "gain_150_q_db") == pytest.approx(11.55, abs=0.03)
     assert figure(output, "drop_i_db") == pytest.approx(1.1, abs=0.03)
-    assert figure(output, "drop_q_db") == pytest.approx(0.9, abs=0.03)
-    assert figure(output, "power_mw") == pytest.approx(21.0, abs=0.03)
+    assert figure(output, "drop_q_db") == pytest.approx(1.0, abs=0.03)
+    assert figure(output, "power_mw") == pytest.approx(21.0, abs=0.01)
 
-    # I falls by 0.6 and 1.4 dB at -13 and -10 dBm, Q only by 0.4 dB
+    # I falls by 0.6 and 1.4 dB at -13 and -10 dBm, Q by 0.55 and 1.2 dB
     assert figure(output, "ip1db_i_dbm") == pytest.approx(-11.5, abs=0.05)
-    assert figure(output, "ip1db_q_dbm") == pytest.approx(-10.0, abs=0.03)
-    assert "output Q: no 1 dB compression" in output
+    assert figure(output, "ip1db_q_dbm") == pytest.approx(-13 + 3 * 0.45 / 0.65, abs=0.05)
     for name in ("lo200", "rf13", "rf10", "lo300", "lo150"):
         assert f"step {name}," in output
 
@@ -152,18 +151,27 @@ def test_convert_worst_of_in_one_order(tmp_path):
 def test_convert_worst_of_in_the_other_order(tmp_path):
     iq_waveforms.stepped(tmp_path / "iq_convert.txt", QUADRATURE_GAINS, IN_GAINS)
     output = run_post("iq_convert", tmp_path).stdout
-    assert figure(output, "gain_i_db") == pytest.approx(12.3, abs=0.03)
+    assert figure(output, "gain_i_db") == pytest.approx(12.05, abs=0.03)
     assert figure(output, "gain_db") == pytest.approx(12.0, abs=0.03)
     assert figure(output, "drop_db") == pytest.approx(1.1, abs=0.03)
-    assert figure(output, "ip1db_i_dbm") == pytest.approx(-10.0, abs=0.03)
+    assert figure(output, "ip1db_q_dbm") == pytest.approx(-11.5, abs=0.05)
     assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.05)
+
+
+def test_convert_without_compression_prints_a_lower_bound(tmp_path):
+    gains = [12.0, 11.8, 11.5, 12.6, 11.5]
+    iq_waveforms.stepped(tmp_path / "iq_convert.txt", gains, gains)
+    output = run_post("iq_convert", tmp_path).stdout
+    assert figure(output, "ip1db_dbm") == pytest.approx(-10.0, abs=0.05)
+    assert "output I: no 1 dB compression" in output
+    assert "output Q: no 1 dB compression" in output
 
 
 def test_convert_catches_halved_output(tmp_path):
     halved = [gain - 20 * math.log10(2) for gain in QUADRATURE_GAINS]
     iq_waveforms.stepped(tmp_path / "iq_convert.txt", IN_GAINS, halved)
     output = run_post("iq_convert", tmp_path).stdout
-    assert figure(output, "gain_db") == pytest.approx(12.3 - 6.02, abs=0.03)
+    assert figure(output, "gain_db") == pytest.approx(12.05 - 6.02, abs=0.03)
 
 
 def test_convert_power_follows_vdd(tmp_path):
@@ -179,7 +187,7 @@ def test_plain_reads_the_same_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     output = result.stdout
     assert figure(output, "gain_db") == pytest.approx(12.0, abs=0.03)
-    assert figure(output, "gain_q_db") == pytest.approx(12.3, abs=0.03)
+    assert figure(output, "gain_q_db") == pytest.approx(12.05, abs=0.03)
     assert figure(output, "drop_db") == pytest.approx(1.1, abs=0.03)
     assert figure(output, "ip1db_dbm") == pytest.approx(-11.5, abs=0.05)
     assert figure(output, "power_mw") == pytest.approx(21.0, abs=0.01)

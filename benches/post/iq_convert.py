@@ -12,16 +12,17 @@ RF_HZ = 2.45e9
 IF_HZ = 2e6
 LEVEL_TOLERANCE_DB = 1.5
 
-# step name, window start and length, harmonics fitted beside the tone, LO differential peak in mV, RF level in dBm
-# The ladder's windows are half a period, over which the odd harmonics of a
-# compressed output are orthogonal to the tone. Over a fifth of a period they
-# moved a trial's gain at -10 dBm by several dB.
+# step name, window start, odd harmonics fitted beside the tone, LO differential peak in mV, RF level in dBm
+# Each output's gain comes from the sidebands of I - jQ with the harmonics of
+# a balanced pair, which hold it within 0.01 dB as the window slides. Fitted
+# apart over 0.1 us, a compressed output moved by several dB.
+WINDOW_S = 0.2e-6
 STEPS = [
-    ("lo200", 0.15e-6, 0.20e-6, (), 200, -30),
-    ("rf13", 0.43e-6, 0.25e-6, (3, 5), 200, -13),
-    ("rf10", 0.76e-6, 0.25e-6, (3, 5), 200, -10),
-    ("lo300", 1.16e-6, 0.20e-6, (), 300, -30),
-    ("lo150", 1.51e-6, 0.20e-6, (), 150, -30),
+    ("lo200", 0.15e-6, (3, 5), 200, -30),
+    ("rf13", 0.43e-6, (3, 5, 7, 9), 200, -13),
+    ("rf10", 0.71e-6, (3, 5, 7, 9), 200, -10),
+    ("lo300", 1.06e-6, (3, 5), 300, -30),
+    ("lo150", 1.41e-6, (3, 5), 150, -30),
 ]
 LADDER = ["lo200", "rf13", "rf10"]
 
@@ -30,18 +31,19 @@ def readings(path):
     """Pin power and each output's gain at every step, and the supply current of the first."""
     time, (rf, in_phase, quadrature, supply) = measure.read_waveform(path, 4)
     steps = {}
-    for name, start, length, harmonics, _, level in STEPS:
-        window = dict(start=start, length=length)
-        rf_amplitude = measure.tone(time, rf, RF_HZ, start=start, length=math.floor(length * RF_HZ + 1e-6) / RF_HZ)
+    for name, start, harmonics, _, level in STEPS:
+        rf_amplitude = measure.tone(time, rf, RF_HZ, start=start, length=math.floor(WINDOW_S * RF_HZ + 1e-6) / RF_HZ)
         power = measure.dbm(rf_amplitude)
         if abs(power - level) > LEVEL_TOLERANCE_DB:
             raise measure.MeasureError(f"step {name} at {level} dBm reads {power:.2f} dBm at the pins")
+        upper, lower = measure.fitted_sidebands(time, in_phase, quadrature, IF_HZ, start, WINDOW_S, harmonics)
+        in_phasor, quadrature_phasor = measure.outputs_of_sidebands(upper, lower)
         steps[name] = {
             "power": power,
-            "i": measure.ratio_db(measure.fitted_tone(time, in_phase, IF_HZ, harmonics=harmonics, **window), rf_amplitude),
-            "q": measure.ratio_db(measure.fitted_tone(time, quadrature, IF_HZ, harmonics=harmonics, **window), rf_amplitude),
+            "i": measure.ratio_db(abs(in_phasor), rf_amplitude),
+            "q": measure.ratio_db(abs(quadrature_phasor), rf_amplitude),
         }
-    current = measure.average(time, supply, start=STEPS[0][1], length=STEPS[0][2])
+    current = measure.average(time, supply, start=STEPS[0][1], length=WINDOW_S)
     return steps, current
 
 
@@ -84,7 +86,7 @@ def main():
 
 def report(steps, result):
     """Print each step, then the figures."""
-    for name, _, _, _, lo_mv, _ in STEPS:
+    for name, _, _, lo_mv, _ in STEPS:
         step = steps[name]
         print(f"step {name}, LO {lo_mv} mV, {step['power']:.2f} dBm: gain I {step['i']:.3f} dB, Q {step['q']:.3f} dB")
     for output in ("i", "q"):

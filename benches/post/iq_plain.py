@@ -12,7 +12,7 @@ WINDOW = dict(start=0.2e-6, length=0.5e-6)
 def readings(folder):
     """Pin power and each output's gain in every run, and the supply current of the first."""
     steps = {}
-    for name, _, _, _, _, level in iq_convert.STEPS:
+    for name, _, _, _, level in iq_convert.STEPS:
         time, (rf, in_phase, quadrature, supply) = measure.read_waveform(os.path.join(folder, f"iq_plain_{name}.txt"), 4)
         rf_amplitude = measure.tone(time, rf, iq_convert.RF_HZ, **WINDOW)
         power = measure.dbm(rf_amplitude)

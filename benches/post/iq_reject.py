@@ -4,24 +4,17 @@ import cmath
 import math
 import os
 
-import numpy as np
-
 from okemira import measure
 
 RF_HZ = 2.45e9
 IF_HZ = 2e6
 
 # The window opens 0.1 us after the LO starts, four times the gate MIM's 26 ns.
-# The buffer bias still settles then, but alike in both chains.
+# The buffer bias still settles then, but alike in both chains. Two identical
+# chains read 51 dB when I and Q were fitted apart, and 72 dB from the
+# sidebands of I - jQ.
 START_S = 0.1e-6
 LENGTH_S = 0.2e-6
-
-# Fit I - jQ with the IF harmonics of a balanced pair beside the two
-# sidebands. Separate fits of I and Q over part of a period take the third
-# harmonic, some 55 dB down, as a different tone error on each output, which
-# limited two identical chains to 51 dB. With it in the fit they read 72 dB.
-WANTED_ORDERS = (1, -1, 0, -3, 5)
-
 
 def rejection_db(ratio, phase_error_deg):
     """Image rejection from the wanted tone's Q over I amplitude ratio and phase error.
@@ -48,49 +41,17 @@ def phase_error_deg(in_phase, quadrature):
     return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-0.5j * math.pi)))
 
 
-def sidebands(time, in_phase, quadrature, start, length):
-    """Phasors at +IF and -IF of I - jQ, by a least-squares fit of both, the
-    third and fifth harmonics of the stronger and an offset.
-
-    +IF carries (I - jQ) / 2 in phasors, which an ideal combination passes for
-    the wanted tone, and -IF carries the conjugate of (I + jQ) / 2. A tone at
-    the image, or a circuit that selects it, puts the harmonics on the other side.
-    """
-    samples = int(np.count_nonzero(measure.window(time, start, length)))
-    if samples < 16:
-        raise measure.MeasureError("too few samples in the window")
-    grid, real = measure.resample(time, in_phase, start, length, samples)
-    _, imaginary = measure.resample(time, quadrature, start, length, samples)
-    signal = real - 1j * imaginary
-
-    # find the stronger sideband, then fit its harmonics too
-    upper, lower = fit_orders(grid, signal, (1, -1, 0))
-    orders = WANTED_ORDERS if abs(upper) >= abs(lower) else tuple(-order for order in WANTED_ORDERS)
-    return fit_orders(grid, signal, orders)
-
-
-def fit_orders(grid, signal, orders):
-    """Least-squares phasors of the listed multiples of the IF, returned at +IF and -IF."""
-    basis = np.column_stack([np.exp(2j * math.pi * IF_HZ * order * grid) for order in orders])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
-    if rank < basis.shape[1]:
-        raise measure.MeasureError("the window is too short to tell the sidebands from the harmonics")
-    by_order = dict(zip(orders, coefficients))
-    return complex(by_order[1]), complex(by_order[-1])
-
-
 def outputs(path, rf_hz=RF_HZ):
     """RF amplitude at the pins over whole RF periods, and the sidebands of I - jQ."""
     time, (rf, in_phase, quadrature) = measure.read_waveform(path, 3)
     length = math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz
-    upper, lower = sidebands(time, in_phase, quadrature, START_S, length)
+    upper, lower = measure.fitted_sidebands(time, in_phase, quadrature, IF_HZ, START_S, length)
     return measure.tone(time, rf, rf_hz, start=START_S, length=length), upper, lower
 
 
 def figures(path):
     rf, upper, lower = outputs(path)
-    in_phase = upper + lower.conjugate()
-    quadrature = 1j * (upper - lower.conjugate())
+    in_phase, quadrature = measure.outputs_of_sidebands(upper, lower)
     ratio = abs(quadrature) / abs(in_phase)
     error = phase_error_deg(in_phase, quadrature)
     return {

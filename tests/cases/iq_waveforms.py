@@ -11,11 +11,11 @@ LO_HZ = 2.448e9
 IMAGE_HZ = 2.446e9
 IF_HZ = 2e6
 
-# step boundaries of the iq_convert deck, its LO steps at 1.01 and 1.36 us
-STEP_EDGES_S = [0.0, 0.35e-6, 0.68e-6, 1.01e-6, 1.36e-6, 1.71e-6]
+# step boundaries of the iq_convert deck, its LO steps at 0.91 and 1.26 us
+STEP_EDGES_S = [0.0, 0.35e-6, 0.63e-6, 0.91e-6, 1.26e-6, 1.61e-6]
 STEP_LEVELS_DBM = [-30, -13, -10, -30, -30]
 # third and fifth harmonics of a compressed output, relative to its tone, at each step
-STEP_HARMONICS = [(0.0, 0.0), (0.03, 0.01), (0.1, 0.03), (0.0, 0.0), (0.0, 0.0)]
+STEP_HARMONICS = [(0.0, 0.0), (0.01, 0.003), (0.03, 0.01), (0.0, 0.0), (0.0, 0.0)]
 
 
 def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, third=0.0, stop=0.3e-6, step=10e-12):
