@@ -215,9 +215,79 @@ Quadrature version
 The quadrature version is run at the same five crossings with
 ``make iq-crossings``, which uses benches/iq_extra.toml, a configuration that
 includes the quadrature one and copies the crossings of benches/crossings.toml.
-It is not part of CI. The quadrature bias benches (iq_tailloop and
-iq_startup, both short) run at all five crossings. Their rows ask for -40 and
-85 C, so each crossing runs at both temperatures, one of which is its own.
+It is not part of CI. The stepped bench iq_convert runs at ss_low_hot and
+ff_low_hot only, because one run costs about 10 minutes of CPU and the
+mixer's thinnest figure, the gain drop, sits at ff_low_hot (1.23 dB above).
+The quadrature bias benches (iq_tailloop and iq_startup, both short) run at
+all five crossings. Their rows ask for -40 and 85 C, so each crossing runs at
+both temperatures, one of which is its own.
+
+The stepped figures come from the bench iq_convert of commit 7928d65, run by
+the second command of ``make iq-crossings``. Each output's gain is read from
+the sidebands of I - jQ, and the power is that of the whole quadrature
+circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_low_hot, I
+     - ss_low_hot, Q
+     - ff_low_hot, I
+     - ff_low_hot, Q
+   * - gain, LO 200 mV (dB)
+     - at least 8
+     - 10.28
+     - 10.28
+     - 11.31
+     - 11.31
+   * - gain, LO 300 mV (dB)
+     -
+     - 10.61
+     - 10.61
+     - 11.72
+     - 11.74
+   * - gain, LO 150 mV (dB)
+     -
+     - 9.63
+     - 9.62
+     - 10.44
+     - 10.43
+   * - gain drop, 300 to 150 mV LO (dB)
+     - at most 1.5
+     - 0.98
+     - 0.98
+     - 1.28
+     - 1.31
+   * - input 1 dB compression (dBm)
+     - at least -18
+     - above -10.43
+     - above -10.43
+     - -12.10
+     - -12.13
+   * - power (mW)
+     - at most 24 at tt
+     - 15.46
+     -
+     - 20.81
+     -
+
+Each output's gain equals the mixer's at the same crossing within 0.02 dB,
+and the two outputs agree within 0.03 dB. The gain drop reads 0.06 dB
+(ss_low_hot) and 0.08 dB (ff_low_hot) above the mixer's, which leaves 0.19 dB
+to its row at ff_low_hot. At ss_low_hot the last step of the RF ladder
+(-10.43 dBm at the pins) compresses both outputs by only 0.76 dB, so the
+compression point lies above it and the bench prints that level as a lower
+bound. The mixer compresses at -10.19 dBm there.
+
+The waveforms were read before the figures. At every step I - jQ rotates at
++2 MHz, the wanted tone, and its magnitude holds within 0.3 % over each
+window at -30 dBm. After the LO steps to 150 mV, the supply current recovers
+over about 0.15 us and is within 0.1 % of its final value when the window
+opens. The bench saves no quad gate
+waveforms, so the gates were read only in the sensitivity runs at tt, slow
+and fast (see the quadrature rejection record).
 
 Every figure of the bias benches below comes from the benches of commit
 842ae3e, run by the first command of ``make iq-crossings``. The table gives
@@ -290,7 +360,7 @@ crossing the figures stay within the same rows: the phase margin is at least
 69.1 degrees, the loop gain at least 46.4 dB and the held time at most
 0.38 us.
 
-.. list-table:: Runs of the bias benches
+.. list-table:: Runs of the quadrature version at the crossings
    :header-rows: 1
 
    * - Bench
@@ -305,3 +375,10 @@ crossing the figures stay within the same rows: the phase margin is at least
      - 10 (five crossings at -40 and 85 C)
      - 1.4 to 2.0 s
      - 17 s
+   * - iq_convert
+     - 2 (ss_low_hot, ff_low_hot), 1.61 us each
+     - about 625 and 710 s
+     - 1,340 s
+
+The machine ran about 12 simulations on its 8 cores while iq_convert ran,
+which is why its runs took more CPU than the 500 s of a quiet machine.
