@@ -154,13 +154,12 @@ sample.
 Reading the waveforms
 ---------------------
 
-Before the figures were taken, the waveforms of each skewed run were read.
-Over 0.1 to 0.3 us the quad gates swing 513 mV at tt, 464 mV at slow and
-550 mV at fast on both chains, and Q's gates lag I's by 90.00 (+-0.01) degrees
+Before the figures were taken, the waveforms of every iq_skew run were read.
+Over 0.1 to 0.3 us the quad gates swing 513 mV at tt, 464 mV at slow and 550
+mV at fast on both chains, and Q's gates lag I's by 90.00 (+-0.01) degrees
 in the nominal and winding runs, and by 91.00 and 92.00 (+-0.01) degrees in
-the LO runs.
-I - jQ rotates at +2 MHz, the wanted tone, from 0.04 us on, and its
-magnitude ripples at 4 MHz by the amount that the image leaves (0.8 % at
+the LO runs. I - jQ rotates at +2 MHz, the wanted tone, from 0.04 us on, and
+its magnitude ripples at 4 MHz by the amount that the image leaves (0.8 % at
 tt with the winding 1 % larger, for 42 dB).
 
 Runs
