@@ -141,3 +141,11 @@ iq-crossings: $(MERGED)
 	@mkdir -p build/iq_extra
 	$(SIGNOFF) sim benches/iq_extra.toml iq_startup iq_tailloop --corner $(CROSSINGS) -j 2 --out build/iq_extra/crossings_bias
 	$(SIGNOFF) sim benches/iq_extra.toml iq_convert --corner ss_low_hot,ff_low_hot -j 2 --out build/iq_extra/crossings_convert
+
+.PHONY: iq-checks
+
+# compare the one-run rejection with the image response measured directly, and the stepped figures with separate runs
+iq-checks: $(MERGED)
+	@mkdir -p build/make
+	$(SIGNOFF) sim benches/iq_checks.toml iq_image --corner tt,slow,fast --samples 4 -j 2 --out build/make/iq_image
+	$(SIGNOFF) sim benches/iq_checks.toml iq_plain --corner tt --out build/make/iq_plain

@@ -60,10 +60,11 @@ def test_exact_balance_is_no_figure():
 
 def test_phase_error_keeps_its_sign():
     in_phase = 0.03 * complex(math.cos(0.4), math.sin(0.4))
-    assert iq_reject.phase_error_deg(in_phase, in_phase * 1j) == pytest.approx(0.0, abs=1e-9)
-    assert abs(iq_reject.phase_error_deg(in_phase, in_phase * -1j)) == pytest.approx(180.0, abs=1e-9)
+    assert iq_reject.phase_error_deg(in_phase, in_phase * 1j, 90.0) == pytest.approx(0.0, abs=1e-9)
+    assert abs(iq_reject.phase_error_deg(in_phase, in_phase * -1j, 90.0)) == pytest.approx(180.0, abs=1e-9)
     leading = in_phase * complex(math.cos(math.radians(92)), math.sin(math.radians(92)))
-    assert iq_reject.phase_error_deg(in_phase, leading) == pytest.approx(2.0, abs=1e-9)
+    assert iq_reject.phase_error_deg(in_phase, leading, 90.0) == pytest.approx(2.0, abs=1e-9)
+    assert iq_reject.phase_error_deg(in_phase, in_phase * -1j, -90.0) == pytest.approx(0.0, abs=1e-9)
 
 
 # rejection bench on waveforms
@@ -107,6 +108,15 @@ def test_reject_image_sideband_from_multipliers_is_negative(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "irr_db") == pytest.approx(-46.06, abs=0.1)
     assert abs(figure(result.stdout, "phase_error_deg")) == pytest.approx(180.0, abs=0.05)
+
+
+def test_image_tone_from_multipliers_reads_positive_against_a_lag(tmp_path):
+    iq_waveforms.ideal_multipliers(tmp_path / "image.txt", iq_waveforms.IMAGE_HZ)
+    image = iq_reject.tone_figures(tmp_path / "image.txt", iq_reject.IMAGE_HZ, -90.0)
+    assert image["irr_db"] == pytest.approx(46.06, abs=0.1)
+    iq_waveforms.ideal_multipliers(tmp_path / "wanted.txt", iq_waveforms.RF_HZ)
+    wanted = iq_reject.tone_figures(tmp_path / "wanted.txt", iq_reject.WANTED_HZ, -90.0)
+    assert wanted["irr_db"] == pytest.approx(-46.06, abs=0.1)
 
 
 def test_reject_balanced_outputs_fail(tmp_path):
@@ -233,7 +243,8 @@ def test_image_agrees_with_one_run_for_a_gain_error(tmp_path):
     result = run_post("iq_image", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "irr_direct_db") == pytest.approx(45.98, abs=0.1)
-    assert figure(result.stdout, "irr_difference_db") == pytest.approx(0.0, abs=0.05)
+    assert figure(result.stdout, "wanted_difference_db") == pytest.approx(0.0, abs=0.05)
+    assert figure(result.stdout, "image_difference_db") == pytest.approx(0.0, abs=0.05)
 
 
 def test_image_splits_lo_and_if_phase_errors(tmp_path):
@@ -242,9 +253,13 @@ def test_image_splits_lo_and_if_phase_errors(tmp_path):
     iq_waveforms.image_runs(tmp_path, lo_error_deg=1.0, if_lead_deg=0.05)
     result = run_post("iq_image", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "irr_db") == pytest.approx(40.76, abs=0.05)
+    assert figure(result.stdout, "irr_wanted_db") == pytest.approx(40.76, abs=0.05)
     assert figure(result.stdout, "irr_direct_db") == pytest.approx(41.63, abs=0.05)
-    assert figure(result.stdout, "irr_difference_db") == pytest.approx(20 * math.log10(0.95 / 1.05), abs=0.05)
+    assert figure(result.stdout, "wanted_difference_db") == pytest.approx(20 * math.log10(0.95 / 1.05), abs=0.05)
+
+    # the image run alone sees the image's own 0.95 degrees
+    assert figure(result.stdout, "irr_image_db") == pytest.approx(41.63, abs=0.05)
+    assert figure(result.stdout, "image_difference_db") == pytest.approx(0.0, abs=0.05)
 
 
 def test_image_without_its_second_run_fails(tmp_path):

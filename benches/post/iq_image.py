@@ -1,11 +1,9 @@
-"""Iq_image bench figures: the one-run rejection against the image response measured directly."""
+"""Iq_image bench figures: the rejection from one run of each tone against the image response measured directly."""
 
 import os
 
 from benches.post import iq_reject
 from okemira import measure
-
-IMAGE_HZ = 2.446e9
 
 
 def response(path, rf_hz):
@@ -15,9 +13,16 @@ def response(path, rf_hz):
 
 
 def figures(wanted_path, image_path):
-    one_run = iq_reject.figures(wanted_path)["irr_db"]
-    direct = measure.ratio_db(response(wanted_path, iq_reject.RF_HZ), response(image_path, IMAGE_HZ))
-    return {"irr_db": one_run, "irr_direct_db": direct, "irr_difference_db": one_run - direct}
+    wanted = iq_reject.tone_figures(wanted_path, iq_reject.WANTED_HZ, 90.0)["irr_db"]
+    image = iq_reject.tone_figures(image_path, iq_reject.IMAGE_HZ, -90.0)["irr_db"]
+    direct = measure.ratio_db(response(wanted_path, iq_reject.WANTED_HZ), response(image_path, iq_reject.IMAGE_HZ))
+    return {
+        "irr_wanted_db": wanted,
+        "irr_image_db": image,
+        "irr_direct_db": direct,
+        "wanted_difference_db": wanted - direct,
+        "image_difference_db": image - direct,
+    }
 
 
 def main():

@@ -6,7 +6,8 @@ import os
 
 from okemira import measure
 
-RF_HZ = 2.45e9
+WANTED_HZ = 2.45e9
+IMAGE_HZ = 2.446e9
 IF_HZ = 2e6
 
 # The window opens 0.1 us after the LO starts, four times the gate MIM's 26 ns.
@@ -16,12 +17,14 @@ IF_HZ = 2e6
 START_S = 0.1e-6
 LENGTH_S = 0.2e-6
 
-def rejection_db(ratio, phase_error_deg):
-    """Image rejection from the wanted tone's Q over I amplitude ratio and phase error.
 
-    With the RF above the LO and Q's LO lagging I's by 90 degrees, Q's IF
-    output leads I's by 90 degrees for the wanted tone, so the phase error is
-    phi_Q - phi_I - 90 degrees. A circuit that selects the image reads negative.
+def rejection_db(ratio, phase_error_deg):
+    """Image rejection from one tone's Q over I amplitude ratio and phase error.
+
+    With Q's LO lagging I's by 90 degrees, Q's IF output leads I's by 90
+    degrees for the wanted tone above the LO and lags by 90 degrees for the
+    image below it. The phase error is phi_Q - phi_I less that lead. A circuit
+    that selects the image reads negative.
     """
     theta = math.radians(phase_error_deg)
     wanted = 1 + 2 * ratio * math.cos(theta) + ratio ** 2
@@ -34,14 +37,14 @@ def rejection_db(ratio, phase_error_deg):
     return value
 
 
-def phase_error_deg(in_phase, quadrature):
-    """phi_Q - phi_I - 90 degrees, wrapped into -180 to 180 degrees."""
+def phase_error_deg(in_phase, quadrature, lead_deg):
+    """phi_Q - phi_I less the ideal lead, wrapped into -180 to 180 degrees."""
     if not (abs(in_phase) > 0 and abs(quadrature) > 0):
         raise measure.MeasureError("an output has no IF tone, so no phase can be read")
-    return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-0.5j * math.pi)))
+    return math.degrees(cmath.phase(quadrature / in_phase * cmath.exp(-1j * math.radians(lead_deg))))
 
 
-def outputs(path, rf_hz=RF_HZ):
+def outputs(path, rf_hz):
     """RF amplitude at the pins over whole RF periods, and the sidebands of I - jQ."""
     time, (rf, in_phase, quadrature) = measure.read_waveform(path, 3)
     length = math.floor(LENGTH_S * rf_hz + 1e-6) / rf_hz
@@ -49,11 +52,12 @@ def outputs(path, rf_hz=RF_HZ):
     return measure.tone(time, rf, rf_hz, start=START_S, length=length), upper, lower
 
 
-def figures(path):
-    rf, upper, lower = outputs(path)
+def tone_figures(path, rf_hz, lead_deg):
+    """Rejection, gain ratio, phase error and amplitudes of one run's tone, Q ideally leading I by lead_deg."""
+    rf, upper, lower = outputs(path, rf_hz)
     in_phase, quadrature = measure.outputs_of_sidebands(upper, lower)
     ratio = abs(quadrature) / abs(in_phase)
-    error = phase_error_deg(in_phase, quadrature)
+    error = phase_error_deg(in_phase, quadrature, lead_deg)
     return {
         "irr_db": rejection_db(ratio, error),
         "gain_ratio_db": measure.ratio_db(abs(quadrature), abs(in_phase)),
@@ -62,6 +66,11 @@ def figures(path):
         "if_q_mv": abs(quadrature) * 1e3,
         "rf_dbm": measure.dbm(rf),
     }
+
+
+def figures(path):
+    """The figures of the wanted tone, which Q's output ideally leads by 90 degrees."""
+    return tone_figures(path, WANTED_HZ, 90.0)
 
 
 def main():

@@ -1,0 +1,63 @@
+Okemira quadrature image response, measured directly
+
+.include ip/okemira_iq_top.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* RF and LO envelopes per side, raised over 20 ns
+* A sine switched on at full amplitude leaves a DC kick on each coupling MIM,
+* which decays into the IF outputs with the 26 to 46 ns of the LO path and
+* reads as a different tone error on I and Q, because their tones differ in
+* phase within the window. A 20 ns ramp cuts the kick about 300 times.
+vrfamp rfamp 0 pwl(0 0 20n 7.0711m 0.3u 7.0711m)
+vloamp loamp 0 pwl(0 0 20n 100m 0.3u 100m)
+
+* RF source, -30 dBm from 100 ohm differential, the wanted tone in the first run
+.param rfhz=2.45e9
+brfp rfsp 0 v = v(rfamp) * sin(2 * pi * {rfhz} * time)
+brfn rfsn 0 v = -v(rfamp) * sin(2 * pi * {rfhz} * time)
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+* LO sources, 200 mV differential peak on each pair from 100 ohm, Q lagging I by 90 degrees
+bloip loisp 0 v = v(loamp) * sin(2 * pi * 2.448e9 * time)
+bloin loisn 0 v = -v(loamp) * sin(2 * pi * 2.448e9 * time)
+bloqp loqsp 0 v = -v(loamp) * cos(2 * pi * 2.448e9 * time)
+bloqn loqsn 0 v = v(loamp) * cos(2 * pi * 2.448e9 * time)
+rloip loisp loip 50
+rloin loisn loin 50
+rloqp loqsp loqp 50
+rloqn loqsn loqn 50
+
+* device under test and IF loads
+xdut vdd 0 rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn okemira_iq_top
+rloadi ifip ifin 10k
+cloadi ifip ifin 1p
+rloadq ifqp ifqn 10k
+cloadq ifqp ifqn 1p
+
+.option method=gear reltol=1e-4
+.save v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
+.tran 10p 0.3u 0 10p
+
+.control
+* run with the wanted tone, as the iq_reject bench does
+run
+let rf = v(rfp) - v(rfn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+wrdata iq_image_wanted.txt rf ifi ifq
+
+* run again with the tone at the image, 2 MHz below the LO
+* Rebuild the circuit, because an operating point solved from the end of the
+* first transient can settle on a state that is no operating point at all.
+alterparam rfhz=2.446e9
+reset
+run
+let rf = v(rfp) - v(rfn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+wrdata iq_image_image.txt rf ifi ifq
+.endc
+.end
