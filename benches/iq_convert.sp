@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 * needs 0.15 us after an LO step for 0.05 dB. The 2.6 pF MIM into 10 kohm at
 * the quad gates (26 ns) settles inside that. After an RF step the 3.0 pF input
 * MIMs into 5.4 kohm (16 ns) and the IF poles above 16 MHz move, and the tail
-* servo and the CMFB cross over at 20 to 30 MHz, so 0.08 us is five of the
+* servo and the CMFB cross over at 17 to 32 MHz, so 0.08 us is five of the
 * slowest. Each window is 0.2 us of the 2 MHz tone.
 * The knee lies between -13 and -10 dBm at every corner, and a chord between
 * steps on the convex gain-loss curve reads the compression point low.

@@ -84,9 +84,10 @@ Stepped bench
      - LO buffer bias and gate MIM
 
 The LO buffer's drain-sensing bias needs 0.15 us after an LO step for
-0.05 dB. The tail servo and the CMFB cross over at 20 to 30 MHz (tailloop and
-stability benches of the mixer at tt, -40 and 85 C), a few ns, and settle
-inside every step. The compression point is interpolated between the ladder
+0.05 dB. The tail servo with its four sinks crosses over at 17 to 32 MHz
+(iq_tailloop bench in the sign-off run below, every corner at -40 and 85 C) and
+the CMFB at 21 to 29 MHz (the mixer's stability bench at tt), so both settle
+within a few ns of every step. The compression point is interpolated between the ladder
 steps as the mixer's p1db bench does it, from the gain at -30 dBm, and a chord
 between steps reads it low. If an output loses less than 1 dB at -10 dBm, the
 bench prints -10 dBm as a lower bound.
