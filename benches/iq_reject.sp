@@ -13,9 +13,12 @@ vdd vdd 0 {vdd}
 vrfamp rfamp 0 pwl(0 0 20n 7.0711m 0.3u 7.0711m)
 vloamp loamp 0 pwl(0 0 20n 100m 0.3u 100m)
 
-* RF source, -30 dBm at 2.450 GHz from 100 ohm differential, above the LO
-brfp rfsp 0 v = v(rfamp) * sin(2 * pi * 2.45e9 * time)
-brfn rfsn 0 v = -v(rfamp) * sin(2 * pi * 2.45e9 * time)
+* RF source at the image, -30 dBm at 2.446 GHz from 100 ohm differential, below the LO
+* Drive the image itself, because phase errors in the RF and LO paths change
+* sign between the two sidebands, so the wanted tone alone misread the
+* rejection by up to 1.9 dB on mismatch samples near 40 dB.
+brfp rfsp 0 v = v(rfamp) * sin(2 * pi * 2.446e9 * time)
+brfn rfsn 0 v = -v(rfamp) * sin(2 * pi * 2.446e9 * time)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 

@@ -94,16 +94,17 @@ def test_reject_image_selected_through_a_third_harmonic_reads_negative(tmp_path)
     assert figure(result.stdout, "irr_db") == pytest.approx(-45.98, abs=0.05)
 
 
-def test_reject_wanted_sideband_from_multipliers_is_positive(tmp_path):
-    iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.RF_HZ)
+def test_reject_image_sideband_from_multipliers_is_positive(tmp_path):
+    iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.IMAGE_HZ)
     result = run_post("iq_reject", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "irr_db") == pytest.approx(46.06, abs=0.1)
     assert figure(result.stdout, "phase_error_deg") == pytest.approx(0.0, abs=0.05)
 
 
-def test_reject_image_sideband_from_multipliers_is_negative(tmp_path):
-    iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.IMAGE_HZ)
+def test_reject_wanted_sideband_from_multipliers_is_negative(tmp_path):
+    # A bench driven at the image that finds Q leading I has its sidebands swapped.
+    iq_waveforms.ideal_multipliers(tmp_path / "iq_reject.txt", iq_waveforms.RF_HZ)
     result = run_post("iq_reject", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "irr_db") == pytest.approx(-46.06, abs=0.1)

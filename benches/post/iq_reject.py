@@ -1,4 +1,4 @@
-"""Iq_reject bench figures: image rejection of an ideal 90 degree combination."""
+"""Iq_reject bench figures: image rejection of an ideal 90 degree combination, read on the image tone."""
 
 import cmath
 import math
@@ -69,8 +69,8 @@ def tone_figures(path, rf_hz, lead_deg):
 
 
 def figures(path):
-    """The figures of the wanted tone, which Q's output ideally leads by 90 degrees."""
-    return tone_figures(path, WANTED_HZ, 90.0)
+    """The figures of the image tone, which Q's output ideally lags by 90 degrees."""
+    return tone_figures(path, IMAGE_HZ, -90.0)
 
 
 def main():

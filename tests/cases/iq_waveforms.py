@@ -18,8 +18,9 @@ STEP_LEVELS_DBM = [-30, -13, -10, -30, -30]
 STEP_HARMONICS = [(0.0, 0.0), (0.01, 0.003), (0.03, 0.01), (0.0, 0.0), (0.0, 0.0)]
 
 
-def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, third=0.0, stop=0.3e-6, step=10e-12):
-    """RF, I and Q as the iq_reject deck writes them: Q leads I by 90 degrees plus the phase error.
+def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, third=0.0, stop=0.3e-6, step=10e-12,
+                   rf_hz=IMAGE_HZ, lead_deg=-90.0):
+    """RF, I and Q as the iq_reject deck writes them: Q lags I by 90 degrees for the image tone, plus the phase error.
 
     Each output carries a third harmonic of the given share of its tone.
     """
@@ -27,9 +28,9 @@ def rejection_pair(path, ratio, phase_error_deg, rf_dbm=-30.0, gain_db=12.0, thi
     rf_amplitude = amplitude_of_dbm(rf_dbm)
     in_amplitude = rf_amplitude * 10 ** (gain_db / 20)
     phase = 2 * math.pi * IF_HZ * time + 0.4
-    rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
+    rf = rf_amplitude * np.sin(2 * math.pi * rf_hz * time)
     in_phase = in_amplitude * (np.cos(phase) + third * np.cos(3 * phase)) + 3e-3
-    phase = phase + math.radians(90 + phase_error_deg)
+    phase = phase + math.radians(lead_deg + phase_error_deg)
     quadrature = ratio * in_amplitude * (np.cos(phase) + third * np.cos(3 * phase)) - 2e-3
     write_wrdata(path, time, [rf, in_phase, quadrature])
 
