@@ -92,7 +92,7 @@ if-bias: $(MERGED)
 		$(SIGNOFF) sim $(CONFIG) ifbias --corner $$corner --out build/make/ifbias_$$corner; \
 	done
 	$(SIGNOFF) sim $(CONFIG) ifbias --corner fast --at vdd=1.08 --out build/make/ifbias_fast_low
-	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08,temp=85 --out build/make/ifbias_slow_hot
+	$(SIGNOFF) sim $(CONFIG) ifbias --corner slow --at vdd=1.08 --at temp=85 --out build/make/ifbias_slow_hot
 
 # sweep the model gain against LO amplitude and RF power, with the transistors' gain at five LO amplitudes
 model-sweep: $(MERGED)

@@ -230,6 +230,133 @@ simulated: the shared tail passed about ten times the switch noise voltage,
 and with the start-up leg open the reference at -40 C had not started
 after 30 us at tt and slow and took 7.2 us at fast.
 
+Quadrature version
+------------------
+
+The plan of the quadrature version was read twice by reviewers who had no
+part in it, once in a first form that hung both quads on one secondary and
+once in its present form of two chains. They worked each case by hand. The
+runs named below are the full ``signoff run signoff/okemira_iq.toml`` of
+commit 7928d65 (every row met), the rejection runs of commit 66e2f79, which
+read the rejection on the image tone, and the records of the quadrature
+checks, the quadrature sensitivity and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R16
+     - Four switches on each half of one secondary, one for each LO phase,
+       at ff, 1.08 V, 85 C with a 150 mV LO. Two gates 90 degrees apart
+       cross with sqrt(2) less slope than a pair's, so the overlap loss
+       roughly doubles and the gain drop reaches 1.8 to 2.0 dB.
+     - serious
+     - Two chains whose transconductors share the RF pins, each quad with
+       its own secondary and tail sinks, so every pair switches at the
+       mixer's slope.
+     - Row iq_lo_drop at every corner: 0.94 dB worst, at fast. At ss and ff,
+       1.08 V, 85 C (``make iq-crossings`` on commit 7928d65) the drop is
+       0.98 and 1.31 dB, against the mixer's 1.23 dB there.
+   * - R17
+     - R_L raised to 650 ohm at 0.3 mA in the shared-secondary plan, which
+       leaves the IF pair 85 to 105 mV of linear swing per side, below the
+       115 mV that -18 dBm needs.
+     - serious
+     - Each quad load keeps the mixer's 0.6 mA in 450 ohm, so the cmref
+       replica holds.
+     - Row iq_p1db at every corner: -12.68 dBm worst, at fast. At ss and ff,
+       1.08 V, 85 C the compression point is above -10.43 and -12.13 dBm.
+   * - R18
+     - One bench a row, as the mixer has them, costs 5,000 to 5,600 s of
+       CPU and takes CI past 30 minutes.
+     - serious
+     - One stepped transient a corner reads the gain and power at 200 mV,
+       an RF ladder, and the gain at 300 and 150 mV, each over a 0.2 us
+       least-squares window.
+     - Each stepped reading lies within 0.01 dB of a separate run at tt
+       (``make iq-checks``, commit 7928d65). CPU in doc/cpu_time.rst.
+   * - R19
+     - Shared secondary: the I drains draw the tail only while an I switch
+       conducts, a common-mode pulse train at 4.9 GHz.
+     - minor
+     - Not applicable to two chains, whose quad drains carry the mixer's
+       steady current.
+     - None needed.
+   * - R20
+     - A phase error taken as the magnitude of the phase difference less
+       90 degrees lets the swapped-LO fault pass.
+     - minor
+     - The rejection keeps the sign of the phase error, so a circuit that
+       selects the image reads a negative figure.
+     - Measurement tests with ideal multipliers driven at each sideband,
+       and the planted fault iq_lo_swap, below.
+   * - R21
+     - With the RF above the LO and Q's LO lagging, Q's IF output leads
+       I's for the wanted tone. A rejection coded with Q lagging reads the
+       correct circuit as negative and the fault as positive.
+     - serious
+     - theta = phi_Q - phi_I - 90 degrees for the wanted tone, and
+       phi_Q - phi_I + 90 degrees for the image tone that the rejection
+       bench drives.
+     - tests/test_iq_posts.py builds both sidebands from ideal multipliers
+       and checks the sign of each. The fault iq_lo_swap fails the nominal
+       rejection row at every corner with a negative figure.
+   * - R22
+     - Two identical chains with identical loads read the solver's floor,
+       while 40 um of route difference on a switch node (10 fF) costs about
+       3 degrees, a 32 dB limit that no run would show.
+     - serious
+     - Wire loads from a floorplan drawn for the quadrature version, each
+       chain with its own. The switch-node and quad-gate routes are equal by
+       the mirror, and the LO pin routes differ by 8 um a line. A non-finite
+       rejection fails.
+     - Row iq_irr: 64.9, 67.8 and 63.4 dB at tt, slow and fast (commit
+       66e2f79), a check of the sideband and the I/Q wiring. The quadrature
+       sensitivity record gives the rejection with one winding 1 % larger
+       and with LO phase errors of 1 and 2 degrees.
+   * - R23
+     - 3 stepped runs of 1.6 us and 16 samples of 0.4 us already pass the
+       3,500 s planned, and the settling after each LO step was not
+       itemised.
+     - serious
+     - A written timeline in the stepped bench, each settling tied to its
+       time constant, a 0.3 us rejection bench of its own, and 4,000 s for
+       the configuration, fault included.
+     - The timeline in the quadrature checks record. CPU in
+       doc/cpu_time.rst.
+   * - R24
+     - Two references, each with its own one-finger gm replica, differ by
+       about 7 mV, 4 % of gm between the chains, and the rejection falls
+       near 28 dB in the worst of 16 samples.
+     - serious
+     - One reference for both chains: one vbgm, a second pair of tail
+       sinks, the tail servo sensing all four tails.
+     - Row iq_irr_mismatch: 35.46 dB in the worst of 16 samples at tt
+       (commit 66e2f79). Rows iq_tail_stability, iq_tail_dc_gain and
+       iq_tail_dc_phase at -40 and 85 C: 69.1 degrees of margin at worst.
+   * - R25
+     - RF- and LO-path phase errors change sign between the sidebands, so
+       a rejection read on the wanted tone alone can differ from the true
+       image response by about 1 dB.
+     - minor
+     - The rejection bench drives the image tone itself. On the wanted
+       tone it had missed the direct image response by up to 1.93 dB at
+       slow on samples that read 35 to 45 dB.
+     - ``make iq-checks`` (commit 7928d65): on samples 1 to 4 at tt, slow
+       and fast the image run agrees with the direct measurement within
+       0.09 dB. At tt the CI run reads 42.64 and 38.22 dB on samples 1
+       and 4, against 42.61 and 38.21 dB measured directly.
+
+The reviewers found sound by hand the rejection formula and its 46 dB and
+41 dB figures, the coupling of the two chains through the RF pins, the power
+(21.2 to 21.6 mW, 20.93 mW measured at tt) and the plan for drawing the rest
+of the core.
+
 Found sound
 -----------
 

@@ -7,8 +7,8 @@ transient a corner that settles once and then steps the RF level and the LO
 amplitude, so that one run gives the gain of each output and the power at
 200 mV LO, an RF ladder for the input 1 dB compression, and the gain at 300 and
 at 150 mV LO. The rejection bench, benches/iq_reject.sp, runs 0.3 us with a
--30 dBm tone at 2.450 GHz and a 200 mV LO, and is run nominal at every corner
-and with 16 fixed mismatch samples at tt. The planted fault swaps the Q LO pins
+-30 dBm tone at the image, 2.446 GHz, and a 200 mV LO, and is run nominal at
+every corner and with 16 fixed mismatch samples at tt. The planted fault swaps the Q LO pins
 at the Q LO buffer and aims at the nominal rejection row.
 
 Each run is checked in this document against runs that read the same figures
@@ -120,7 +120,7 @@ bench prints -10 dBm as a lower bound.
      - 20.93 mW
      - 13.56 mW
      - 31.09 mW
-   * - nominal rejection
+   * - nominal rejection, wanted tone
      - at least 40 dB
      - 70.5 dB
      - 59.0 dB
@@ -136,7 +136,11 @@ fast is no miss.
 
 The floorplan is symmetric but for the LO pin routes, so the nominal rejection
 is close to the bench's floor. It checks the sideband and the I/Q wiring
-rather than matching.
+rather than matching. These nominal figures were read on the wanted tone. The
+rejection bench now drives the image tone (see Image response measured
+directly), and reads 64.85, 67.77 and 63.36 dB at tt, slow and fast
+(``signoff sim signoff/okemira_iq.toml iq_reject --corner tt,slow,fast
+--samples 0`` on commit 66e2f79).
 
 Stepped against separate runs
 -----------------------------
@@ -188,31 +192,33 @@ Every stepped reading lies within 0.01 dB of its separate run, inside the
 Mismatch
 --------
 
-.. list-table:: Rejection of the 16 fixed mismatch samples at tt (bench of commit 3f7f310, circuit and deck as in 7928d65)
+.. list-table:: Rejection of the 16 fixed mismatch samples at tt, image tone (commit 66e2f79)
    :header-rows: 1
 
    * - Samples
      - Rejection
    * - 1 to 4
-     - 41.19, 46.88, 46.41, 37.56 dB
+     - 42.64, 47.64, 45.99, 38.22 dB
    * - 5 to 8
-     - 49.05, 45.51, 51.79, 44.55 dB
+     - 47.52, 42.26, 56.58, 47.04 dB
    * - 9 to 12
-     - 37.44, 35.19, 52.99, 43.82 dB
+     - 38.07, 35.46, 54.86, 41.97 dB
    * - 13 to 16
-     - 39.71, 38.91, 41.24, 50.32 dB
+     - 38.73, 39.89, 41.11, 52.01 dB
 
-The least is 35.19 dB (sample 10), 5.2 dB above the row's 30 dB, and the
-standard deviation is 5.5 dB. The gain ratio spans -0.30 to +0.23 dB and the
-phase error -0.43 to +0.55 degrees, from ``signoff sim signoff/okemira_iq.toml
-iq_reject --corner tt --samples 16``.
+The least is 35.46 dB (sample 10), 5.5 dB above the row's 30 dB, and the
+standard deviation is 6.2 dB. The gain ratio spans -0.29 to +0.21 dB and the
+phase error -0.55 to +0.53 degrees, from ``signoff sim signoff/okemira_iq.toml
+iq_reject --corner tt --samples 16`` on commit 66e2f79. Read on the wanted
+tone with the bench of commit 3f7f310, the same samples gave 35.19 to
+52.99 dB.
 
 Image response measured directly
 --------------------------------
 
-The rejection of the CI rows is read from the wanted tone alone, which is exact
-only when the gain and phase errors lie in the IF path, because errors in the
-RF and LO paths change sign between the sidebands. The iq_image bench
+A rejection read from the wanted tone alone is exact only when the gain and
+phase errors lie in the IF path, because errors in the RF and LO paths change
+sign between the sidebands. The iq_image bench
 (benches/iq_image.sp) checks it. It runs the rejection bench once with the
 wanted tone and once more with the tone at the image, 2.446 GHz, and prints
 three figures:
@@ -286,8 +292,9 @@ Outside that range, samples 2 and 3 read 0.76 and 0.42 dB from the direct
 figure at tt, 3.85 and 0.15 dB at slow, and 0.65 and 1.85 dB at fast, and the
 image run alone stays within 0.07 dB.
 
-The CI figure does not hold to the direct figure within 1 dB. It reads 1.41 dB
-low at tt and 1.93 and 1.35 dB high at slow, which overstates the rejection.
+The wanted-tone figure does not hold to the direct figure within 1 dB. It reads
+1.41 dB low at tt and 1.93 and 1.35 dB high at slow, which overstates the
+rejection.
 The split into paths shows why. In sample 1 at tt the wanted tone reads a
 phase error of +0.20 degree and the image tone -0.14 degree, so about
 0.17 degree lies in the RF and LO paths and 0.03 degree in the IF path, and the
@@ -298,6 +305,9 @@ own gain through the combination that passes it, which stands in for the wanted
 tone's gain and differs from it by the RF response over 4 MHz (0.03 dB in
 sample 1 at tt).
 
+The rejection bench of CI therefore drives the image tone and reads the
+image run's figure (commit 66e2f79). On the same samples at tt it reads 42.64
+and 38.22 dB, against 42.61 and 38.21 dB measured directly.
 benches/iq_checks.toml holds both agreements as rows over samples 1 to 4. The
 one on the image run binds, and the one on the wanted tone is a stretch row,
 so that ``make iq-checks`` passes while it prints the miss.
@@ -363,5 +373,5 @@ What was not run
 
 The whole configuration was not timed as one command here. The mismatch run
 covers tt only, as its row does, and the image check covers samples 1 to 4.
-The rejection bench was not changed to read the image directly, because the
-skewed rejection bench of the datasheet runs shares its post script.
+The CPU figures above are of the wanted-tone bench. The image-tone bench
+runs the same circuit for the same 0.3 us.
