@@ -573,6 +573,136 @@ gain into the quad gates at least 2.5 (2.712, 2.538 and 2.870 at tt, slow and
 fast). The layout pictures are made by doc/plots/plot_layout.py (``make
 layout-plots``).
 
+Quadrature version
+------------------
+
+The quadrature version, okemira_iq, gives I and Q outputs at 2 MHz for an
+image-reject receiver. Two of the mixer's signal chains share the RF pins,
+each with its own transconductor, transformer, quad, LO buffer, IF amplifier
+and CMFB, and one bias serves both. One vbgm feeds both transconductors, and
+the bias has four tail sinks under one tail servo that senses the mean of all
+four tails. Each chain keeps the mixer's cells and sizes, so each output has
+the mixer's gain, gain drop and compression.
+
+.. list-table:: Pins of the quadrature version
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply, ground
+     - 1.08 to 1.32 V
+   * - rfp, rfn
+     - input
+     - RF at 2.45 GHz from 100 ohm differential, into both transconductors
+   * - loip, loin
+     - input
+     - I LO at 2.448 GHz, 150 to 300 mV differential peak, 100 ohm differential
+   * - loqp, loqn
+     - input
+     - Q LO, as the I LO but lagging it by 90 degrees
+   * - ifip, ifin, ifqp, ifqn
+     - output
+     - I and Q outputs at 2 MHz, each pair into 10 kohm and 1 pF
+
+With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90
+degrees for the wanted tone and lags it for the image. The image rejection is
+what an ideal 90 degree combination of the outputs gives,
+IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2), from the Q over I
+amplitude ratio g and the phase error theta of the tone. The rejection bench
+drives the image tone at 2.446 GHz, because errors in the RF and LO paths
+change sign between the sidebands. Read that way, the figure agrees with the
+directly measured image response within 0.09 dB, where the wanted tone missed
+it by up to 1.9 dB. A circuit that selects the image reads a negative figure.
+
+The rows are the project's own, judged by ``signoff run
+signoff/okemira_iq.toml`` at the mixer's three corners with the quads and LO
+buffers extracted. The gain, drop, compression and power come from the full
+run of commit 7928d65, and the rejection from the rejection bench on commit
+66e2f79.
+
+.. list-table:: Quadrature version at the corners
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - conversion gain, I and Q
+     - at least 8 dB
+     - 13.06, 13.06 dB
+     - 12.10, 12.10 dB
+     - 12.82, 12.82 dB
+   * - gain drop, 300 to 150 mV LO, I and Q
+     - at most 1.5 dB
+     - 0.50, 0.50 dB
+     - 0.36, 0.35 dB
+     - 0.91, 0.94 dB
+   * - input 1 dB compression, I and Q
+     - at least -18 dBm
+     - -12.33, -12.32 dBm
+     - -12.08, -12.07 dBm
+     - -12.66, -12.68 dBm
+   * - power, LO and RF applied
+     - at most 24 mW at tt
+     - 20.93 mW
+     - 13.56 mW
+     - 31.09 mW
+   * - image rejection, nominal
+     - at least 40 dB
+     - 64.85 dB
+     - 67.77 dB
+     - 63.36 dB
+   * - tail servo phase margin at -40 and 85 C
+     - at least 45 degrees
+     - 70.2, 75.4
+     - 71.5, 75.9
+     - 69.1, 74.9
+
+The 16 fixed mismatch samples at tt read 35.46 to 56.58 dB of rejection
+(standard deviation 6.2 dB) against at least 30 dB in each. Their Q over I
+gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees.
+The floorplan is symmetric but for the LO pin routes, so the nominal row
+checks the sideband and the I/Q wiring rather than matching. The stepped
+bench's readings lie within 0.01 dB of separate runs at tt.
+
+The transformers are ideal lumped models with no mismatch of their own, so
+the rejection was also run with chain Q's secondary 1 % larger and with Q's
+LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
+66e2f79).
+
+.. list-table:: Image rejection against winding and LO phase errors
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Winding 1 % larger
+     - LO lag 91 degrees
+     - LO lag 92 degrees
+   * - tt
+     - 65.18 dB
+     - 41.50 dB
+     - 41.32 dB
+     - 35.33 dB
+   * - slow
+     - 67.77 dB
+     - 42.44 dB
+     - 41.53 dB
+     - 35.37 dB
+   * - fast
+     - 63.42 dB
+     - 44.42 dB
+     - 41.00 dB
+     - 35.15 dB
+
+With 2 degrees of LO phase error alone the rejection falls below 40 dB, so
+the quadrature source must hold its phase within about 1 degree. At ss and
+ff, 1.08 V, 85 C (``make iq-crossings`` on commit 7928d65) the gain is 10.28
+and 11.31 dB and the gain drop 0.98 and 1.31 dB on the worse output. The
+specification bounds power at the typical corner only.
+
 Open items
 ----------
 

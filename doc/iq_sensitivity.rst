@@ -9,7 +9,7 @@ with one winding of chain Q's transformer 1 % larger and with Q's LO lagging
 I's by 91 and by 92 degrees, at the three corners of the mixer. The rejection
 is stated as the project's own rows state it, as an ideal 90 degree
 combination of the I and Q outputs would give it, from the Q over I amplitude
-ratio and the phase error of the wanted tone (phi_Q - phi_I - 90 degrees). A
+ratio and the phase error of the image tone (phi_Q - phi_I + 90 degrees). A
 phase error of 1 degree alone gives 41.2 dB and 2 degrees 35.1 dB.
 
 Running the sensitivity
@@ -79,19 +79,20 @@ the scaled copy and to differ from the copy with the old mutual inductances.
 The whole circuit was checked once as well. iq_skew with winding = 1.01 at tt
 was compared with a copy of the quadrature top level whose chain Q uses the
 scaled transformer copy, run with no alter. The two runs wrote the same
-waveform file to the last digit, and both read 41.93 dB.
+waveform file to the last digit, and both read 41.93 dB (wanted tone, commit
+842ae3e).
 
 Results
 -------
 
-Every figure below comes from the benches of commit 842ae3e, run by the
-commands of ``make iq-sensitivity``, with the quads and the LO buffers
-simulated from their merged extracted netlists. Each run is 0.3 us of
-transient, read from 0.1 to 0.3 us. The nominal column is iq_skew at its
-default settings. The rejection bench itself reads 70.46, 59.04 and 66.91 dB
-at tt, slow and fast in runs of the same commit. Near the solver's floor,
-writing Q's LO as a shifted sine instead of a cosine moves the figure at
-fast by 0.4 dB. The skewed runs lie far from that floor.
+Every figure below comes from ``make iq-sensitivity`` on commit 66e2f79,
+whose rejection bench drives the image tone at 2.446 GHz as the CI rows do,
+with the quads and the LO buffers simulated from their merged extracted
+netlists. Each run is 0.3 us of transient, read from 0.1 to 0.3 us. The
+nominal column is iq_skew at its default settings. The rejection bench itself
+reads 64.85, 67.77 and 63.36 dB at tt, slow and fast on the same commit. Near
+the solver's floor, writing Q's LO as a shifted sine instead of a cosine
+moves the figure by up to 0.4 dB. The skewed runs lie far from that floor.
 
 .. list-table:: Image rejection (dB)
    :header-rows: 1
@@ -102,22 +103,22 @@ fast by 0.4 dB. The skewed runs lie far from that floor.
      - LO lag 91 degrees
      - LO lag 92 degrees
    * - tt
-     - 70.46
-     - 41.93
-     - 41.12
-     - 35.24
+     - 65.18
+     - 41.50
+     - 41.32
+     - 35.33
    * - slow
-     - 59.03
-     - 42.28
-     - 41.02
-     - 35.12
+     - 67.77
+     - 42.44
+     - 41.53
+     - 35.37
    * - fast
-     - 66.49
-     - 43.39
-     - 41.48
-     - 35.48
+     - 63.42
+     - 44.42
+     - 41.00
+     - 35.15
 
-.. list-table:: Q over I gain (dB) and phase error (degrees) of the wanted tone
+.. list-table:: Q over I gain (dB) and phase error (degrees) of the image tone
    :header-rows: 1
 
    * - Corner
@@ -126,35 +127,39 @@ fast by 0.4 dB. The skewed runs lie far from that floor.
      - LO lag 91 degrees
      - LO lag 92 degrees
    * - tt
-     - 0.002, 0.031
-     - -0.024, -0.903
-     - 0.006, 1.007
-     - 0.009, 1.981
+     - -0.010, 0.000
+     - -0.032, 0.941
+     - -0.008, -0.983
+     - -0.005, -1.961
    * - slow
-     - -0.019, 0.020
-     - -0.069, -0.754
-     - -0.020, 1.010
-     - -0.020, 2.004
+     - 0.005, 0.034
+     - -0.047, 0.810
+     - 0.003, -0.961
+     - 0.001, -1.953
    * - fast
-     - 0.008, -0.004
-     - 0.017, -0.768
-     - 0.010, 0.964
-     - 0.010, 1.927
+     - 0.001, -0.077
+     - 0.011, 0.685
+     - 0.006, -1.021
+     - 0.009, -2.001
 
-A secondary 1 % larger tunes chain Q about 0.5 % lower, which puts its
-wanted tone 0.75 to 0.90 degrees behind and moves its gain by 0.07 dB at
-most. The winding error is worth somewhat less than 1 degree of LO phase, and
-the rejection stays above 41 dB at every corner. An LO phase error reaches
-the IF tone almost whole (0.96 to 1.01 degrees for each degree), so the
-rejection follows the ideal 41.2 and 35.1 dB within 0.35 dB. With 2 degrees
-of LO phase error alone, the rejection is below the 40 dB of the nominal row
-at every corner, though above the 30 dB that the mismatch row asks of each
-sample.
+A secondary 1 % larger tunes chain Q about 0.5 % lower, which moves its
+image tone 0.69 to 0.94 degrees and its gain by 0.05 dB at most. The winding
+error is worth somewhat less than 1 degree of LO phase, and the rejection
+stays above 41 dB at every corner. An LO phase error reaches the IF tone
+almost whole (0.96 to 1.02 degrees for each degree), so the rejection follows
+the ideal 41.2 and 35.1 dB within 0.35 dB. Both errors lie in the paths ahead
+of the IF, so the image tone reads them with the opposite sign to the wanted
+tone. Read on the wanted tone (benches of commit 842ae3e), the same cases gave
+41.93 to 43.39 dB with the winding 1 % larger, 41.02 to 41.48 dB at 91 degrees
+and 35.12 to 35.48 dB at 92 degrees. With 2 degrees of LO phase error alone,
+the rejection is below the 40 dB of the nominal row at every corner, though
+above the 30 dB that the mismatch row asks of each sample.
 
 Reading the waveforms
 ---------------------
 
-Before the figures were taken, the waveforms of every iq_skew run were read.
+The waveforms of every iq_skew run of commit 842ae3e, with the wanted tone,
+were read before its figures were taken.
 Over 0.1 to 0.3 us the quad gates swing 513 mV at tt, 464 mV at slow and 550
 mV at fast on both chains, and Q's gates lag I's by 90.00 (+-0.01) degrees
 in the nominal and winding runs, and by 91.00 and 92.00 (+-0.01) degrees in
@@ -167,7 +172,9 @@ Runs
 
 The CPU time of a run is the time from its deck being written to its post
 script's log, with a core of its own (two runs side by side on the 8-core
-machine). The commands took 1,483 s of CPU in all by ``/usr/bin/time``.
+machine), in the wanted-tone runs of commit 842ae3e. The commands took
+1,483 s of CPU in all by ``/usr/bin/time``. The image-tone runs simulate the
+same 0.3 us.
 
 .. list-table::
    :header-rows: 1

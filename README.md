@@ -1,6 +1,6 @@
 # Okemira
 
-Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. The tail sinks are servoed to the mean tail voltage, so the LO does not lift their current. The transconductor's gate bias comes from a constant-gm loop of its own device, which holds its gm within 3 % over the corners. The LO buffer's bias holds its drain voltage, so it stays saturated at the LO trough. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block. The quad and the LO buffer are drawn in KLayout and simulated from their extracted netlists. A Python model (model/) gives the gain against LO amplitude, the noise figure and the linearity from block simulations at the same corner, and the sign-off holds its gain to the transistors'.
+Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. The tail sinks are servoed to the mean tail voltage, so the LO does not lift their current. The transconductor's gate bias comes from a constant-gm loop of its own device, which holds its gm within 3 % over the corners. The LO buffer's bias holds its drain voltage, so it stays saturated at the LO trough. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block. The quad and the LO buffer are drawn in KLayout and simulated from their extracted netlists. A Python model (model/) gives the gain against LO amplitude, the noise figure and the linearity from block simulations at the same corner, and the sign-off holds its gain to the transistors'. A quadrature version, okemira_iq, puts two of the mixer's chains on shared RF pins under one bias, for an image-reject receiver with I and Q outputs.
 
 ```
  rfp,rfn ──> [gm] ──dp,dn──> [xfmr  Q=10] ──sp,sn──> [quad] ──op,on──> [ifamp] ──> ifp,ifn
@@ -48,6 +48,56 @@ The CI run of commit 9da9b8a (`bash .ci/run` on a clean clone) ends SIGNOFF PASS
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
+## Quadrature version
+
+The quadrature version, okemira_iq, gives I and Q outputs for an image-reject receiver. It is two of the mixer's signal chains, each with its own transconductor, transformer, quad, LO buffer, IF amplifier and CMFB, whose transconductor inputs share the RF pins. One bias serves both chains: one vbgm feeds both transconductors, so their gm replicas cannot differ, and four tail sinks sit under one tail servo that senses the mean of all four tails. The chains keep the mixer's cells and sizes, so each output has the mixer's gain, gain drop and compression. The top level is ip/okemira_iq_top.spice and its bias ip/okemira_iq_bias.spice. The wire loads come from a floorplan of the quadrature version, described in the document Quadrature floorplan, with the chains mirrored about the RF input and the four LO pins together at the top edge, so each chain has its own loads.
+
+```
+ rfp,rfn ─┬─> [gm I] ──> [xfmr I] ──> [quad I] ──> [ifamp I] ──> ifip,ifin
+          │                              ^ gip,gin     [cmfb I]
+          │     loip,loin ──> [lobuf I] ─┘
+          └─> [gm Q] ──> [xfmr Q] ──> [quad Q] ──> [ifamp Q] ──> ifqp,ifqn
+                                         ^ gqp,gqn     [cmfb Q]
+                loqp,loqn ──> [lobuf Q] ─┘          [iq bias] ──> both chains, four tail sinks
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply, ground | 1.08 to 1.32 V, as the mixer |
+| rfp, rfn | input | RF at 2.45 GHz from 100 ohm differential, into both transconductors |
+| loip, loin | input | I LO at 2.448 GHz, 150 to 300 mV differential peak, 100 ohm differential |
+| loqp, loqn | input | Q LO, as the I LO but lagging it by 90 degrees |
+| ifip, ifin | output | I output at 2 MHz, into 10 kohm and 1 pF |
+| ifqp, ifqn | output | Q output at 2 MHz, into 10 kohm and 1 pF |
+
+With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degrees for the wanted tone and lags it for the image. The image rejection is the one that an ideal 90 degree combination of the two outputs gives, IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2) from the Q over I amplitude ratio g and the phase error theta of the tone. The rejection bench drives the image tone (2.446 GHz) and takes theta against Q lagging by 90 degrees, because errors in the RF and LO paths change sign between the sidebands. Read on the wanted tone, the figure missed the directly measured image response by up to 1.9 dB, and read on the image tone it agrees within 0.09 dB (Quadrature benches and their checks, section Image response measured directly). A circuit that selects the image reads a negative figure.
+
+`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with the quads and LO buffers extracted. The gain, gain drop, compression and power come from the full run of commit 7928d65, and the rejection from the runs of the rejection bench on commit 66e2f79, which moved it to the image tone.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| conversion gain, I and Q | at least 8 dB | 13.06, 13.06 dB | 12.10, 12.10 dB | 12.82, 12.82 dB |
+| gain drop, 300 to 150 mV LO, I and Q | at most 1.5 dB | 0.50, 0.50 dB | 0.36, 0.35 dB | 0.91, 0.94 dB |
+| input 1 dB compression, I and Q | at least -18 dBm | -12.33, -12.32 dBm | -12.08, -12.07 dBm | -12.66, -12.68 dBm |
+| power, LO and RF applied | at most 24 mW at tt | 20.93 mW | 13.56 mW | 31.09 mW |
+| image rejection, nominal | at least 40 dB | 64.85 dB | 67.77 dB | 63.36 dB |
+| image rejection, each of 16 mismatch samples | at least 30 dB | 35.46 dB worst | | |
+| tail servo phase margin, -40 and 85 C | at least 45 degrees | 70.2, 75.4 | 71.5, 75.9 | 69.1, 74.9 |
+
+The 16 mismatch samples at tt read 35.46 to 56.58 dB, with a standard deviation of 6.2 dB. Their Q over I gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.38 us. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads FAULT_FIGURES.
+
+The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit 66e2f79, recorded in Quadrature rejection against winding and LO phase errors):
+
+| Corner | Nominal | Winding 1 % larger | LO lag 91 degrees | LO lag 92 degrees |
+|---|---|---|---|---|
+| tt | 65.18 dB | 41.50 dB | 41.32 dB | 35.33 dB |
+| slow | 67.77 dB | 42.44 dB | 41.53 dB | 35.37 dB |
+| fast | 63.42 dB | 44.42 dB | 41.00 dB | 35.15 dB |
+
+A 1 % winding error is worth a little less than 1 degree of LO phase error. With 2 degrees of LO phase error alone the rejection falls below 40 dB at every corner, so the quadrature source must hold its phase within about 1 degree.
+
+At ss and ff, 1.08 V, 85 C (`make iq-crossings` on commit 7928d65), the mixer's thinnest case, the gain drop is 0.98 and 1.31 dB and the gain 10.28 and 11.31 dB on each output. The specification bounds power at the typical corner only, and the 31.09 mW at fast is the mixer's 16.05 mW twice less the shared bias.
+
 ## Use
 
 Start with `make convert` on a fresh clone. It draws and extracts the quad and the LO buffer, then runs the convert bench at the typical corner and prints its gain, power and transformer transfer. CI runs it first as well. Every target that simulates builds the merged extractions when they are missing or older than their layout scripts.
@@ -62,6 +112,9 @@ Start with `make convert` on a fresh clone. It draws and extracts the quad and t
 | `make xfmr-sweep`, `make gate-input`, `make quad-noise`, `make if-bias` | the transformer transfer, the gate over pin ratio, the switch noise and the IF pair headroom at the corners |
 | `make model-sweep` | the model's gain against LO amplitude and RF power at the three corners, with the transistors' gain at five LO amplitudes, into build/model_sweep (outside CI) |
 | `make plots`, `make layout-plots` | the datasheet plots and the layout pictures |
+| `make iq-sensitivity` | the quadrature version's rejection with one winding 1 % larger and with LO phase errors of 1 and 2 degrees, at the three corners (outside CI) |
+| `make iq-crossings` | the quadrature version's stepped bench at ss and ff, 1.08 V, 85 C, and its bias benches at the five crossings (outside CI) |
+| `make iq-checks` | the quadrature stepped readings against separate runs, and the rejection against the image response measured directly (outside CI) |
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file, and the benches are plain ngspice decks in benches/. The design notes and the design review are in doc/.
 
