@@ -590,3 +590,28 @@ Compression search hid the planted fault's noise figure
    patched copy of commit 9da9b8a nf_dsb then reads 21.0 to 24.0 dB against
    the 15 dB limit.
 
+
+Quadrature version
+------------------
+
+Rejection read on the wanted tone
+   The rejection bench first drove the wanted tone at 2.450 GHz and took the
+   rejection from its Q over I ratio and phase error. On mismatch samples
+   that read 35 to 45 dB it missed the image response measured directly by
+   up to 1.93 dB, and at slow it overstated the rejection (41.76 against
+   39.83 dB in sample 1). Phase errors in the RF and LO paths change sign
+   between the sidebands, and in sample 1 at tt about 0.17 degree of the
+   0.20 degree error lay ahead of the IF. The bench now drives the image
+   tone at 2.446 GHz and takes the phase error against Q lagging by 90
+   degrees. That figure agrees with the direct measurement within 0.09 dB
+   on samples 1 to 4 at tt, slow and fast (``make iq-checks`` on commit
+   7928d65), and the worst of the 16 samples at tt reads 35.46 dB.
+
+I and Q fitted apart over a short window
+   The 0.2 us windows of the quadrature benches hold two fifths of the IF
+   period, too short for a DFT. Fitted one at a time, I and Q each carried
+   their third harmonic, about 55 dB down at -30 dBm, as a tone error that
+   differed with each output's phase in the window. Two identical mixers then
+   read 51 dB of rejection, and a compressed output moved by several dB in
+   the RF ladder. The benches now fit the two sidebands of I - jQ together
+   with the harmonics, and the same pair reads 72 dB, the bench's floor.
