@@ -5,6 +5,8 @@ import re
 
 import pytest
 
+from tests.test_loop_copies import break_differences, parse
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 TOP = os.path.join(ROOT, "ip", "okemira_iq_top.spice")
 BIAS = os.path.join(ROOT, "ip", "okemira_iq_bias.spice")
@@ -20,59 +22,10 @@ ORIGINAL = "tailgate"
 ON_ADDED = {"xpmeanin", "xnampout"}
 
 
-def parse(text):
-    """Top-level instances and every subcircuit as its ports and instances, comments dropped."""
-    top = {}
-    cells = {}
-    current = None
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            cells[current] = (words[2:], {})
-        elif keyword == ".ends":
-            current = None
-        elif keyword.startswith("x"):
-            nodes = ["vss" if word == "0" else word for word in words[1:]]
-            (cells[current][1] if current else top)[keyword] = nodes
-    return top, cells
-
-
 def differences(bench_text, top_text, bias_text):
     """Every way the bench differs from the quadrature top level and its bias block, beyond its break."""
-    found = []
-    _, product = parse(top_text + bias_text)
-    top_ports, top = product["okemira_iq_top"]
-    bias_ports, bias = product["okemira_iq_bias"]
-    bench_top, bench_cells = parse(bench_text)
-    if CELL not in bench_cells:
-        return [f"the bench has no subcircuit {CELL}"]
-    copy_ports, copy = bench_cells[CELL]
-
-    # bias copy, instance by instance
-    if copy_ports != bias_ports + PORTS:
-        found.append(f"{CELL} ports are {copy_ports}")
-    carriers = {name for name, nodes in copy.items() if ADDED in nodes}
-    if carriers != ON_ADDED:
-        found.append(f"{ADDED} is on {sorted(carriers)}, expected {sorted(ON_ADDED)}")
-    restored = {name: [ORIGINAL if word == ADDED else word for word in nodes] for name, nodes in copy.items()}
-    for name in sorted(set(bias) | set(restored)):
-        if bias.get(name) != restored.get(name):
-            found.append(f"{CELL}: {name} is {restored.get(name)}, the bias block has {bias.get(name)}")
-
-    # top-level copy, with the bias instance pointed at the break copy
-    expected = dict(top)
-    expected["xbias"] = top["xbias"][:-1] + PORTS + [CELL]
-    for name in sorted(set(expected) | set(bench_top)):
-        if expected.get(name) != bench_top.get(name):
-            found.append(f"iq_tailloop.sp: {name} is {bench_top.get(name)}, expected {expected.get(name)}")
-    if top_ports[1] != "vss":
-        found.append("the quadrature top level no longer names its ground vss")
-    return found
+    return break_differences(bench_text, "iq_tailloop.sp", top_text, bias_text, "okemira_iq_top", "okemira_iq_bias",
+                             (CELL, PORTS, ADDED, ORIGINAL, ON_ADDED))
 
 
 def read(path):

@@ -39,13 +39,13 @@ def parse(text):
     return top, cells
 
 
-def differences(bench_text, bench):
-    """Every way the bench differs from the top level and the bias block, beyond its break."""
-    cell, ports, added, original, on_added = BREAKS[bench]
+def break_differences(bench_text, bench, top_text, bias_text, top_cell, bias_cell, loop_break):
+    """Every way a loop bench differs from a top level and its bias block, beyond its break."""
+    cell, ports, added, original, on_added = loop_break
     found = []
-    _, product = parse(open(TOP).read() + open(BIAS).read())
-    top_ports, top = product["okemira_top"]
-    bias_ports, bias = product["okemira_bias"]
+    _, product = parse(top_text + bias_text)
+    top_ports, top = product[top_cell]
+    bias_ports, bias = product[bias_cell]
     bench_top, bench_cells = parse(bench_text)
     if cell not in bench_cells:
         return [f"{bench} has no subcircuit {cell}"]
@@ -69,8 +69,14 @@ def differences(bench_text, bench):
         if expected.get(name) != bench_top.get(name):
             found.append(f"{bench}: {name} is {bench_top.get(name)}, expected {expected.get(name)}")
     if top_ports[1] != "vss":
-        found.append("the top level no longer names its ground vss")
+        found.append(f"{top_cell} no longer names its ground vss")
     return found
+
+
+def differences(bench_text, bench):
+    """Every way the bench differs from the top level and the bias block, beyond its break."""
+    return break_differences(bench_text, bench, open(TOP).read(), open(BIAS).read(), "okemira_top", "okemira_bias",
+                             BREAKS[bench])
 
 
 @pytest.mark.parametrize("bench", sorted(BREAKS))
