@@ -39,8 +39,6 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration, whole, one after another
-# Each run takes every core. Run side by side, the configurations took
-# 16,884 s of CPU and 48 minutes in all against about 10,500 s one after another.
 signoff: $(MERGED)
 	@set -e; for config in $(RUN_CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -111,3 +111,70 @@ The first full run took 13,479 s of CPU, 70 % of it in the psrr mismatch runs
   15,334 s of CPU (commit c84a0f6). The benches now simulate the extracted
   netlists with each group of parallel fingers merged into one multi-finger
   device (``make extract``), which brought it to 7,029 s.
+
+Quadrature version and the CI runs with it
+------------------------------------------
+
+The quadrature configuration must stay within 4,000 s of CPU, fault
+included, and CI with both versions within 30 minutes on the 8-core machine.
+The quadrature benches were timed one run at a time while other simulations
+shared the machine (the record of the quadrature checks gives each): the
+stepped bench 539 s a run, the rejection bench 95 s, about 3,710 s for the
+configuration with its fault.
+
+Two CI runs were made on clean clones with an empty HOME (``bash .ci/run``),
+both ending SIGNOFF PASS on all four configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Configurations
+     - CPU
+     - Wall time on 8 cores
+   * - CI run of commit 8ecb50e
+     - side by side
+     - 16,884 s
+     - 47.9 min
+   * - CI run of commit 345dd5f
+     - one after another
+     - 17,701 s
+     - 55.8 min
+
+In the run of 345dd5f the mixer's configuration took 38 minutes (spec
+1,698 s, faults 586 s), the quadrature configuration 13.5 minutes (spec
+682 s, faults 125 s), and ``make convert``, the tests, the layouts and the
+two drawn cells' configurations the rest. Each run of a bench took 1.2 to 1.7
+times its earlier record, with the same benches and netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Earlier record
+     - CI run of 345dd5f
+   * - psrr, one run
+     - 90 s
+     - 142 to 180 s
+   * - p1db
+     - 306 s
+     - 514 s
+   * - lodrop
+     - 183 s
+     - 304 s
+   * - convert
+     - 95 s
+     - 146 s
+   * - iq_convert
+     - 539 s
+     - 626 to 679 s
+   * - iq_reject
+     - 95 s
+     - 102 to 118 s
+
+The times of a run are the wall times from its deck being written to its log,
+each run on a core of its own. Because every bench slowed alike, these runs
+cannot show whether the sign-off itself outgrew its budgets. As measured, CI
+takes 56 minutes, past its 30, and the mixer's share is above its 8,000 s.
+Both are listed in signoff/pending until a run on a machine at its earlier
+speed, or shorter benches, brings them within their budgets.

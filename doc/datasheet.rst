@@ -104,7 +104,7 @@ crossings from ``make crossings`` on the same commit. The model's linearity
 part changed after that run, so the IIP3 and the model's compression come
 from model bench runs of commit 7cb744e at the corners and the crossings. On
 that commit every other model figure reads exactly as in the sign-off run.
-The CI run of commit 9da9b8a ends SIGNOFF PASS on the three configurations.
+The CI run of commit 9da9b8a ends SIGNOFF PASS on the three configurations. The CI run of commit 345dd5f ends SIGNOFF PASS on all four, the quadrature configuration included, with the same mixer figures.
 
 Electrical characteristics
 --------------------------
@@ -696,6 +696,10 @@ LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
      - 44.42 dB
      - 41.00 dB
      - 35.15 dB
+
+The planted fault, the Q LO pins swapped at the Q LO buffer, selects the
+image, and the nominal rejection reads -66.07, -67.38 and -65.84 dB at tt,
+slow and fast (CI run of commit 8ecb50e).
 
 With 2 degrees of LO phase error alone the rejection falls below 40 dB, so
 the quadrature source must hold its phase within about 1 degree. At ss and

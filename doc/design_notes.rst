@@ -615,3 +615,16 @@ I and Q fitted apart over a short window
    read 51 dB of rejection, and a compressed output moved by several dB in
    the RF ladder. The benches now fit the two sidebands of I - jQ together
    with the harmonics, and the same pair reads 72 dB, the bench's floor.
+
+Configurations run side by side
+   With the quadrature configuration added, ``make signoff`` was changed to
+   run every configuration at once, to fill the cores that each run leaves
+   idle in its last long benches. The CI run of commit 8ecb50e took 16,884 s
+   of CPU and 48 minutes, far above the 6,297 s and 20 minutes of the mixer's
+   last CI run. The configurations were put back one after another, and the
+   CI run of commit 345dd5f took 17,701 s and 56 minutes. In that run every
+   mixer bench took 1.5 to 1.7 times the CPU of the earlier record (psrr
+   142 to 180 s a run against 90 s, p1db 514 s against 306 s), with the same
+   benches and netlists, so the machine ran slower than in the earlier
+   records and neither run tells the two orders apart. The configurations
+   stay one after another, and the time is listed in signoff/pending.

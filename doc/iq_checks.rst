@@ -320,7 +320,8 @@ select the image. The rejection bench reads -71.0 dB at tt (``signoff sim`` of
 a patched copy of the top level in a scratch configuration, circuit of commit
 7928d65), and the fault run of the sign-off above read -71.0, -58.9 and
 -67.2 dB at tt, slow and fast, so the nominal rejection row fails at every
-corner.
+corner. With the rejection read on the image tone, the fault run of the CI run
+of commit 8ecb50e reads -66.07, -67.38 and -65.84 dB.
 
 CPU time
 --------

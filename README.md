@@ -44,7 +44,7 @@ The drawn cells pass their own configurations. `signoff run signoff/quad.toml` a
 
 The plot is made by doc/plots/plot_datasheet.py (`make plots`) from `make model-sweep` on commit 3dece62: the model's gain against LO amplitude at the three corners, with the transistors' gain at five LO amplitudes.
 
-The CI run of commit 9da9b8a (`bash .ci/run` on a clean clone) ends SIGNOFF PASS on all three configurations and took 7,686 s of CPU, within the 8,000 s budget. Its psrr window is shorter than that of the run of 3dece62, which is why the supply rejection rows name it. The circuit is the same in both.
+The CI run of commit 9da9b8a (`bash .ci/run` on a clean clone) ends SIGNOFF PASS on all three configurations and took 7,686 s of CPU, within the 8,000 s budget. The CI run of commit 345dd5f ends SIGNOFF PASS on all four configurations, the quadrature one included, with every figure of the mixer as in the table. It took 17,701 s of CPU and 56 minutes, past the 30 minutes that CI aims at, on a machine that ran each bench 1.2 to 1.7 times slower than in the earlier records (doc/cpu_time.rst), and signoff/pending lists it. Its psrr window is shorter than that of the run of 3dece62, which is why the supply rejection rows name it. The circuit is the same in both.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
@@ -72,7 +72,7 @@ The quadrature version, okemira_iq, gives I and Q outputs for an image-reject re
 
 With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degrees for the wanted tone and lags it for the image. The image rejection is the one that an ideal 90 degree combination of the two outputs gives, IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2) from the Q over I amplitude ratio g and the phase error theta of the tone. The rejection bench drives the image tone (2.446 GHz) and takes theta against Q lagging by 90 degrees, because errors in the RF and LO paths change sign between the sidebands. Read on the wanted tone, the figure missed the directly measured image response by up to 1.9 dB, and read on the image tone it agrees within 0.09 dB (Quadrature benches and their checks, section Image response measured directly). A circuit that selects the image reads a negative figure.
 
-`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with the quads and LO buffers extracted. The gain, gain drop, compression and power come from the full run of commit 7928d65, and the rejection from the runs of the rejection bench on commit 66e2f79, which moved it to the image tone.
+`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with the quads and LO buffers extracted. The gain, gain drop, compression and power come from the full run of commit 7928d65, and the rejection from the runs of the rejection bench on commit 66e2f79, which moved it to the image tone. The CI run of commit 8ecb50e read every figure of the table again, to the digits shown.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degr
 | image rejection, each of 16 mismatch samples | at least 30 dB | 35.46 dB worst | | |
 | tail servo phase margin, -40 and 85 C | at least 45 degrees | 70.2, 75.4 | 71.5, 75.9 | 69.1, 74.9 |
 
-The 16 mismatch samples at tt read 35.46 to 56.58 dB, with a standard deviation of 6.2 dB. Their Q over I gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.38 us. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads FAULT_FIGURES.
+The 16 mismatch samples at tt read 35.46 to 56.58 dB, with a standard deviation of 6.2 dB. Their Q over I gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.38 us. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads -66.07, -67.38 and -65.84 dB at tt, slow and fast (CI run of commit 8ecb50e).
 
 The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit 66e2f79, recorded in Quadrature rejection against winding and LO phase errors):
 
