@@ -127,28 +127,26 @@ def period_average(time, value, period):
     return (integral - earlier) / period
 
 
-def fitted_phasor(time, value, frequency, start, length):
-    """Complex peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period.
-
-    The phasor is that of measure.phasor: value = Re(P exp(j 2 pi f t)).
-    """
+def fitted_window(time, frequency, start, length):
+    """Sample count of a window of under one period, for a least-squares fit."""
     if length * frequency > 1.0 + 1e-9:
         raise MeasureError("a fitted window longer than one period should use the DFT")
     samples = int(np.count_nonzero(window(time, start, length)))
     if samples < 16:
         raise MeasureError("too few samples in the window")
+    return samples
+
+
+def fitted_tone(time, value, frequency, start, length):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
+    samples = fitted_window(time, frequency, start, length)
     grid, v = resample(time, value, start, length, samples)
     phase = 2 * math.pi * frequency * grid
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
         raise MeasureError("the window is too short to tell the tone from its offset")
-    return complex(coefficients[1], -coefficients[0])
-
-
-def fitted_tone(time, value, frequency, start, length):
-    """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
-    return abs(fitted_phasor(time, value, frequency, start, length))
+    return float(math.hypot(coefficients[0], coefficients[1]))
 
 
 def fitted_sidebands(time, in_phase, quadrature, frequency, start, length, harmonics=(3, 5)):
@@ -162,11 +160,7 @@ def fitted_sidebands(time, in_phase, quadrature, frequency, start, length, harmo
     Fitting the two outputs apart instead leaves each harmonic as a tone error
     that differs between I and Q with their phase in the window.
     """
-    if length * frequency > 1.0 + 1e-9:
-        raise MeasureError("a fitted window longer than one period should use the DFT")
-    samples = int(np.count_nonzero(window(time, start, length)))
-    if samples < 16:
-        raise MeasureError("too few samples in the window")
+    samples = fitted_window(time, frequency, start, length)
     grid, real = resample(time, in_phase, start, length, samples)
     _, imaginary = resample(time, quadrature, start, length, samples)
     signal = real - 1j * imaginary

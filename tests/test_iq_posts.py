@@ -1,6 +1,5 @@
 """Tests of the quadrature bench post scripts on synthetic waveforms."""
 
-import cmath
 import math
 import os
 import re
@@ -271,25 +270,8 @@ def test_image_without_its_second_run_fails(tmp_path):
     assert "missing" in result.stderr
 
 
-# fitted phasor
-def test_fitted_phasor_reads_amplitude_and_phase():
+# fitted tone over a short window
+def test_fitted_tone_reads_through_an_lo_residue():
     time = np.arange(0, 0.3e-6, 10e-12)
     value = 0.03 * np.cos(2 * math.pi * 2e6 * time + 0.7) + 0.01 + 0.2e-3 * np.sin(2 * math.pi * 2.448e9 * time)
-    fitted = measure.fitted_phasor(time, value, 2e6, start=0.1e-6, length=0.1e-6)
-    assert abs(fitted) == pytest.approx(0.03, rel=1e-3)
-    assert math.degrees(cmath.phase(fitted)) == pytest.approx(math.degrees(0.7), abs=0.05)
-    assert measure.fitted_tone(time, value, 2e6, start=0.1e-6, length=0.1e-6) == pytest.approx(abs(fitted), rel=1e-12)
-
-
-def test_fitted_phasor_agrees_with_the_dft():
-    time = np.arange(0, 0.7e-6, 10e-12)
-    value = 0.02 * np.sin(2 * math.pi * 2e6 * time - 1.1)
-    fitted = measure.fitted_phasor(time, value, 2e6, start=0.1e-6, length=0.2e-6)
-    whole = measure.phasor(time, value, 2e6, start=0.1e-6, length=0.5e-6)
-    assert abs(fitted - whole) < 1e-5
-
-
-def test_fitted_phasor_refuses_a_long_window():
-    time = np.arange(0, 1e-6, 10e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.fitted_phasor(time, np.sin(2 * math.pi * 2e6 * time), 2e6, start=0.1e-6, length=0.6e-6)
+    assert measure.fitted_tone(time, value, 2e6, start=0.1e-6, length=0.1e-6) == pytest.approx(0.03, rel=1e-3)
