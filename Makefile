@@ -124,7 +124,7 @@ layout-plots: layout
 clean:
 	rm -rf build spec
 
-.PHONY: iq-sensitivity iq-crossings
+.PHONY: iq-sensitivity iq-crossings iq-checks
 
 # read the quadrature rejection with chain Q's winding or LO phase off, at the corners
 # signoff sim exits 0 when a row is missed, so the alter check's log is searched.
@@ -142,9 +142,8 @@ iq-crossings: $(MERGED)
 	$(SIGNOFF) sim benches/iq_extra.toml iq_startup iq_tailloop --corner $(CROSSINGS) -j 2 --out build/iq_extra/crossings_bias
 	$(SIGNOFF) sim benches/iq_extra.toml iq_convert --corner ss_low_hot,ff_low_hot -j 2 --out build/iq_extra/crossings_convert
 
-.PHONY: iq-checks
 
-# compare the one-run rejection with the image response measured directly, and the stepped figures with separate runs
+# compare the rejection of each tone's run with the image response measured directly, and the stepped figures with separate runs
 iq-checks: $(MERGED)
 	@mkdir -p build/make
 	$(SIGNOFF) sim benches/iq_checks.toml iq_image --corner tt,slow,fast --samples 4 -j 2 --out build/make/iq_image
