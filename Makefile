@@ -16,6 +16,8 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+# the block scripts import layout/draw.py from the project folder
+export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 .PHONY: convert test unit layout extract signoff pending crossings xfmr-sweep gate-input quad-noise if-bias model-sweep plots layout-plots clean
 
