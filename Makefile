@@ -102,19 +102,20 @@ plots: convert
 # extract the drawn cells and merge their parallel fingers for simulation
 # Magic extracts every finger as its own device, which more than doubles the
 # CPU time of the whole-mixer transients, so the netlists that the benches
-# simulate hold one device for each group of parallel fingers.
+# simulate hold one device for each group of parallel fingers, named and
+# oriented after its schematic device, so that benches probe the schematic's names.
 extract: layout
 	@mkdir -p build/merged
 	$(SIGNOFF) extract signoff/quad.toml okemira_quad
 	$(SIGNOFF) extract signoff/lobuf.toml okemira_lobuf
 	@set -e; for cell in $(DRAWN); do \
-		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice ip/$$cell.spice; \
 	done
 
 # build the merged extractions when missing or older than their scripts
 # The benches simulate the drawn cells from these netlists, so every target that
 # simulates needs them. A grouped target runs the extraction once for both cells.
-$(MERGED) &: $(DRAWN:%=layout/%.py) layout/merge_fingers.py
+$(MERGED) &: $(DRAWN:%=layout/%.py) $(DRAWN:%=ip/%.spice) layout/merge_fingers.py
 	$(MAKE) extract
 
 # draw the layout pictures for the datasheet

@@ -1,4 +1,9 @@
-"""Merge the parallel MOS fingers of an extracted netlist into multi-finger devices."""
+"""Merge the parallel MOS fingers of an extracted netlist into multi-finger devices.
+
+Given the cell's schematic as well, every merged device takes the name of the
+schematic device on the same nets, so that benches and the model can probe an
+extracted cell by the names of its schematic.
+"""
 
 import re
 import sys
@@ -99,22 +104,128 @@ def merge(text):
     return output, len(groups), dropped
 
 
+PASSIVE_MODELS = ("rppd", "cap_cmim")
+
+
+def parse_passive(line):
+    """Name, model and the set of its two terminal nets of a resistor or MIM line, or None."""
+    words = line.split()
+    if not words or not words[0].lower().startswith("x"):
+        return None
+    for model in PASSIVE_MODELS:
+        if model in words[1:]:
+            return words[0], model, frozenset(words[1:3])
+    return None
+
+
+def schematic_devices(text, cell):
+    """MOS keys and passive keys of the schematic devices of one subcircuit, each with its name."""
+    mos, passive = {}, {}
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        line = line.split("$")[0]
+        device = parse_mos(line)
+        if device is not None:
+            name, (drain, gate, source, bulk), model, parameters = device
+            key = (model, gate, bulk, frozenset((drain, source)), value(parameters["l"]))
+            if key in mos:
+                raise MergeError(f"{mos[key][0]} and {name} of the schematic share every net, so neither can be named")
+            mos[key] = (name, drain)
+            continue
+        element = parse_passive(line)
+        if element is not None:
+            name, model, nets = element
+            passive.setdefault((model, nets), []).append(name)
+    if not mos:
+        raise MergeError(f"the schematic holds no MOS device of subcircuit {cell}")
+    return mos, passive
+
+
+def oriented(name, line, drain):
+    """A merged MOS line under a new name, drain and source swapped with their areas to put drain first."""
+    words = line.split()
+    if words[1] != drain:
+        words[1], words[3] = words[3], words[1]
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+        for index, word in enumerate(words[6:], start=6):
+            key, _, text = word.partition("=")
+            if key.lower() in swap:
+                words[index] = f"{swap[key.lower()]}={text}"
+    return " ".join([name] + words[1:])
+
+
+def name_devices(lines, schematic_text):
+    """The merged lines with every device named after its schematic device, and the names used."""
+    cell = next((line.split()[1] for line in lines if line.lower().startswith(".subckt")), None)
+    if cell is None:
+        raise MergeError("the extracted netlist has no .subckt line")
+    mos, passive = schematic_devices(schematic_text, cell)
+    named, used, pieces = [], set(), {}
+    for line in lines:
+        device = parse_mos(line)
+        if device is not None:
+            _, (drain, gate, source, bulk), model, parameters = device
+            key = (model, gate, bulk, frozenset((drain, source)), value(parameters["l"]))
+            if key not in mos:
+                raise MergeError(f"no schematic device of {cell} has the nets of {line.split()[:6]}")
+            name, schematic_drain = mos[key]
+            if name in used:
+                raise MergeError(f"two merged devices match {name} of the schematic")
+            used.add(name)
+            named.append(oriented(name, line, schematic_drain))
+            continue
+        element = parse_passive(line)
+        if element is not None and len(passive.get(element[1:], [])) == 1:
+            base = passive[element[1:]][0]
+            pieces.setdefault(base, []).append(len(named))
+        named.append(line)
+
+    # a schematic resistor or MIM drawn in parallel pieces names each piece
+    for base, indexes in pieces.items():
+        for number, index in enumerate(indexes):
+            name = base if len(indexes) == 1 else f"{base}_{number + 1}"
+            named[index] = " ".join([name] + named[index].split()[1:])
+            used.add(name)
+    missing = sorted({name for name, _ in mos.values()} - used)
+    if missing:
+        raise MergeError(f"no extracted device matches {', '.join(missing)} of the schematic")
+    return named, used
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED_SPICE MERGED_SPICE")
-    source, target = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: merge_fingers.py EXTRACTED_SPICE MERGED_SPICE [SCHEMATIC_SPICE]")
+    source, target = sys.argv[1:3]
     try:
         with open(source) as netlist:
             text = netlist.read()
         lines, devices, dropped = merge(text)
+        names = None
+        if len(sys.argv) == 4:
+            with open(sys.argv[3]) as schematic:
+                lines, names = name_devices(lines, schematic.read())
     except (OSError, MergeError) as error:
         sys.exit(f"merge_fingers: {error}")
     if devices == 0:
         sys.exit(f"merge_fingers: {source} holds no MOS device")
     header = f"* generated by layout/merge_fingers.py from {source}: parallel fingers merged, shorted dummies left out"
+    if names is not None:
+        header += f", devices named after {sys.argv[3]}"
     with open(target, "w") as netlist:
         netlist.write("\n".join([header] + lines) + "\n")
-    print(f"merge_fingers: {source} to {target}, {devices} devices, {dropped} shorted dummies left out")
+    named = f", {len(names)} named after the schematic" if names is not None else ""
+    print(f"merge_fingers: {source} to {target}, {devices} devices, {dropped} shorted dummies left out{named}")
 
 
 if __name__ == "__main__":

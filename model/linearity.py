@@ -42,8 +42,8 @@ iin op on dc 0
 
 .save v(rfp) v(rfn) v(op) v(on) v(ifp) v(ifn) v(vbqg)
 .save @n.xgm.xmp.nsg13_lv_nmos[ids] @n.xgm.xmn.nsg13_lv_nmos[ids]
-.save @n.xquad.xm0.nsg13_lv_nmos[ids] @n.xquad.xm1.nsg13_lv_nmos[ids]
-.save @n.xquad.xm2.nsg13_lv_nmos[ids] @n.xquad.xm3.nsg13_lv_nmos[ids]
+.save @n.xquad.xma1.nsg13_lv_nmos[ids] @n.xquad.xma2.nsg13_lv_nmos[ids]
+.save @n.xquad.xmb1.nsg13_lv_nmos[ids] @n.xquad.xmb2.nsg13_lv_nmos[ids]
 
 .control
 * balance the quad
@@ -65,8 +65,8 @@ wrdata linearity_if.txt input_diff output_diff
 tran 10p {stop} 0 10p
 let pin_diff = v(rfp) - v(rfn)
 let gm_diff = @n.xgm.xmp.nsg13_lv_nmos[ids] - @n.xgm.xmn.nsg13_lv_nmos[ids]
-let sp_side = @n.xquad.xm0.nsg13_lv_nmos[ids] + @n.xquad.xm3.nsg13_lv_nmos[ids]
-let sn_side = @n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids]
+let sp_side = @n.xquad.xma1.nsg13_lv_nmos[ids] + @n.xquad.xma2.nsg13_lv_nmos[ids]
+let sn_side = @n.xquad.xmb1.nsg13_lv_nmos[ids] + @n.xquad.xmb2.nsg13_lv_nmos[ids]
 let quad_diff = sp_side - sn_side
 wrdata linearity_rf.txt pin_diff gm_diff quad_diff
 echo "gate_common_v = $common"

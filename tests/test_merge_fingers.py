@@ -39,14 +39,14 @@ def test_three_fingers_become_one_device():
     words = merged[0].split()
     assert words[1:6] == ["a", "g", "b", "vss", "sg13_lv_nmos"]
     values = parameters(merged[0])
-    assert float(values["w"]) == pytest.approx(15e-6)
+    assert float(values["w"]) == pytest.approx(15e-6, rel=1e-6, abs=0)
     assert values["ng"] == "3"
 
     # net a gathers 1.7p, 0.95p and 0.95p of diffusion, net b 0.95p, 0.95p and 1.7p
-    assert float(values["ad"]) == pytest.approx(3.6e-12)
-    assert float(values["as"]) == pytest.approx(3.6e-12)
-    assert float(values["pd"]) == pytest.approx(21.44e-6)
-    assert float(values["ps"]) == pytest.approx(21.44e-6)
+    assert float(values["ad"]) == pytest.approx(3.6e-12, rel=1e-6, abs=0)
+    assert float(values["as"]) == pytest.approx(3.6e-12, rel=1e-6, abs=0)
+    assert float(values["pd"]) == pytest.approx(21.44e-6, rel=1e-6, abs=0)
+    assert float(values["ps"]) == pytest.approx(21.44e-6, rel=1e-6, abs=0)
 
 
 def test_other_lines_are_kept():
@@ -99,3 +99,64 @@ def test_netlist_without_devices_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
                              str(empty), str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+SCHEMATIC = """* cell
+.subckt cell a b g vss
+xmain b g a vss sg13_lv_nmos w=15u l=0.13u ng=3 $ drain on b
+xcap a b cap_cmim w=13.5u l=13.5u $ across the device
+.ends cell
+"""
+
+
+def test_devices_take_their_schematic_names():
+    print("naming the merged device and the MIM after the schematic")
+    lines, _, _ = merge_fingers.merge(PAIR)
+    named, used = merge_fingers.name_devices(lines, SCHEMATIC)
+    assert used == {"xmain", "xcap"}
+    device = next(line for line in named if line.startswith("xmain"))
+
+    # the schematic puts the drain on b, so drain and source swap with their areas
+    words = device.split()
+    assert words[1:5] == ["b", "g", "a", "vss"]
+    values = parameters(device)
+    assert float(values["w"]) == pytest.approx(15e-6, rel=1e-6, abs=0)
+    assert "xcap a b cap_cmim l=13.5u w=13.5u" in named
+    assert "Cw0 a vss 4.5e-15" in named
+
+
+def test_unequal_areas_follow_their_nets():
+    text = PAIR.replace("X0 a g b vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u",
+                        "X0 a g b vss sg13_lv_nmos ad=2.7p pd=10.68u as=0.95p ps=5.38u")
+    lines, _, _ = merge_fingers.merge(text)
+    for schematic, drain_area in ((SCHEMATIC, 3.6e-12), (SCHEMATIC.replace("xmain b g a", "xmain a g b"), 4.6e-12)):
+        named, _ = merge_fingers.name_devices(lines, schematic)
+        values = parameters(next(line for line in named if line.startswith("xmain")))
+        assert float(values["ad"]) == pytest.approx(drain_area, rel=1e-6, abs=0)
+
+
+def test_parallel_pieces_are_numbered():
+    text = PAIR.replace("X4 a b cap_cmim l=13.5u w=13.5u", "X4 a b cap_cmim l=13.5u w=13.5u\nX5 b a cap_cmim l=13.5u w=13.5u")
+    lines, _, _ = merge_fingers.merge(text)
+    named, used = merge_fingers.name_devices(lines, SCHEMATIC)
+    assert {"xcap_1", "xcap_2"} <= used
+    assert not any(line.startswith("xcap ") for line in named)
+
+
+def test_device_on_other_nets_fails():
+    lines, _, _ = merge_fingers.merge(PAIR.replace(" g ", " h "))
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.name_devices(lines, SCHEMATIC)
+
+
+def test_schematic_device_left_unmatched_fails():
+    lines, _, _ = merge_fingers.merge(PAIR)
+    extra = SCHEMATIC.replace(".ends", "xspare a g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ spare\n.ends")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.name_devices(lines, extra)
+
+
+def test_schematic_of_another_cell_fails():
+    lines, _, _ = merge_fingers.merge(PAIR)
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.name_devices(lines, SCHEMATIC.replace("cell", "other"))

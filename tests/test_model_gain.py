@@ -272,7 +272,7 @@ No. Points: 2
 Variables:
 \t0\tv(v-sweep)\tvoltage
 \t1\tv(xbias.tailgate)\tvoltage
-\t2\tv(n.xquad.xm0.nsg13_lv_nmos#GP)\tvoltage
+\t2\tv(n.xquad.xma1.nsg13_lv_nmos#GP)\tvoltage
 \t3\ti(vdd)\tcurrent
 Values:
  0\t2.75e-01

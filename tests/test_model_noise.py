@@ -25,16 +25,16 @@ RF = {
     "onoise_r.xxfmr.rp1": 0.5e-9, "onoise_r.xxfmr.rp2": 0.5e-9, "onoise_r.xxfmr.rs1": 0.5e-9,
     "onoise_r.xxfmr.rs2": 0.5e-9,
     "onoise_n.xbias.xntailp.nsg13_lv_nmos": 0.1e-9, "onoise_n.xbias.xntailn.nsg13_lv_nmos": 0.1e-9,
-    "onoise_n.xquad.xm0.nsg13_lv_nmos": 0.5e-9, "onoise_n.xquad.xm1.nsg13_lv_nmos": 0.5e-9,
-    "onoise_n.xquad.xm2.nsg13_lv_nmos": 0.5e-9, "onoise_n.xquad.xm3.nsg13_lv_nmos": 0.5e-9,
+    "onoise_n.xquad.xma1.nsg13_lv_nmos": 0.5e-9, "onoise_n.xquad.xmb2.nsg13_lv_nmos": 0.5e-9,
+    "onoise_n.xquad.xmb1.nsg13_lv_nmos": 0.5e-9, "onoise_n.xquad.xma2.nsg13_lv_nmos": 0.5e-9,
     "onoise_n.xifamp.xrlp.nr1": 5e-9,
 }
 ON = {
     "onoise_n.xifamp.xrlp.nr1": 2e-9, "onoise_n.xifamp.xrln.nr1": 2e-9,
     "onoise_n.xifamp.xmp.nsg13_lv_nmos": 1e-9, "onoise_n.xifamp.xmn.nsg13_lv_nmos": 1e-9,
     "onoise_n.xcmfb.xma.nsg13_lv_nmos": 1e-9,
-    "onoise_n.xquad.xm0.nsg13_lv_nmos": 1e-9, "onoise_n.xquad.xm1.nsg13_lv_nmos": 1e-9,
-    "onoise_n.xquad.xm2.nsg13_lv_nmos": 1e-9, "onoise_n.xquad.xm3.nsg13_lv_nmos": 1e-9,
+    "onoise_n.xquad.xma1.nsg13_lv_nmos": 1e-9, "onoise_n.xquad.xmb2.nsg13_lv_nmos": 1e-9,
+    "onoise_n.xquad.xmb1.nsg13_lv_nmos": 1e-9, "onoise_n.xquad.xma2.nsg13_lv_nmos": 1e-9,
     "onoise_n.xbias.xntailp.nsg13_lv_nmos": 50e-9, "onoise_rload": 4e-9,
 }
 BALANCED = {}
@@ -131,12 +131,12 @@ def test_on_state_weights():
 
 
 def test_totals_leave_out_parts():
-    entries = [("frequency", 1e6), ("onoise_n.xquad.xm0.nsg13_lv_nmos", 2.0),
-               ("onoise_n.xquad.xm0.nsg13_lv_nmos_flicker", 0.0),
-               ("onoise_n.xquad.xm0.nsg13_lv_nmos_flicker", 1.0), ("onoise_rload", 3.0),
+    entries = [("frequency", 1e6), ("onoise_n.xquad.xma1.nsg13_lv_nmos", 2.0),
+               ("onoise_n.xquad.xma1.nsg13_lv_nmos_flicker", 0.0),
+               ("onoise_n.xquad.xma1.nsg13_lv_nmos_flicker", 1.0), ("onoise_rload", 3.0),
                ("onoise_rload_thermal", 3.0), ("onoise_spectrum", 5.0)]
     found = noise.totals(entries)
-    assert found == {"onoise_n.xquad.xm0.nsg13_lv_nmos": 2.0, "onoise_rload": 3.0}
+    assert found == {"onoise_n.xquad.xma1.nsg13_lv_nmos": 2.0, "onoise_rload": 3.0}
     assert noise.flicker_power(entries, found, "xquad") == pytest.approx(1.0)
 
 
