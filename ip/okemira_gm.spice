@@ -2,8 +2,8 @@
 .subckt okemira_gm rfp rfn dp dn vbgm vss
 
 * input coupling
-xcinp rfp gatep cap_cmim w=45u l=45u $ 3.0 pF keeps gate over pin above 0.95 against the gate load
-xcinn rfn gaten cap_cmim w=45u l=45u $ same as xcinp
+xcinp gatep rfp cap_cmim w=45u l=45u $ 3.0 pF keeps gate over pin above 0.95 against the gate load, bottom plate on the pin
+xcinn gaten rfn cap_cmim w=45u l=45u $ same as xcinp
 
 * gate bias
 xrbiasp vbgm gatep vss rppd w=1u l=20u $ about 5.4 kohm, light against the 50 ohm source
