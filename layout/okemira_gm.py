@@ -18,7 +18,9 @@ PAIR = {"A": ("gatep", "dp"), "B": ("gaten", "dn")}
 ROW = ["A", "B", "B", "A"]
 
 # drain bands inside the fingers (Metal2 straps, Metal3 tracks) and gate tracks below the row (Metal2)
-DRAIN_BANDS = {"dp": (0.3, 1.8), "dn": (2.2, 3.7)}
+# The dn band is the one nearer the gate bars because it balances the gate-drain
+# coupling of the two sides. With dp there, gatep took 1.1 fF to dp and gaten 0.6 fF to dn.
+DRAIN_BANDS = {"dn": (0.3, 1.8), "dp": (2.2, 3.7)}
 GATE_TRACKS = {"gatep": (-1.7, -1.3), "gaten": (-2.5, -2.1)}
 GATE_BAR = (-0.78, -0.48)
 
@@ -136,8 +138,8 @@ pin("vss", "Metal1", left + 0.16, ring_top + 0.5, left + 1.16, vss_top - 0.5)
 # run the drain tracks over the halves of their own side
 outer = row_width / 2
 inner = outer - HALF_WIDTH - GAP
-rect("Metal3", -outer, DRAIN_BANDS["dp"][0], outer, DRAIN_BANDS["dp"][1])
-rect("Metal3", -inner, DRAIN_BANDS["dn"][0], inner, DRAIN_BANDS["dn"][1])
+for net, reach in (("dp", outer), ("dn", inner)):
+    rect("Metal3", -reach, DRAIN_BANDS[net][0], reach, DRAIN_BANDS[net][1])
 
 # run the gate tracks, each out to its own tap
 rect("Metal2", -outer, GATE_TRACKS["gatep"][0], outer, GATE_TRACKS["gatep"][1])
