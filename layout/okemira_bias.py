@@ -3,8 +3,7 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. \
 #     klayout -zz -r layout/okemira_bias.py -rd cell=okemira_bias -rd output=build/layout/okemira_bias.gds
 #
-# cell=okemira_iq_bias draws the quadrature version. Device sizes and nets are
-# read from the cell's schematic in ip/, so this script only arranges them.
+# Give cell=okemira_iq_bias for the quadrature version.
 
 import os
 import re
@@ -59,7 +58,10 @@ def um(text):
 
 
 def read_schematic(name):
-    """Ports, and nets, model and sizes of every device, of ip/NAME.spice."""
+    """Ports, and nets, model and sizes of every device, of ip/NAME.spice.
+
+    Every size is taken from the schematic, so a change there needs only a redraw.
+    """
     for path in (os.path.join(HERE, "..", "ip", f"{name}.spice"), f"ip/{name}.spice"):
         if os.path.isfile(path):
             break
@@ -149,7 +151,7 @@ nmos_row, nmos_end = place(NMOS, 0.0)
 pmos_row, pmos_end = place(PMOS, 0.0)
 row_end = max(nmos_end, pmos_end)
 
-# vss and vdd ties from the taps to their tracks, right of the rows
+# reserve the vss and vdd tie columns right of the rows
 vss_tie_x, vdd_tie_x = row_end + 0.5, row_end + 1.3
 
 # ---------------------------------------------------------------- resistors
@@ -222,7 +224,7 @@ for net, xs in taps.items():
     left = min(xs) - 0.5 - (1.2 if net in ports else 0.0)
     spans[net] = (left, max(xs) + 0.5)
 
-# the wide tails take their own lanes next to the NMOS row, then left-edge packing
+# give the wide tails their own lanes next to the NMOS row and pack the rest from the left
 lanes = {}
 channel_y = max(segment.height for segment in nmos_row) + 1.5 + CHANNEL_CLEAR
 y = channel_y
@@ -278,7 +280,7 @@ def draw_segment(segment, base, sign):
     drawing.pcell(s.model, {"w": f"{s.finger_w * s.fingers:.4g}u", "l": f"{s.length:g}u", "ng": str(s.fingers)},
                   s.x0, base, mirror=sign < 0)
 
-    # gate fingers into a poly bar, contacted left of the Activ
+    # join the gate fingers in a poly bar, contacted left of the Activ
     for k in range(s.fingers):
         gx = s.x0 + s.poly0 + k * s.pitch
         rect("GatPoly", gx, h, gx + s.length, h + 0.6)
@@ -287,7 +289,7 @@ def draw_segment(segment, base, sign):
     rect("Cont", s.gate_x - 0.08, h + 0.37, s.gate_x + 0.08, h + 0.53)
     rect("Metal1", s.gate_x - 0.2, h + 0.25, s.gate_x + 0.2, h + 0.65)
 
-    # drains up to their bar, sources down to theirs
+    # run the drains up to their bar and the sources down to theirs
     drains, sources = s.strips[1::2], s.strips[0::2]
     drain_top = h + (1.5 if s.wide else 1.3)
     for x in drains:
@@ -299,7 +301,7 @@ def draw_segment(segment, base, sign):
     if s.source == s.rail and sign > 0:
         rect("Metal1", sources[0] - 0.15, -0.9, sources[-1] + 0.15, PTAP_Y + 0.4)
 
-    # risers to the channel, Metal2 below it and Metal4 above it
+    # climb to the channel on Metal2 from below and on Metal4 from above
     for net, x, y in s.taps():
         if sign > 0:
             drawing.vias("Via1", x - 0.1, at(y) - 0.1, x + 0.1, at(y) + 0.1)
@@ -314,7 +316,7 @@ def draw_segment(segment, base, sign):
 left_edge = -0.5
 right_edge = max(nmos_end, pmos_end) + 2.0
 
-# NMOS row over its ptap bar
+# place the NMOS row over its ptap bar
 for segment in nmos_row:
     draw_segment(segment, 0.0, 1)
 drawing.pcell("ptap1", {"w": f"{right_edge - left_edge:.2f}u", "l": "0.78u"}, left_edge, PTAP_Y)
@@ -323,7 +325,7 @@ drawing.vias("Via1", vss_tie_x - 0.1, PTAP_Y + 0.29, vss_tie_x + 0.1, PTAP_Y + 0
 if "vss" in lanes:
     riser("vss", vss_tie_x, PTAP_Y + 0.39, "Metal2")
 
-# PMOS row under its ntap bar, mirrored so its gates face the channel
+# place the PMOS row under its ntap bar, mirrored so its gates face the channel
 for segment in pmos_row:
     draw_segment(segment, pmos_base, -1)
 ntap_y = pmos_base + 1.3
@@ -354,14 +356,14 @@ for name, (x, y, side_w, side_l, island) in mim_places.items():
     net = devices[name]["nets"][0]
     drawing.pcell("cmim", {"w": f"{side_w:g}u", "l": f"{side_l:g}u"}, x, y)
 
-    # bottom plate up onto the ptap bar
+    # take the bottom plate up onto the ptap bar
     drawing.rect("Metal5", x, y + side_l, x + side_w, PTAP_Y + 0.7)
     count = max(2, int(side_w / 5))
     for k in range(count):
         tx = round((x + 1.0 + k * (side_w - 2.0) / (count - 1)) / 0.01) * 0.01
         tower(tx, PTAP_Y + 0.39, "Metal1", "Metal5")
 
-    # top plate up to an island on the net's track
+    # lift the top plate to an island on the net's track
     track_y, track_w = lanes[net]
     centre = track_y + track_w / 2
     drawing.rect("TopMetal1", island - 1.0, y + side_l - 1.5, island + 1.0, centre + 1.0)
