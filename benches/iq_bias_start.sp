@@ -47,7 +47,10 @@ let tail_ua = tailip*1e6
 echo "tail_ua = $&tail_ua"
 
 * held run, released from the zero-current state
-tran 20n 30u
+* The held run stops 5 us after release, because the reference leaves the
+* zero-current state on leakage alone after about 10 us at tt, so a longer run
+* would pass without the start-up leg.
+tran 20n 5u
 let last = length(time) - 1
 let ratios = vector(8)
 let ratios[0] = -i(vtailip)[last]/op1.tailip
