@@ -1,7 +1,4 @@
 # Okemira IF common-mode feedback layout
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. \
-#     klayout -zz -r layout/okemira_cmfb.py -rd output=build/layout/okemira_cmfb.gds
 
 from layout.draw import Drawing
 
@@ -114,7 +111,7 @@ def spine(net, extra=()):
     return y1, y2
 
 
-# ---------------------------------------------------------------- tail and error pair
+# draw the tail and error pair row
 
 # The error pair is A B B A between the two halves of the tail, with the bias diode at the left end.
 NMOS_ORDER = ["M", "T", "A", "B", "B", "A", "T"]
@@ -129,7 +126,7 @@ draw.pin("vss", "Metal1", -nmos_edge + 0.1, nmos_bottom + 0.14, -nmos_edge + 1.1
 y1, y2 = tracks["cmref"][0]
 draw.pin("cmref", "Metal2", -nmos_edge, y1, -nmos_edge + 1.0, y2)
 
-# ---------------------------------------------------------------- resistors
+# draw the resistors
 
 # Each sense resistor is eight series segments and xrb three. A chain runs
 # from its first lower head, joined alternately at the upper and lower heads.
@@ -171,7 +168,7 @@ def chain(xs, length, first, last):
         draw.vias("Via1", cx - 0.23, y1, cx + 0.23, y2, inset=0.02)
 
 
-# place the sense chains mirror-imaged, each from its output at the outer end to cms, and xrb between them
+# place the sense chains mirror-imaged with xrb between them
 inner = (BIAS_N * RES_PITCH) / 2 + 0.6
 left_xs = [-inner - RES_PITCH * (SENSE_N - k) for k in range(SENSE_N)]
 right_xs = [-x - RES_W for x in left_xs]
@@ -180,7 +177,7 @@ chain(right_xs, SENSE_L, "outn", "cms")
 bias_xs = [-BIAS_N * RES_PITCH / 2 + 0.6 + k * RES_PITCH for k in range(BIAS_N)]
 chain(bias_xs, BIAS_L, "bias", "vdd")
 
-# ---------------------------------------------------------------- mirror
+# draw the mirror row
 
 pmos_edge = row_half(["A", "B", "B", "A"], MIRROR, 0.5) + 1.2 + 1.0
 pmos_bottom_nets = ["vdd", "mirror", "cmc"]
@@ -193,10 +190,10 @@ draw.rect("NWell", -pmos_edge - 0.3, y_rail - 0.3, pmos_edge + 0.3, pmos_top + 0
 draw.rect("Metal1", -band_edge, y_rail + 0.03, band_edge, y_rail + 0.97)
 draw.pin("vdd", "Metal1", -pmos_edge + 0.2, y_rail + 0.2, -pmos_edge + 1.2, y_rail + 0.8)
 
-# ---------------------------------------------------------------- sense MIMs
+# place the sense MIMs
 
-# Both bottom plates are on cms, joined by a Metal4 bar along their upper margins;
-# each top plate reaches its output spine through a Metal5 island above the plate.
+# Both bottom plates are on cms, joined by a Metal4 bar along their upper
+# margins. Each top plate reaches its output spine through a Metal5 island above the plate.
 SENSE_MIM = 18.0
 mim_y = nmos_bottom - 4.0 - SENSE_MIM
 plate_top = mim_y + SENSE_MIM + 0.6
@@ -215,7 +212,7 @@ for side, net in ((-1, "outp"), (1, "outn")):
 draw.rect("Metal4", -SENSE_MIM, plate_top - 0.55, SENSE_MIM, plate_top - 0.05)
 draw.vias("Via3", -0.3, plate_top - 0.55, 0.3, plate_top - 0.05, inset=0.06)
 
-# ---------------------------------------------------------------- spines
+# join the rows on their spines
 
 spine("bias")
 spine("mirror")
@@ -224,10 +221,10 @@ for net in ("outp", "outn"):
     draw.pin(net, "Metal3", SPINES[net] - SPINE_W / 2, y2 - 1.0, SPINES[net] + SPINE_W / 2, y2)
 spine("cms", [(plate_top - 0.55, plate_top - 0.05)])
 
-# ---------------------------------------------------------------- compensation
+# place the compensation
 
-# xrz sits above the mirror ring, its lower head on the ring's vdd bar and its
-# upper head (comp) lifted to the bottom plate of xcc; cmc reaches the top plate from its spine.
+# xrz sits above the mirror ring with its lower head on the ring's vdd bar, and
+# its upper head (comp) is lifted to the bottom plate of xcc.
 RZ_W, RZ_L = 4.0, 3.0
 rz_x, rz_y = -4.0 - RZ_W / 2, pmos_top + 2.0
 draw.pcell("rppd", {"w": f"{RZ_W:g}u", "l": f"{RZ_L:g}u"}, rz_x, rz_y)
@@ -243,7 +240,7 @@ cc_bottom = cc_y - 0.6
 draw.rect("Metal4", comp_x - 0.4, comp_y - 0.3, comp_x + 0.4, cc_y - 0.05)
 draw.vias("Via4", comp_x - 0.4, cc_bottom + 0.05, comp_x + 0.4, cc_y - 0.05)
 
-# cmc: spine up past the ring, Metal4 riser to an island below xcc, TopMetal1 onto the top plate
+# lift cmc to an island below xcc and run TopMetal1 onto the top plate
 x = SPINES["cmc"]
 y1, y2 = spine("cmc")
 island = (cc_bottom - 1.8, cc_bottom - 0.6)

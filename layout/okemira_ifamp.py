@@ -1,7 +1,4 @@
 # Okemira IF amplifier layout
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. \
-#     klayout -zz -r layout/okemira_ifamp.py -rd output=build/layout/okemira_ifamp.gds
 
 from layout.draw import Drawing
 
@@ -102,7 +99,7 @@ def ring(tap, left, bottom, right, top, bar, ties):
             draw.vias("Via1", x - 0.23, y1, x + 0.23, y2, inset=0.03)
 
 
-# ---------------------------------------------------------------- NMOS block
+# draw the NMOS block
 
 SINK_ROWS = (["A", "B", "B", "A"], ["B", "A", "A", "B"])
 PAIR_ROWS = (["A", "B", "B", "A", "A", "B"], ["B", "A", "A", "B", "B", "A"])
@@ -139,10 +136,11 @@ for y1, y2 in vbif:
     draw.vias("Via2", -SPINE_W / 2, y1, SPINE_W / 2, y2, inset=0.06)
 draw.pin("vbif", "Metal3", -SPINE_W / 2, vbif[0][0], SPINE_W / 2, vbif[0][1])
 
-# ---------------------------------------------------------------- resistors
+# draw the resistors
 
 # C, L and D are the source resistors, quad loads and output loads, each in two
-# parallel halves. Each half has its mirror image about x = 0 on the same net, so every pair shares its centroid.
+# parallel halves. Each half has its mirror image about x = 0 on the same net,
+# which gives every pair one centroid.
 RESISTORS = {"C": (2.0, 6.0, "degen"), "L": (2.0, 6.7, "in"), "D": (1.0, 22.9, "out")}
 LEFT = [("C", "p"), ("C", "n"), ("L", "p"), ("L", "n"), ("D", "p"), ("D", "n")]
 RES_GAP = 1.2
@@ -177,7 +175,7 @@ for kind, side in reversed(LEFT):
     resistor(-x, w, length, stem + side)
     x -= w + RES_GAP
 
-# the degeneration resistor, each head out to its own spine in Metal2
+# run each head of the degeneration resistor to its spine
 draw.pcell("rppd", {"w": f"{XRS_W:g}u", "l": f"{XRS_L:g}u"}, -XRS_W / 2, y_res)
 for net, y_head in (("srcp", y_res - 0.28), ("srcn", y_res + XRS_L + 0.28)):
     draw.vias("Via1", -XRS_W / 2 + 0.02, y_head - 0.15, XRS_W / 2 - 0.02, y_head + 0.15, inset=0.0)
@@ -185,7 +183,7 @@ for net, y_head in (("srcp", y_res - 0.28), ("srcn", y_res + XRS_L + 0.28)):
     draw.rect("Metal2", min(x - SPINE_W / 2, -XRS_W / 2), y_head - 0.25, max(x + SPINE_W / 2, XRS_W / 2), y_head + 0.25)
     tracks[net].append((y_head - 0.25, y_head + 0.25))
 
-# ---------------------------------------------------------------- PMOS block
+# draw the PMOS block
 
 SOURCE_ROWS = (["A", "B", "B", "A"], ["B", "A", "A", "B"], ["A", "B", "B", "A"], ["B", "A", "A", "B"])
 pmos_half = row_width(SOURCE_ROWS[0], SOURCES, 1, 1.38) / 2
@@ -224,7 +222,7 @@ for y1, y2 in cmc:
     draw.vias("Via2", -SPINE_W / 2, y1, SPINE_W / 2, y2, inset=0.06)
 draw.pin("cmc", "Metal3", -SPINE_W / 2, cmc[-1][0], SPINE_W / 2, cmc[-1][1])
 
-# ---------------------------------------------------------------- spines
+# join the rows on their spines
 
 ends = {}
 for net, x in SPINES.items():
@@ -238,7 +236,7 @@ for net in ("inp", "inn", "outp", "outn"):
     x, (y1, y2) = SPINES[net], ends[net]
     draw.pin(net, "Metal3", x - SPINE_W / 2, y2 - 1.0, x + SPINE_W / 2, y2)
 
-# ---------------------------------------------------------------- IF filter MIM
+# place the IF filter MIM
 
 # The MIM sits above the sources, top plate on inp and bottom plate on inn,
 # reached by Metal4 risers from the tops of their spines.
@@ -251,12 +249,12 @@ for net in ("inp", "inn"):
     x, (y1, y2) = SPINES[net], ends[net]
     draw.vias("Via3", x - SPINE_W / 2, y2 - 0.5, x + SPINE_W / 2, y2, inset=0.06)
 
-# inn: riser onto the bottom plate's margin
+# lift inn onto the bottom plate's margin
 x = SPINES["inn"]
 draw.rect("Metal4", x - 0.4, ends["inn"][1] - 0.5, x + 0.4, mim_y - 0.05)
 draw.vias("Via4", x - 0.4, plate_bottom + 0.05, x + 0.4, mim_y - 0.05)
 
-# inp: riser to a Metal5 island below the plate, then TopMetal1 up onto the top plate
+# lift inp to an island below the plate and run TopMetal1 onto the top plate
 x = SPINES["inp"]
 island = (plate_bottom - 1.8, plate_bottom - 0.6)
 draw.rect("Metal4", x - 0.4, ends["inp"][1] - 0.5, x + 0.4, island[1])
