@@ -11,7 +11,7 @@ comma := ,
 space := $(subst ,, )
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := convert lodrop p1db model gatein gmbias xfmr_sweep quadnoise quadhead lobufsat ifbias stability startup
-DRAWN := okemira_quad okemira_lobuf
+DRAWN := okemira_quad okemira_lobuf okemira_gm okemira_ifamp okemira_cmfb okemira_bias okemira_iq_bias
 MERGED := $(DRAWN:%=build/merged/%.spice)
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -27,13 +27,17 @@ convert: $(MERGED)
 
 test: unit extract signoff pending
 
-# draw the quad and the LO buffer from their scripts
+# draw every drawn cell from its script
 # Always redraw, because a planted layout fault patches a script in a copy of the project.
+# The bias script draws both bias cells, the quadrature one with cell=okemira_iq_bias.
 layout:
 	@mkdir -p build/layout
 	@set -e; for cell in $(DRAWN); do \
 		echo "== drawing $$cell"; \
-		$(KLAYOUT) -zz -r layout/$$cell.py -rd output=build/layout/$$cell.gds; \
+		case $$cell in \
+		okemira_iq_bias) $(KLAYOUT) -zz -r layout/okemira_bias.py -rd cell=$$cell -rd output=build/layout/$$cell.gds ;; \
+		*) $(KLAYOUT) -zz -r layout/$$cell.py -rd output=build/layout/$$cell.gds ;; \
+		esac; \
 	done
 
 # run the measurement tests
@@ -106,16 +110,15 @@ plots: convert
 # oriented after its schematic device, so that benches probe the schematic's names.
 extract: layout
 	@mkdir -p build/merged
-	$(SIGNOFF) extract signoff/quad.toml okemira_quad
-	$(SIGNOFF) extract signoff/lobuf.toml okemira_lobuf
 	@set -e; for cell in $(DRAWN); do \
+		$(SIGNOFF) extract signoff/$${cell#okemira_}.toml $$cell; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice ip/$$cell.spice; \
 	done
 
 # build the merged extractions when missing or older than their scripts
 # The benches simulate the drawn cells from these netlists, so every target that
-# simulates needs them. A grouped target runs the extraction once for both cells.
-$(MERGED) &: $(DRAWN:%=layout/%.py) $(DRAWN:%=ip/%.spice) layout/merge_fingers.py
+# simulates needs them. A grouped target runs the extraction once for every cell.
+$(MERGED) &: $(wildcard layout/okemira_*.py) layout/draw.py $(DRAWN:%=ip/%.spice) layout/merge_fingers.py
 	$(MAKE) extract
 
 # draw the layout pictures for the datasheet

@@ -45,17 +45,12 @@ alter vgn dc = $&low
 noise v(op,on) vrfp lin 1 1meg 1meg 1
 
 * write every contribution for the post script
-* The post script adds the quad's devices by name, because a drawn quad's
-* devices are renumbered by the extraction. The tail sinks are left out because
+* The post script adds the quad's devices by name, and checks that the quad
+* loads, drawn in parallel pieces, make thermal noise. The tail sinks are left out because
 * a frozen run passes their noise straight to the drains, while in operation
 * the quad moves it up to the LO harmonics.
 set filetype=ascii
 write quadnoise.raw
 
-* The quad loads are rppd. Their thermal noise shows that the kit resistors
-* are noisy in .noise, which the estimate relies on.
-let loads = onoise_n.xifamp.xrlp.nr1^2 + onoise_n.xifamp.xrln.nr1^2
-let load_noise_nv = sqrt(loads) * 1e9
-echo "load_noise_nv = $&load_noise_nv"
 .endc
 .end

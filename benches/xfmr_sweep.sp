@@ -59,7 +59,7 @@ while phase < phases
   ac lin 351 1.5g 5g
 
   * Take the quad current as the secondary current in phase with the switch-node
-  * voltage, because the drawn quad's devices cannot be probed by name. The
+  * voltage, which needs none of the quad's devices by name. The
   * tuning MIM and the wiring carry only quadrature current.
   let gmp = @n.xgm.xmp.nsg13_lv_nmos[gm] * v(xgm.gatep) + @n.xgm.xmp.nsg13_lv_nmos[gds] * v(dp)
   let gmn = @n.xgm.xmn.nsg13_lv_nmos[gm] * v(xgm.gaten) + @n.xgm.xmn.nsg13_lv_nmos[gds] * v(dn)

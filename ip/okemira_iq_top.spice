@@ -28,8 +28,8 @@ xbias vdd vss vbgm vblo vbqg vbif cmref itailip itailin itailqp itailqn okemira_
 * Metal5. Chain I is the mirror image of chain Q about the RF input, so every
 * route inside a chain is the mixer's and equal in both chains. This matters
 * most on the switch nodes and quad gates, where 10 fF between the chains would
-* cost 3 degrees. The drawn
-* quads and LO buffers bring their own wiring in their extracted netlists.
+* cost 3 degrees. Every drawn block brings its own wiring in its extracted
+* netlist.
 * RF pins to both transconductors' input MIMs, one branch to each chain
 * rfp 58 um to I and 62 um to Q, rfn 70 um to I and 66 um to Q: rfn's terminals sit 8 um higher
 xwrfp rfp vss cparasitic c=30f

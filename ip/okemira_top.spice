@@ -11,8 +11,8 @@ xcmfb vdd vss ifp ifn cmref cmc okemira_cmfb
 xbias vdd vss vbgm vblo vbqg vbif cmref itailp itailn okemira_bias
 
 * estimated wire loads
-* These are the routes between the blocks. The drawn quad and LO buffer bring
-* their own wiring in their extracted netlists.
+* These are the routes between the blocks. Every drawn block brings its own
+* wiring in its extracted netlist.
 * RF drains to the primary, about 60 um of Metal5 each
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f

@@ -237,9 +237,10 @@ def terms_from_runs(rf, on, balanced, params, echoed, temp_c):
     overlap = gain.overlap_time(params["gate_amplitude_v"] / 2, params["overdrive_v"])
     window = noise_window(overlap)
     ifamp = group_power(on_found, "xifamp", least=4) + group_power(on_found, "xcmfb")
-    loads = [value for name, value in on_found.items() if name.startswith("onoise_n.xifamp.xrl")]
-    if len(loads) != 2 or min(loads) <= 0:
-        raise ModelError("the quad loads make no thermal noise, so the rppd resistors are silent in .noise")
+    try:
+        measure.quad_load_noise(on_found)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
     low_share, rf_share = on_state_weights(window)
     switch_on = group_power(on_found, "xquad", least=4)
     switch_balanced = group_power(balanced_found, "xquad", least=4)

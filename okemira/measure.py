@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -212,3 +213,21 @@ def dbm(amplitude, resistance=100.0):
 def main_fail(error):
     print(f"measure: {error}", file=sys.stderr)
     sys.exit(1)
+
+
+# quad load resistors in a noise run, schematic names or drawn pieces alike (xrlp, xrlp_1, ...)
+QUAD_LOAD = re.compile(r"^onoise_n\.xifamp\.(xrl[pn])(?:_\d+)?\.nr1$")
+
+
+def quad_load_noise(found):
+    """Noise power of the p and n quad loads, each summed over its drawn pieces; both must be noisy."""
+    sides = {}
+    for name, value in found.items():
+        match = QUAD_LOAD.match(name)
+        if match:
+            sides[match.group(1)] = sides.get(match.group(1), 0.0) + value ** 2
+    if sorted(sides) != ["xrln", "xrlp"]:
+        raise MeasureError(f"the noise run names the quad loads {sorted(sides)}, expected xrlp and xrln")
+    if not all(math.isfinite(power) and power > 0 for power in sides.values()):
+        raise MeasureError("the quad loads make no thermal noise, so the rppd resistors are silent in .noise")
+    return sides["xrlp"], sides["xrln"]

@@ -200,3 +200,19 @@ def test_tap_rejection():
     assert noise.tap_rejection_db(1e-15, 1e-18) == pytest.approx(-30.0)
     with pytest.raises(ModelError):
         noise.tap_rejection_db(0.0, 1e-15)
+
+
+def test_loads_drawn_in_pieces_are_read(tmp_path):
+    pieces = {name: value for name, value in ON.items() if ".xrl" not in name}
+    for side in ("xrlp", "xrln"):
+        for number in (1, 2):
+            pieces[f"onoise_n.xifamp.{side}_{number}.nr1"] = 2e-9 / 2 ** 0.5
+    (tmp_path / "whole").mkdir()
+    (tmp_path / "drawn").mkdir()
+    whole = [raw_entries(tmp_path / "whole", name, contributions)
+             for name, contributions in (("rf.raw", RF), ("on.raw", ON), ("balanced.raw", BALANCED))]
+    drawn = [raw_entries(tmp_path / "drawn", name, contributions)
+             for name, contributions in (("rf.raw", RF), ("on.raw", pieces), ("balanced.raw", BALANCED))]
+    drawn_terms, _ = noise.terms_from_runs(*drawn, PARAMS, ECHOED, 27)
+    whole_terms, _ = noise.terms_from_runs(*whole, PARAMS, ECHOED, 27)
+    assert drawn_terms == pytest.approx(whole_terms, rel=1e-9)

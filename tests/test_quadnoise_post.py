@@ -14,6 +14,7 @@ SCHEMATIC = {
     "onoise_n.xquad.xmb2.nsg13_lv_nmos": 4e-9,
     "onoise_n.xbias.xntailp.nsg13_lv_nmos": 16e-9,
     "onoise_n.xifamp.xrlp.nr1": 3e-9,
+    "onoise_n.xifamp.xrln.nr1": 4e-9,
 }
 
 
@@ -67,3 +68,34 @@ def test_truncated_file_fails(tmp_path):
     (tmp_path / "quadnoise.raw").write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(measure.MeasureError):
         quadnoise.switch_noise(tmp_path / "quadnoise.raw")
+
+
+def test_load_noise_adds_both_loads(tmp_path):
+    print("reading loads of 3 and 4 nV/rtHz")
+    write_noise_raw(tmp_path / "quadnoise.raw", SCHEMATIC)
+    assert quadnoise.load_noise(tmp_path / "quadnoise.raw") == pytest.approx(5e-9, rel=1e-6)
+
+
+def test_load_noise_adds_drawn_pieces(tmp_path):
+    print("reading each load as two pieces of 2 nV/rtHz")
+    pieces = {name: value for name, value in SCHEMATIC.items() if ".xrl" not in name}
+    for side in ("xrlp", "xrln"):
+        for number in (1, 2):
+            pieces[f"onoise_n.xifamp.{side}_{number}.nr1"] = 2e-9
+    write_noise_raw(tmp_path / "quadnoise.raw", pieces)
+    assert quadnoise.load_noise(tmp_path / "quadnoise.raw") == pytest.approx(4e-9, rel=1e-6)
+
+
+def test_one_silent_load_fails(tmp_path):
+    silent = dict(SCHEMATIC)
+    silent["onoise_n.xifamp.xrln.nr1"] = 0.0
+    write_noise_raw(tmp_path / "quadnoise.raw", silent)
+    with pytest.raises(measure.MeasureError):
+        quadnoise.load_noise(tmp_path / "quadnoise.raw")
+
+
+def test_missing_load_fails(tmp_path):
+    missing = {name: value for name, value in SCHEMATIC.items() if "xrln" not in name}
+    write_noise_raw(tmp_path / "quadnoise.raw", missing)
+    with pytest.raises(measure.MeasureError):
+        quadnoise.load_noise(tmp_path / "quadnoise.raw")

@@ -21,15 +21,23 @@ def switch_noise(path):
     return math.sqrt(sum(value ** 2 for value in switches.values())), len(switches)
 
 
+def load_noise(path):
+    """Noise of both quad loads at the drains, which shows that the kit's rppd is noisy in .noise."""
+    plus, minus = measure.quad_load_noise(measure.read_ascii_raw(path))
+    return math.sqrt(plus + minus)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print(f"quadnoise: reading the noise contributions in {folder}")
     try:
         total, count = switch_noise(os.path.join(folder, "quadnoise.raw"))
+        loads = load_noise(os.path.join(folder, "quadnoise.raw"))
     except measure.MeasureError as error:
         measure.main_fail(error)
     print(f"quad_devices = {count}")
     print(f"switch_noise_nv = {total * 1e9:.4f}")
+    print(f"load_noise_nv = {loads * 1e9:.4f}")
 
 
 if __name__ == "__main__":
