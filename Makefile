@@ -30,9 +30,12 @@ test: unit extract signoff pending
 # draw every drawn cell from its script
 # Always redraw, because a planted layout fault patches a script in a copy of the project.
 # The bias script draws both bias cells, the quadrature one with cell=okemira_iq_bias.
+# The kit's PCell library writes a fixed file in the temporary folder whenever
+# KLayout starts, so two KLayout runs at once break each other. Each drawing
+# run therefore gets a temporary folder of its own.
 layout:
 	@mkdir -p build/layout
-	@set -e; for cell in $(DRAWN); do \
+	@set -e; TMPDIR=$$(mktemp -d); export TMPDIR; for cell in $(DRAWN); do \
 		echo "== drawing $$cell"; \
 		case $$cell in \
 		okemira_iq_bias) $(KLAYOUT) -zz -r layout/okemira_bias.py -rd cell=$$cell -rd output=build/layout/$$cell.gds ;; \
@@ -44,12 +47,24 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# run every configuration, whole, one after another
+# run every configuration, whole, side by side
+# The configurations run together, because each ends on a few long runs or on
+# its planted faults one at a time, which leave most cores idle. Each log is
+# printed whole once every run has ended, and any run that fails fails the target.
+# Each run has a temporary folder of its own, for the reason given at layout.
 signoff: $(MERGED)
-	@set -e; for config in $(RUN_CONFIGS); do \
+	@mkdir -p build/signoff_logs && rm -f build/signoff_logs/*.status build/signoff_logs/*.log
+	@for config in $(RUN_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( TMPDIR=$$(mktemp -d) $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(RUN_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		cat build/signoff_logs/$$name.log; \
+		code=$$(cat build/signoff_logs/$$name.status 2>/dev/null || echo missing); \
+		if [ "$$code" != 0 ]; then echo "== signoff run $$config ended with status $$code"; status=1; fi; \
+	done; exit $$status
 
 # print what is still open
 pending:
@@ -110,7 +125,7 @@ plots: convert
 # oriented after its schematic device, so that benches probe the schematic's names.
 extract: layout
 	@mkdir -p build/merged
-	@set -e; for cell in $(DRAWN); do \
+	@set -e; TMPDIR=$$(mktemp -d); export TMPDIR; for cell in $(DRAWN); do \
 		$(SIGNOFF) extract signoff/$${cell#okemira_}.toml $$cell; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice ip/$$cell.spice; \
 	done
@@ -123,7 +138,7 @@ $(MERGED) &: $(wildcard layout/okemira_*.py) layout/draw.py $(DRAWN:%=ip/%.spice
 
 # draw the layout pictures for the datasheet
 layout-plots: layout
-	@set -e; for cell in $(DRAWN); do \
+	@set -e; TMPDIR=$$(mktemp -d); export TMPDIR; for cell in $(DRAWN); do \
 		$(KLAYOUT) -zz -r doc/plots/plot_layout.py -rd gds=build/layout/$$cell.gds -rd output=doc/plots/layout_$$cell.png; \
 	done
 

@@ -16,6 +16,6 @@ xmp dp gatep vss vss sg13_lv_nmos w=56u l=0.13u ng=14 $ 1.2 mA at 21 uA/um for 1
 xmn dn gaten vss vss sg13_lv_nmos w=56u l=0.13u ng=14 $ same as xmp
 
 * primary tuning
-xcpri dp dn cap_cmim w=21.3u l=21.3u $ 0.68 pF, staggered against the secondary for a broader response that keeps the slow transfer at 0.61 with the wide LO buffer and the fast peak at 2.6 GHz
+xcpri dp dn cap_cmim w=21.1u l=21.1u $ 0.67 pF, staggered against the secondary for a broader response, and sized with the drawn drains' 13 fF of wiring so that the slow transfer stays at 0.61 and the fast peak at 2.6 GHz
 
 .ends okemira_gm

@@ -10,7 +10,7 @@ GAP = 0.8  # Activ gap between neighbours in the row
 STRIP0, STRIP_PITCH = 0.15, 0.51  # first contact strip centre and strip pitch
 HALF_WIDTH = 0.3 + int(HALF_NG) * STRIP_PITCH
 DUMMY_WIDTH = 0.81
-MIM_IN, MIM_PRI = 45.0, 21.3
+MIM_IN, MIM_PRI = 45.0, 21.1
 BIAS_W, BIAS_L = 1.0, 20.0
 
 # halves A B | B A put the centroids of xmp (A) and xmn (B) on the centre line
