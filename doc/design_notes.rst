@@ -628,3 +628,89 @@ Configurations run side by side
    benches and netlists, so the machine ran slower than in the earlier
    records and neither run tells the two orders apart. The configurations
    stay one after another, and the time is listed in signoff/pending.
+
+
+The rest of the core, drawn
+---------------------------
+
+Drawn transconductor lowered the slow transfer
+   With the transconductor drawn and extracted, the transient transformer
+   transfer at slow fell from 0.610 to 0.596, below its 0.6 row, and the
+   slow gain from 12.11 to 12.01 dB. Runs with one drawn block extracted at
+   a time showed that only the transconductor moved it: its drain risers
+   and the primary MIM's bottom plate add about 12 and 14 fF on dp and dn.
+   The IF amplifier took 0.08 dB at slow and the bias nothing. The primary
+   MIM is now 21.1 um square instead of 21.3 um, which gives back the
+   transfer (0.616 at slow) while the fast peak stays at 2.60 GHz. A 21.0 um
+   MIM read 0.626 at slow but put the fast peak at 2.61 GHz, past its row.
+
+Benches probe extracted cells by schematic names
+   The benches and the model read devices such as xgm.xmp and
+   xbias.xnwide by name, and the extraction numbers its devices. The finger
+   merge now names each merged device after the schematic device on the same
+   nets, and turns it so that its drain is the schematic's drain, which
+   keeps readings such as vds in their sign. The renaming moved the model's
+   figures at tt by at most one in their sixth digit.
+
+Quad loads drawn in pieces
+   The IF amplifier draws each quad load as two parallel halves, so the noise
+   run names four load resistors instead of two. The quadnoise bench and the
+   model checked for exactly two and stopped. Both now add the pieces of each
+   side and require both sides to be noisy.
+
+Planted faults on drawn cells
+   Once a cell is simulated from its extraction, a fault that patches its
+   schematic no longer reaches the simulation. Every fault on the
+   transconductor, CMFB and bias now patches the layout as well, and its
+   build redraws and extracts the cells. The bias script takes its nets
+   from the schematic, so its faults needed no layout change. The swapped
+   gate bias resistors of the transconductor are 20 um wide, so the faulty
+   layout moves them apart to keep each on its own net.
+
+Floating nets doubled the transient time
+   With every block drawn, the whole-mixer convert bench took 173 s at tt
+   against 75 s on the schematics. The extraction ties each net with no DC
+   path, such as an unconnected piece of metal or a resistor body, to ground
+   through 1e15 ohm, and the drawn cells held 58 such nets. Removing them
+   brought the run to 90 s with the same gain to 0.001 dB. The finger merge
+   now folds each floating net into the net it couples to most (vss, in
+   nearly every case), which keeps its coupling to every other net as a
+   capacitance to that neighbour.
+
+Two KLayout runs at once
+   The kit's PCell library writes and removes a fixed file in the temporary
+   folder whenever KLayout starts. Two layouts drawn at the same time then
+   failed with "no SG13_dev PCell nmos". Every drawing run and every
+   configuration of ``make signoff`` now has a temporary folder of its own.
+
+Drawing rule failures
+   The first drawings met these rules, each fixed in its script:
+
+   - Metal1 notches at the corners of substrate rings built from four ptap
+     bars (M1.b), closed by a continuous Metal1 frame.
+   - Vias flush with the end of their metal (M2.c, M2.c1, M4.c), given an
+     inset of 0.06 um or a riser that runs past the via.
+   - PMOS rows of the IF amplifier more than 20 um from a well tie (LU.a),
+     fixed by an ntap bar between the second and third rows.
+   - Via stacks under the bias MIMs off the 5 nm grid, because their
+     positions came from a division, now rounded to 10 nm.
+   - NMOS sources of the bias stopping 10 nm short of the ptap's Metal1,
+     which opened 16 source connections in LVS.
+
+Unequal gate-drain coupling in the transconductor
+   With dp in the drain band nearer the gate bars, the extraction gave
+   1.09 fF from gatep to dp against 0.61 fF from gaten to dn. Swapping the
+   two bands gives 0.79 and 0.75 fF.
+
+IF gain bench without the quad
+   On its own, the IF amplifier's inputs sat at vdd with no quad current,
+   and an unbounded ideal common-mode loop settled with cmc near 10 V. The
+   bench now draws the quad's 0.6 mA from each input and bounds the loop
+   between the rails.
+
+Bias start-up row that missed an open leg
+   The block's start-up row first read 1 with the start-up leg removed,
+   because at tt leakage alone starts the reference about 10 us after
+   release. The held run now ends 5 us after release, where an open leg
+   reads 7.9e-5 at tt. At fast and 85 C leakage still starts it in time, so
+   that corner cannot show the fault.

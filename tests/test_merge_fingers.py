@@ -160,3 +160,44 @@ def test_schematic_of_another_cell_fails():
     lines, _, _ = merge_fingers.merge(PAIR)
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.name_devices(lines, SCHEMATIC.replace("cell", "other"))
+
+
+FLOATING = [
+    "X0 a g b vss sg13_lv_nmos w=5u l=0.13u",
+    "Cw0 a island 2e-16",
+    "Cw1 island vss 3e-15",
+    "Cw2 b island 1e-16",
+    "Cw3 a b 1e-15",
+    "Rfloat0 island 0 1e15",
+]
+
+
+def test_floating_net_folds_into_its_strongest_neighbour():
+    print("folding an island coupled 3 fF to vss and 0.2 and 0.1 fF to a and b")
+    folded, count = merge_fingers.fold_floating(FLOATING)
+    assert count == 1
+    assert not any("island" in line or line.startswith("Rfloat") for line in folded)
+    assert "Cw0 a vss 2e-16" in folded
+    assert "Cw2 b vss 1e-16" in folded
+    assert "Cw3 a b 1e-15" in folded
+    assert len(folded) == 4
+
+
+def test_floating_net_picks_the_larger_coupling_in_either_order():
+    for strong, weak in (("a", "b"), ("b", "a")):
+        lines = ["X0 a g b vss sg13_lv_nmos w=5u l=0.13u", f"Cw0 {strong} island 5e-15",
+                 f"Cw1 island {weak} 1e-15", "Rfloat0 island 0 1e15"]
+        folded, _ = merge_fingers.fold_floating(lines)
+        assert f"Cw1 {strong} {weak} 1e-15" in folded
+
+
+def test_net_on_a_device_is_not_folded():
+    lines = FLOATING + ["X1 island vss cap_cmim l=5u w=5u"]
+    folded, count = merge_fingers.fold_floating(lines)
+    assert count == 0
+    assert folded == lines
+
+
+def test_garbled_coupling_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.fold_floating(FLOATING[:1] + ["Cw0 a island 2q", "Rfloat0 island 0 1e15"])
