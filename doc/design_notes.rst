@@ -677,6 +677,17 @@ Floating nets doubled the transient time
    nearly every case), which keeps its coupling to every other net as a
    capacitance to that neighbour.
 
+Singular-matrix warnings that gmin stepping recovered from
+   With the floating nets folded, the model stopped at fast in its frozen
+   phases, because one operating point warned of a singular matrix at a
+   junction of the CMFB's sense resistor chain. ngspice then solved that
+   point by gmin stepping, as it solves every point of that run. The model
+   read any such warning as a failure. It now passes a warning whose next
+   two solver notes say that gmin stepping started and completed, and fails
+   every other. The recovered run reads the model's gain error at fast as
+   0.0156 dB, against 0.0162 dB from the same cells with their floating nets
+   kept, where no warning came.
+
 Two KLayout runs at once
    The kit's PCell library writes and removes a fixed file in the temporary
    folder whenever KLayout starts. Two layouts drawn at the same time then

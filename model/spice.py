@@ -120,8 +120,27 @@ def simulate(corner, name, body, names, top=True):
         handle.write(log)
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode}")
-    lowered = log.lower()
+    lowered = unrecovered(log.lower())
     for failure in FAILURES:
         if failure in lowered:
             raise ModelError(f"{name}: the log says '{failure}'")
     return parse_figures(log, names)
+
+
+def unrecovered(lowered):
+    """The lowered log without the singular-matrix warnings that gmin stepping recovered from.
+
+    ngspice warns of a singular matrix during a Newton step and then solves the
+    operating point by gmin stepping. A warning counts as a failure unless the
+    two solver notes after it say that gmin stepping started and completed.
+    """
+    lines = lowered.splitlines()
+    kept = []
+    for index, line in enumerate(lines):
+        if "singular matrix" in line:
+            notes = [later for later in lines[index + 1:] if later.strip()][:2]
+            if len(notes) == 2 and "starting dynamic gmin stepping" in notes[0] \
+                    and "dynamic gmin stepping completed" in notes[1]:
+                continue
+        kept.append(line)
+    return "\n".join(kept)
