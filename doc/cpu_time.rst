@@ -178,3 +178,77 @@ cannot show whether the sign-off itself outgrew its budgets. As measured, CI
 takes 56 minutes, past its 30, and the mixer's share is above its 8,000 s.
 Both are listed in signoff/pending until a run on a machine at its earlier
 speed, or shorter benches, brings them within their budgets.
+
+Every block drawn
+-----------------
+
+With the transconductor, IF amplifier, CMFB and both bias cells drawn, the
+whole-mixer convert bench first took 173 s at tt against 75 s on the
+schematic cells, one run alone on the machine. The extraction ties every net
+without a DC path to ground through 1e15 ohm, and those 58 nodes doubled the
+time of every transient. ``make extract`` now folds each of them into the net
+it couples to most, and the same run takes 90 s with the same gain.
+
+The CI run of commit 7c3510d (``bash .ci/run`` on a clean clone with an empty
+HOME, the configurations side by side) ended SIGNOFF PASS on all nine
+configurations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Configurations
+     - CPU
+     - Wall time on 8 cores
+   * - CI run of commit 7c3510d
+     - side by side, every block drawn
+     - 14,845 s
+     - 43.4 min
+
+In that run the mixer's configuration took 31 minutes for its rows and
+9 minutes for its six planted faults, which signoff runs one at a time, and
+the quadrature configuration 17 minutes for its rows and 3 for its fault.
+The seven configurations of the drawn cells ended within the first 4 minutes.
+The configurations shared the cores, so their CPU cannot be told apart. The
+run times of their simulations, summed, were 13,376 s for the mixer and
+6,374 s for the quadrature version:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed run time
+   * - psrr
+     - 51
+     - 9,034 s
+   * - lodrop
+     - 3
+     - 1,442 s
+   * - p1db
+     - 3
+     - 1,331 s
+   * - convert
+     - 3
+     - 749 s
+   * - model
+     - 3
+     - 551 s
+   * - every other mixer bench
+     - 57
+     - 270 s
+   * - iq_reject
+     - 19
+     - 3,453 s
+   * - iq_convert
+     - 3
+     - 2,824 s
+   * - iq_startup, iq_tailloop
+     - 12
+     - 97 s
+
+Shared out by these sums, the mixer's configuration took about 10,000 s of
+the CPU and the quadrature one about 4,800 s, above their 8,000 and 4,000 s.
+That split is an estimate, because the runs shared the cores and the sums
+hold their waiting. CI stays above its 30 minutes, and signoff/pending keeps
+the three runs as the record of the CI time.

@@ -21,7 +21,7 @@ block.
  [bias: constant-gm reference, start-up, mirrors] ──> vbgm vblo vbqg vbif cmref itailp itailn
 
 The IP is delivered as hand-written SPICE subcircuits (ip/), KLayout scripts
-for the drawn quad and LO buffer (layout/), ngspice testbenches (benches/)
+for every drawn block (layout/), ngspice testbenches (benches/)
 and a Python model (model/). The transformer is a lumped model with a Q of 10
 and is not part of the drawn core.
 
@@ -90,28 +90,30 @@ Views and runs
 
 Each figure names its view:
 
-- extracted core: the whole mixer on transistors, with the quad and the LO
-  buffer simulated from their extracted netlists (capacitance only, parallel
-  fingers merged) and the other blocks from their schematics with estimated
-  wire loads between blocks. signoff prints these rows as "met on the
-  schematic" because five of the seven blocks are schematics.
+- drawn core: the whole mixer on transistors, with every block but the
+  transformer simulated from its extracted netlist (capacitance only,
+  parallel fingers merged, floating metal folded into its neighbours) and
+  estimated wire loads between blocks. signoff prints these rows as "met on
+  the schematic", because the transformer is a lumped model by the
+  specification.
+- extracted core: the view of earlier runs, with the quad and the LO buffer
+  extracted and the other blocks from their schematics.
 - model: the Python model, which takes every parameter from block
   simulations at the same corner.
 
-Unless stated otherwise, figures come from the full sign-off run of commit
-3dece62 (``signoff run`` on each configuration), and the figures at the
-crossings from ``make crossings`` on the same commit. The model's linearity
-part changed after that run, so the IIP3 and the model's compression come
-from model bench runs of commit 7cb744e at the corners and the crossings. On
-that commit every other model figure reads exactly as in the sign-off run.
-The CI run of commit 9da9b8a ends SIGNOFF PASS on the three configurations. The CI run of commit 345dd5f ends SIGNOFF PASS on all four, the quadrature configuration included, with the same mixer figures.
+Unless stated otherwise, figures at the corners come from the CI run of
+commit 7c3510d (``bash .ci/run`` on a clean clone) on the drawn core. The
+figures at the crossings come from ``make crossings`` on commit 3dece62, on
+the extracted core, and the model's linearity at the crossings from model
+bench runs of commit 7cb744e. Tables that name another run give that run's
+figures.
 
 Electrical characteristics
 --------------------------
 
 The margin is the worst figure at the three corners less the limit, in the
 limit's unit. The crossings column gives the worst figure of the five
-crossings, which no locked row binds.
+crossings on the extracted core, which no locked row binds.
 
 .. list-table::
    :header-rows: 1
@@ -126,55 +128,55 @@ crossings, which no locked row binds.
      - Margin
    * - conversion gain
      - at least 8 dB
-     - extracted core
-     - 13.06 dB
-     - 12.11 dB
-     - 12.82 dB
+     - drawn core
+     - 13.04 dB
+     - 12.15 dB
+     - 12.78 dB
      - 10.28 dB (ss_low_hot)
-     - 4.11 dB
+     - 4.15 dB
    * - gain drop, 300 to 150 mV LO
      - at most 1.5 dB
-     - extracted core
-     - 0.48 dB
-     - 0.35 dB
-     - 0.88 dB
+     - drawn core
+     - 0.44 dB
+     - 0.31 dB
+     - 0.86 dB
      - 1.23 dB (ff_low_hot)
-     - 0.62 dB
+     - 0.64 dB
    * - supply rejection at 1 MHz, nominal
      - at least 40 dB
-     - extracted core
-     - 103.1 dB
-     - 90.9 dB
-     - 107.3 dB
+     - drawn core
+     - 73.5 dB
+     - 72.9 dB
+     - 75.3 dB
      - not run
-     - (solver floor)
+     - 32.9 dB
    * - supply rejection at 1 MHz, 16 mismatch samples
      - at least 40 dB
-     - extracted core
-     - 45.21 dB
-     - 47.31 dB
-     - 44.21 dB
+     - drawn core
+     - 48.59 dB
+     - 46.42 dB
+     - 48.52 dB
      - not run
-     - 4.21 dB
+     - 6.42 dB
    * - input 1 dB compression
      - at least -18 dBm
-     - extracted core
-     - -12.26 dBm
-     - -11.98 dBm
-     - -12.64 dBm
+     - drawn core
+     - -12.19 dBm
+     - -12.01 dBm
+     - -12.56 dBm
      - -13.53 dBm (ff_high_cold)
-     - 5.36 dB
+     - 5.44 dB
    * - DSB noise figure at 1 MHz IF
      - at most 15 dB
      - model estimate
-     - 10.35 dB
-     - 9.89 dB
-     - 11.40 dB
+     - 10.32 dB
+     - 9.75 dB
+     - 11.42 dB
      - 12.87 dB (ss_low_hot)
-     - 3.60 dB
+     - 3.58 dB
    * - power
      - at most 12 mW at tt
-     - extracted core
+     - drawn core
      - 10.80 mW
      - 7.00 mW
      - 16.05 mW
@@ -183,35 +185,44 @@ crossings, which no locked row binds.
    * - model gain against the transistors
      - at most 1 dB
      - model
-     - 0.15 dB
-     - 0.17 dB
+     - 0.18 dB
+     - 0.25 dB
      - 0.02 dB
      - 0.59 dB (ss_low_hot)
-     - 0.83 dB
+     - 0.75 dB
    * - IIP3 (stretch)
      - at least -8 dBm
      - model
-     - 1.40 dBm
-     - -2.04 dBm
-     - 2.72 dBm
+     - 1.48 dBm
+     - -2.05 dBm
+     - 2.76 dBm
      - -0.35 dBm (ss_passives_bcs)
-     - 5.96 dB
+     - 5.95 dB
    * - common-mode loop phase margin, -40 and 85 C
      - at least 45 degrees
-     - extracted core
-     - 66.1 degrees
-     - 71.3 degrees
-     - 61.9 degrees
+     - drawn core
+     - 62.8 degrees
+     - 68.4 degrees
+     - 58.5 degrees
      - 61.9 degrees (ff_high_cold)
-     - 16.9 degrees
+     - 13.5 degrees
    * - bias start-up, -40 and 85 C
      - 0.98 to 1.02
-     - extracted core
+     - drawn core
      - 1.000
      - 1.000
      - 1.000
      - 1.000
      - 0.02
+
+The nominal supply rejection no longer reads the solver's floor, because the
+drawn cells are not exactly symmetric (the IF filter MIM's bottom plate is on
+one input, for example), and it now reads the layout's own imbalance. The
+mismatch samples draw their mismatch per device, and the drawn cells carry
+their own junction areas and wiring, so they are not the samples of the
+earlier runs, whose worst read 44.21 dB at fast. The common-mode loop's
+margin at fast and -40 C fell from 61.9 to 58.5 degrees with the wiring of
+the drawn CMFB and IF amplifier.
 
 The supply rejection rows were not run at the crossings. At the crossing
 ss_passives_bcs the model rows come from the model bench of commit 7cb744e,
@@ -334,7 +345,8 @@ slow falls, which no transistor run checks.
      - 13.12 dB
 
 The model's gain is the product of its factors, each taken from a block
-simulation at the same corner. At 200 mV LO in the sign-off run:
+simulation at the same corner. At 200 mV LO in the sign-off run of commit
+3dece62, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +450,10 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is an estimate. The model adds noise-factor
 terms from .noise runs of the blocks with the quad frozen at one LO phase,
-each relative to the 100 ohm source seen from both sidebands.
+each relative to the 100 ohm source seen from both sidebands. The terms below come
+from the sign-off run of commit 3dece62, on the extracted core. On the drawn
+core the noise figure reads 10.32, 9.75 and 11.42 dB at tt, slow and fast
+(CI run of commit 7c3510d).
 
 .. image:: plots/noise_terms.png
 
@@ -504,7 +519,8 @@ The three corners come from the sign-off run and the five crossings from
 Design checks of the project
 ----------------------------
 
-The sign-off also holds rows of the project's own, each met in the same run:
+The sign-off also holds rows of the project's own, each met in the CI run of
+commit 7c3510d on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -517,22 +533,22 @@ The sign-off also holds rows of the project's own, each met in the same run:
      - 12.00 to 12.35 mS
    * - gate over pin voltage at 2.45 GHz
      - at least 0.95
-     - 0.969
+     - 0.972
    * - transformer transfer, .ac and transient
      - at least 0.6
-     - 0.682 and 0.610 at slow
+     - 0.690 and 0.616 at slow
    * - transfer peak, one from 1.5 to 5 GHz
      - 2.3 to 2.6 GHz
-     - 2.36 to 2.60 GHz
+     - 2.37 to 2.60 GHz
    * - LO buffer saturation margin at the LO trough, 300 mV LO
      - at least 0 V
-     - 0.061 V, and 0.031 V at ff, 1.08 V, 85 C
+     - 0.062 V, and 0.032 V at ff, 1.08 V, 85 C
    * - switch noise at 1 MHz with the LO frozen
      - at most 3.4 nV per root Hz
      - 2.18
    * - IF pair saturation margin
      - at least 0.19 V
-     - 0.258 V, and 0.226 V at ff, 1.08 V, 85 C
+     - 0.257 V, and 0.225 V at ff, 1.08 V, 85 C
    * - common-mode loop gain and phase at 10 kHz
      - at least 20 dB, within 20 degrees
      - 33.7 dB, -1.6 degrees
@@ -544,7 +560,7 @@ The sign-off also holds rows of the project's own, each met in the same run:
      - 87.1 degrees, 24.0 dB, 0.0 degrees
    * - start-up of the reference, gm loop and threshold loop
      - 0.98 to 1.02, held time at most 5 us
-     - 1.000, 0.38 us
+     - 1.000, 0.46 us
 
 Six planted faults are caught in the same run: a swapped LO pair in the quad,
 a start-up leg that is stuck or open, an open gm-loop start-up leg, a swapped
@@ -555,23 +571,124 @@ fast against 15 dB).
 Layout
 ------
 
+Every block but the transformer is drawn by a short KLayout script of its
+own in layout/, from the kit's PCells, and simulated from its extraction in
+both versions. ``make extract`` extracts capacitance only, merges parallel
+fingers into one device named after its schematic device, and folds each
+floating piece of metal into the net it couples to most. The wire loads
+between blocks stay estimated, because no top-level assembly is drawn.
+
 .. list-table::
    :header-rows: 1
 
-   * - Quad (28.6 by 31.5 um)
-     - LO buffer (111.2 by 132.7 um)
+   * - Cell
+     - Size
+     - Wiring
+     - Matching
+   * - okemira_quad
+     - 28.6 by 31.5 um
+     - 60 fF
+     - common-centroid switches with one-finger dummies, mirror-symmetric LO and source routing
+   * - okemira_lobuf
+     - 111.2 by 132.7 um
+     - 311 fF
+     - interdigitated pair, common-centroid loads
+   * - okemira_gm
+     - 99.2 by 84.4 um
+     - 111 fF
+     - pair in halves A B B A with dummies, input MIMs mirrored about the pair's centre line
+   * - okemira_ifamp
+     - 112.9 by 151.1 um
+     - 1,309 fF
+     - pair, sinks and PMOS sources common-centroid in two or four rows with dummies, loads in mirrored halves
+   * - okemira_cmfb
+     - 55.2 by 147.5 um
+     - 265 fF
+     - error pair and mirror common-centroid, sense chains mirrored
+   * - okemira_bias
+     - 339.2 by 104.1 um
+     - 1,105 fF
+     - reference pair, gm loop, mirrors and tail sinks common-centroid about their copies
+   * - okemira_iq_bias
+     - 471.1 by 99.1 um
+     - 1,504 fF
+     - as okemira_bias, with the four tail sinks in one common-centroid group
+
+Each drawn cell has a configuration of kind analog that checks its DRC, LVS
+and extraction and holds one row on the cell alone. In the CI run of commit
+58ec8c9 all seven end SIGNOFF PASS with zero DRC errors and an LVS match:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - signoff/quad.toml
+     - switching factor with its real load
+     - at least 0.5
+     - 0.546
+     - 0.552
+     - 0.543
+   * - signoff/lobuf.toml
+     - LO buffer gain into the quad gates
+     - at least 2.5
+     - 2.71
+     - 2.54
+     - 2.87
+   * - signoff/gm.toml
+     - gate over pin ratio at 2.45 GHz
+     - at least 0.95
+     - 0.974
+     - 0.976
+     - 0.971
+   * - signoff/ifamp.toml
+     - IF gain at 2 MHz into 10 kohm and 1 pF
+     - at least 1.75
+     - 1.940
+     - 2.064
+     - 1.821
+   * - signoff/cmfb.toml
+     - common-mode loop phase margin, drawn IF amplifier
+     - at least 45 degrees
+     - 69.4
+     - 69.2
+     - 70.7
+   * - signoff/bias.toml, signoff/iq_bias.toml
+     - tail current after release and after a supply ramp
+     - 0.98 to 1.02
+     - 1.000
+     - 1.000
+     - 1.000
+
+The quad's planted layout fault is caught by LVS. The bias rows read every
+tail through its own source. The loop benches of the tail servo and the
+threshold loop break their loops inside the bias, so they hold a copy of the
+bias schematic and do not see its layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quad
+     - LO buffer
+     - Transconductor
    * - .. image:: plots/layout_okemira_quad.png
      - .. image:: plots/layout_okemira_lobuf.png
+     - .. image:: plots/layout_okemira_gm.png
+   * - IF amplifier
+     - CMFB
+     - Bias
+   * - .. image:: plots/layout_okemira_ifamp.png
+     - .. image:: plots/layout_okemira_cmfb.png
+     - .. image:: plots/layout_okemira_bias.png
 
-The quad is a common-centroid row of its four switches with one-finger
-dummies and mirror-symmetric LO and source routing. The LO buffer pair is
-interdigitated with common-centroid loads. ``signoff run signoff/quad.toml``
-and ``signoff run signoff/lobuf.toml`` end SIGNOFF PASS on commit 3dece62, with
-zero DRC errors, an LVS match and the row of each cell met at every corner:
-the quad's switching factor at least 0.5 (0.543 at fast) and the LO buffer's
-gain into the quad gates at least 2.5 (2.712, 2.538 and 2.870 at tt, slow and
-fast). The layout pictures are made by doc/plots/plot_layout.py (``make
-layout-plots``).
+.. image:: plots/layout_okemira_iq_bias.png
+
+The last picture is the bias of the quadrature version. The pictures are made
+by doc/plots/plot_layout.py (``make layout-plots``).
 
 Quadrature version
 ------------------
@@ -617,10 +734,9 @@ directly measured image response within 0.09 dB, where the wanted tone missed
 it by up to 1.9 dB. A circuit that selects the image reads a negative figure.
 
 The rows are the project's own, judged by ``signoff run
-signoff/okemira_iq.toml`` at the mixer's three corners with the quads and LO
-buffers extracted. The gain, drop, compression and power come from the full
-run of commit 7928d65, and the rejection from the rejection bench on commit
-66e2f79.
+signoff/okemira_iq.toml`` at the mixer's three corners with every drawn cell
+extracted, okemira_iq_bias included. The figures come from the CI run of
+commit 58ec8c9.
 
 .. list-table:: Quadrature version at the corners
    :header-rows: 1
@@ -632,19 +748,19 @@ run of commit 7928d65, and the rejection from the rejection bench on commit
      - fast
    * - conversion gain, I and Q
      - at least 8 dB
-     - 13.06, 13.06 dB
-     - 12.10, 12.10 dB
-     - 12.82, 12.82 dB
+     - 13.05, 13.05 dB
+     - 12.16, 12.16 dB
+     - 12.80, 12.79 dB
    * - gain drop, 300 to 150 mV LO, I and Q
      - at most 1.5 dB
-     - 0.50, 0.50 dB
-     - 0.36, 0.35 dB
-     - 0.91, 0.94 dB
+     - 0.44, 0.44 dB
+     - 0.31, 0.30 dB
+     - 0.89, 0.90 dB
    * - input 1 dB compression, I and Q
      - at least -18 dBm
-     - -12.33, -12.32 dBm
-     - -12.08, -12.07 dBm
-     - -12.66, -12.68 dBm
+     - -12.28, -12.28 dBm
+     - -12.11, -12.09 dBm
+     - -12.62, -12.62 dBm
    * - power, LO and RF applied
      - at most 24 mW at tt
      - 20.93 mW
@@ -652,26 +768,30 @@ run of commit 7928d65, and the rejection from the rejection bench on commit
      - 31.09 mW
    * - image rejection, nominal
      - at least 40 dB
-     - 64.85 dB
-     - 67.77 dB
-     - 63.36 dB
+     - 68.33 dB
+     - 69.09 dB
+     - 62.78 dB
    * - tail servo phase margin at -40 and 85 C
      - at least 45 degrees
-     - 70.2, 75.4
+     - 70.2, 75.3
      - 71.5, 75.9
      - 69.1, 74.9
 
-The 16 fixed mismatch samples at tt read 35.46 to 56.58 dB of rejection
-(standard deviation 6.2 dB) against at least 30 dB in each. Their Q over I
-gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees.
+The 16 fixed mismatch samples at tt read 38.00 to 50.94 dB of rejection
+(standard deviation 4.2 dB) against at least 30 dB in each. Their Q over I
+gain spans -0.17 to +0.21 dB and their phase error -0.51 to +0.42 degrees.
+The samples draw their mismatch per device instance, so they differ from the
+samples of the runs on schematic cells, whose worst read 35.46 dB. The tail
+servo bench breaks its loop in a copy of the bias schematic.
 The floorplan is symmetric but for the LO pin routes, so the nominal row
 checks the sideband and the I/Q wiring rather than matching. The stepped
-bench's readings lie within 0.01 dB of separate runs at tt.
+bench's readings lay within 0.01 dB of separate runs at tt on schematic
+cells (``make iq-checks`` on commit 7928d65).
 
 The transformers are ideal lumped models with no mismatch of their own, so
 the rejection was also run with chain Q's secondary 1 % larger and with Q's
 LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
-66e2f79).
+66e2f79, with the quads and LO buffers drawn and the other cells schematics).
 
 .. list-table:: Image rejection against winding and LO phase errors
    :header-rows: 1
@@ -698,8 +818,8 @@ LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
      - 35.15 dB
 
 The planted fault, the Q LO pins swapped at the Q LO buffer, selects the
-image, and the nominal rejection reads -66.07, -67.38 and -65.84 dB at tt,
-slow and fast (CI run of commit 8ecb50e).
+image, and the nominal rejection reads -69.18, -69.22 and -63.12 dB at tt,
+slow and fast (CI run of commit 58ec8c9).
 
 With 2 degrees of LO phase error alone the rejection falls below 40 dB, so
 the quadrature source must hold its phase within about 1 degree. At ss and
@@ -714,5 +834,6 @@ signoff/pending lists what is not met. At the crossings where the process
 and the resistor case move apart, the transconductor's gm leaves its 10 %
 window (10.15 to 14.26 mS), and the on-switch's saturation margin read from
 node voltages is -0.051 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
--18 dBm.
+-18 dBm (both on commit 3dece62). CI takes 43.4 minutes against its 30, and
+the CPU of both versions' configurations is above its budget (doc/cpu_time.rst).
 Every locked row holds at every crossing where it was measured.

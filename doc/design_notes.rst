@@ -644,6 +644,23 @@ Drawn transconductor lowered the slow transfer
    transfer (0.616 at slow) while the fast peak stays at 2.60 GHz. A 21.0 um
    MIM read 0.626 at slow but put the fast peak at 2.61 GHz, past its row.
 
+Rows that moved with the drawn blocks
+   Against the extracted core of the sign-off run of commit 3dece62, the CI
+   run of commit 7c3510d moved these rows by more than 0.3 dB. The nominal
+   supply rejection fell from the solver's floor (90.9 to 107.3 dB) to 72.9
+   to 75.3 dB, because the drawn cells are not exactly symmetric: the IF
+   filter MIM's bottom plate is on one input, and the source nodes of the IF
+   pair carry 107.5 and 103.1 fF. The worst mismatch sample of the supply
+   rejection rose from 44.21 to 46.42 dB, and the worst sample of the image
+   rejection from 35.46 to 38.00 dB. The kit draws mismatch per device, and
+   the drawn devices carry their own junction areas and wiring, so these are
+   other samples, not a better circuit. The nominal image rejection at tt
+   moved from 64.85 to 68.33 dB. Its two chains stay identical, so it still
+   reads the unequal LO pin routes and the sideband, and the cause of the
+   move was not traced. The CMFB phase margin at fast and -40 C fell from 61.9 to 58.5
+   degrees with the wiring of the drawn CMFB and IF amplifier. The gain, the
+   gain drop and the compression moved by less than 0.1 dB.
+
 Benches probe extracted cells by schematic names
    The benches and the model read devices such as xgm.xmp and
    xbias.xnwide by name, and the extraction numbers its devices. The finger

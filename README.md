@@ -1,6 +1,6 @@
 # Okemira
 
-Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. The tail sinks are servoed to the mean tail voltage, so the LO does not lift their current. The transconductor's gate bias comes from a constant-gm loop of its own device, which holds its gm within 3 % over the corners. The LO buffer's bias holds its drain voltage, so it stays saturated at the LO trough. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block. The quad and the LO buffer are drawn in KLayout and simulated from their extracted netlists. A Python model (model/) gives the gain against LO amplitude, the noise figure and the linearity from block simulations at the same corner, and the sign-off holds its gain to the transistors'. A quadrature version, okemira_iq, puts two of the mixer's chains on shared RF pins under one bias, for an image-reject receiver with I and Q outputs.
+Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 for a low-power radio SoC. A common-source transconductor drives an NMOS switching quad through a DC-decoupling transformer, tuned at 2.45 GHz, so the quad runs at half the transconductor's current and its switches commutate at low overdrive. The conversion gain (at least 8 dB by the specification) then holds with a small sinusoidal LO of 150 to 300 mV peak. The secondary's centre tap is split, each half with its own 0.6 mA tail sink, so the two switch pairs never share one tail at the IF. The tail sinks are servoed to the mean tail voltage, so the LO does not lift their current. The transconductor's gate bias comes from a constant-gm loop of its own device, which holds its gm within 3 % over the corners. The LO buffer's bias holds its drain voltage, so it stays saturated at the LO trough. A resistively loaded IF amplifier with common-mode feedback drives the 2 MHz IF output, and a constant-gm reference with a start-up circuit biases every block. Every block but the transformer, a lumped model, is drawn in KLayout and simulated from its extracted netlist, in both versions. A Python model (model/) gives the gain against LO amplitude, the noise figure and the linearity from block simulations at the same corner, and the sign-off holds its gain to the transistors'. A quadrature version, okemira_iq, puts two of the mixer's chains on shared RF pins under one bias, for an image-reject receiver with I and Q outputs.
 
 ```
  rfp,rfn ──> [gm] ──dp,dn──> [xfmr  Q=10] ──sp,sn──> [quad] ──op,on──> [ifamp] ──> ifp,ifn
@@ -11,40 +11,44 @@ Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 
 
 ## Results
 
-Unless the table names another run, every figure below comes from the full sign-off run of commit 3dece62 (`signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The quad and the LO buffer are simulated from their extracted netlists (capacitance only, parallel fingers merged by `make extract`), and the other blocks from their schematics with estimated wire loads between blocks. That view is called the extracted core below. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
+Unless the text names another run, every figure below comes from the CI run of commit 7c3510d (`bash .ci/run` on a clean clone, `signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The view is the drawn core: every block but the transformer, a lumped model by the specification, is simulated from its extracted netlist (capacitance only, by `make extract`), with estimated wire loads between blocks. signoff prints these rows as "met on the schematic" because of the transformer. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
 
-| Row | Limit | View | Worst figure | Margin | Run |
-|---|---|---|---|---|---|
-| conversion gain, typical | at least 8 dB | extracted core | 13.06 dB at tt | 5.06 dB | sign-off run of 3dece62 |
-| conversion gain, every corner | at least 8 dB | extracted core | 12.11 dB at slow (12.82 at fast) | 4.11 dB | sign-off run of 3dece62 |
-| gain drop, 300 to 150 mV LO | at most 1.5 dB | extracted core | 0.88 dB at fast | 0.62 dB | sign-off run of 3dece62 |
-| supply rejection at 1 MHz, nominal | at least 40 dB | extracted core | 90.9 dB (the solver's floor on a symmetric netlist) | | CI run of 9da9b8a |
-| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | extracted core | 44.21 dB at fast | 4.21 dB | CI run of 9da9b8a |
-| input 1 dB compression | at least -18 dBm | extracted core | -12.64 dBm at fast | 5.36 dB | sign-off run of 3dece62 |
-| DSB noise figure at 1 MHz | at most 15 dB | model estimate | 11.40 dB at fast | 3.60 dB | sign-off run of 3dece62 |
-| power, typical | at most 12 mW | extracted core | 10.80 mW | 1.20 mW | sign-off run of 3dece62 |
-| model against transistors | within 1 dB | model | 0.17 dB at slow | 0.83 dB | sign-off run of 3dece62 |
-| IIP3 (stretch) | at least -8 dBm | model | -2.04 dBm at slow | 5.96 dB | model bench of 7cb744e |
-| CMFB phase margin, -40 and 85 C | at least 45 degrees | extracted core | 61.9 degrees at fast, -40 C | 16.9 degrees | sign-off run of 3dece62 |
-| bias start-up, -40 and 85 C | 0.98 to 1.02 | extracted core | 1.000 | 0.02 | sign-off run of 3dece62 |
+| Row | Limit | View | Worst figure | Margin |
+|---|---|---|---|---|
+| conversion gain, typical | at least 8 dB | drawn core | 13.04 dB at tt | 5.04 dB |
+| conversion gain, every corner | at least 8 dB | drawn core | 12.15 dB at slow (12.78 at fast) | 4.15 dB |
+| gain drop, 300 to 150 mV LO | at most 1.5 dB | drawn core | 0.86 dB at fast | 0.64 dB |
+| supply rejection at 1 MHz, nominal | at least 40 dB | drawn core | 72.9 dB at slow | 32.9 dB |
+| supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | drawn core | 46.42 dB at slow | 6.42 dB |
+| input 1 dB compression | at least -18 dBm | drawn core | -12.56 dBm at fast | 5.44 dB |
+| DSB noise figure at 1 MHz | at most 15 dB | model estimate | 11.42 dB at fast | 3.58 dB |
+| power, typical | at most 12 mW | drawn core | 10.80 mW | 1.20 mW |
+| model against transistors | within 1 dB | model | 0.25 dB at slow | 0.75 dB |
+| IIP3 (stretch) | at least -8 dBm | model | -2.05 dBm at slow | 5.95 dB |
+| CMFB phase margin, -40 and 85 C | at least 45 degrees | drawn core | 58.5 degrees at fast, -40 C | 13.5 degrees |
+| bias start-up, -40 and 85 C | 0.98 to 1.02 | drawn core | 1.000 | 0.02 |
+
+With every block drawn the gain moved by -0.03, +0.04 and -0.04 dB at tt, slow and fast against the extracted core of the sign-off run of commit 3dece62, after the primary MIM was retuned for the transconductor's drain wiring (doc/design_notes.rst). The nominal supply rejection now reads the small asymmetries of the drawn cells instead of the solver's floor. The CMFB margin at fast and -40 C fell from 61.9 to 58.5 degrees with the wiring of the drawn CMFB and IF amplifier.
 
 The specification bounds power at the typical corner only. At fast the mixer draws 12.2 mA (16.05 mW at 1.32 V) with the LO and RF applied, and at slow 6.5 mA (7.00 mW).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis: the model adds the .noise of each block with the quad frozen at one LO phase. The model's IIP3 comes from the third-order terms of the transconductor, the quad and the IF amplifier, measured at the same corner. Its 1 dB compression point agrees with the transistors' within 0.3 dB (see the datasheet).
 
-The project adds rows of its own, all met in the same run: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (worst 0.031 V at fast, 1.08 V, 85 C), the transient transformer transfer (at least 0.6, 0.610 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.969), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.226 V), and the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Six planted faults are caught: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg, a swapped CMFB sense and a swapped gate bias resistor of the transconductor, which the model's noise estimate catches.
+The project adds rows of its own, all met in the same run: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (worst 0.032 V at fast, 1.08 V, 85 C), the transient transformer transfer (at least 0.6, 0.616 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.972), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.225 V), and the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Six planted faults are caught, each drawn in the layout as well where it touches a drawn cell: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg, a swapped CMFB sense and a swapped gate bias resistor of the transconductor, which the model's noise estimate catches.
 
-The drawn cells pass their own configurations. `signoff run signoff/quad.toml` and `signoff run signoff/lobuf.toml` end SIGNOFF PASS, with zero DRC errors, an LVS match, the row of each cell met at every corner (the quad's switching factor, and the LO buffer's gain into the quad gates, 2.538 at slow against at least 2.5) and the planted layout fault caught by LVS.
+Each drawn cell passes its own configuration of kind analog, with zero DRC errors, an LVS match and one row on the cell alone met at every corner (CI run of commit 58ec8c9): the quad's switching factor (0.543 at fast against at least 0.5), the LO buffer's gain into the quad gates (2.54 at slow against 2.5), the transconductor's gate over pin ratio (0.971 at fast against 0.95), the IF amplifier's gain (1.82 at fast against 1.75), the common-mode loop's phase margin with the drawn IF amplifier (69.2 degrees at slow against 45) and the start-up of both bias cells (1.000 against 0.98 to 1.02). The quad's planted layout fault is caught by LVS. The datasheet's Layout section gives sizes, matching and every corner.
 
-| Quad (28.6 by 31.5 um) | LO buffer (111.2 by 132.7 um) |
-|---|---|
-| ![quad layout](doc/plots/layout_okemira_quad.png) | ![LO buffer layout](doc/plots/layout_okemira_lobuf.png) |
+| Quad (28.6 by 31.5 um) | LO buffer (111.2 by 132.7 um) | Transconductor (99.2 by 84.4 um) |
+|---|---|---|
+| ![quad layout](doc/plots/layout_okemira_quad.png) | ![LO buffer layout](doc/plots/layout_okemira_lobuf.png) | ![transconductor layout](doc/plots/layout_okemira_gm.png) |
+| **IF amplifier (112.9 by 151.1 um)** | **CMFB (55.2 by 147.5 um)** | **Bias (339.2 by 104.1 um)** |
+| ![IF amplifier layout](doc/plots/layout_okemira_ifamp.png) | ![CMFB layout](doc/plots/layout_okemira_cmfb.png) | ![bias layout](doc/plots/layout_okemira_bias.png) |
 
 ![gain against LO amplitude](doc/plots/gain_vs_lo.png)
 
 The plot is made by doc/plots/plot_datasheet.py (`make plots`) from `make model-sweep` on commit 3dece62: the model's gain against LO amplitude at the three corners, with the transistors' gain at five LO amplitudes.
 
-The CI run of commit 9da9b8a (`bash .ci/run` on a clean clone) ends SIGNOFF PASS on all three configurations and took 7,686 s of CPU, within the 8,000 s budget. The CI run of commit 345dd5f ends SIGNOFF PASS on all four configurations, the quadrature one included, with every figure of the mixer as in the table. It took 17,701 s of CPU and 56 minutes, past the 30 minutes that CI aims at, on a machine that ran each bench 1.2 to 1.7 times slower than in the earlier records (doc/cpu_time.rst), and signoff/pending lists it. Its psrr window is shorter than that of the run of 3dece62, which is why the supply rejection rows name it. The circuit is the same in both.
+The CI run of commit 7c3510d (`bash .ci/run` on a clean clone with an empty HOME) ends SIGNOFF PASS on all nine configurations, with every planted fault caught. It took 14,845 s of CPU and 43.4 minutes, past the 30 minutes that CI aims at, and the mixer's and the quadrature version's shares of the CPU are above their 8,000 and 4,000 s (doc/cpu_time.rst). signoff/pending lists the CI time with its three recorded runs.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
@@ -72,21 +76,21 @@ The quadrature version, okemira_iq, gives I and Q outputs for an image-reject re
 
 With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degrees for the wanted tone and lags it for the image. The image rejection is the one that an ideal 90 degree combination of the two outputs gives, IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2) from the Q over I amplitude ratio g and the phase error theta of the tone. The rejection bench drives the image tone (2.446 GHz) and takes theta against Q lagging by 90 degrees, because errors in the RF and LO paths change sign between the sidebands. Read on the wanted tone, the figure missed the directly measured image response by up to 1.9 dB, and read on the image tone it agrees within 0.09 dB (Quadrature benches and their checks, section Image response measured directly). A circuit that selects the image reads a negative figure.
 
-`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with the quads and LO buffers extracted. The gain, gain drop, compression and power come from the full run of commit 7928d65, and the rejection from the runs of the rejection bench on commit 66e2f79, which moved it to the image tone. The CI run of commit 8ecb50e read every figure of the table again, to the digits shown.
+`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with every drawn cell extracted, its bias okemira_iq_bias included. The figures come from the CI run of commit 58ec8c9.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| conversion gain, I and Q | at least 8 dB | 13.06, 13.06 dB | 12.10, 12.10 dB | 12.82, 12.82 dB |
-| gain drop, 300 to 150 mV LO, I and Q | at most 1.5 dB | 0.50, 0.50 dB | 0.36, 0.35 dB | 0.91, 0.94 dB |
-| input 1 dB compression, I and Q | at least -18 dBm | -12.33, -12.32 dBm | -12.08, -12.07 dBm | -12.66, -12.68 dBm |
+| conversion gain, I and Q | at least 8 dB | 13.05, 13.05 dB | 12.16, 12.16 dB | 12.80, 12.79 dB |
+| gain drop, 300 to 150 mV LO, I and Q | at most 1.5 dB | 0.44, 0.44 dB | 0.31, 0.30 dB | 0.89, 0.90 dB |
+| input 1 dB compression, I and Q | at least -18 dBm | -12.28, -12.28 dBm | -12.11, -12.09 dBm | -12.62, -12.62 dBm |
 | power, LO and RF applied | at most 24 mW at tt | 20.93 mW | 13.56 mW | 31.09 mW |
-| image rejection, nominal | at least 40 dB | 64.85 dB | 67.77 dB | 63.36 dB |
-| image rejection, each of 16 mismatch samples | at least 30 dB | 35.46 dB worst | | |
-| tail servo phase margin, -40 and 85 C | at least 45 degrees | 70.2, 75.4 | 71.5, 75.9 | 69.1, 74.9 |
+| image rejection, nominal | at least 40 dB | 68.33 dB | 69.09 dB | 62.78 dB |
+| image rejection, each of 16 mismatch samples | at least 30 dB | 38.00 dB worst | | |
+| tail servo phase margin, -40 and 85 C | at least 45 degrees | 70.2, 75.3 | 71.5, 75.9 | 69.1, 74.9 |
 
-The 16 mismatch samples at tt read 35.46 to 56.58 dB, with a standard deviation of 6.2 dB. Their Q over I gain spans -0.29 to +0.21 dB and their phase error -0.55 to +0.53 degrees. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.38 us. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads -66.07, -67.38 and -65.84 dB at tt, slow and fast (CI run of commit 8ecb50e).
+The 16 mismatch samples at tt read 38.00 to 50.94 dB, with a standard deviation of 4.2 dB. Their Q over I gain spans -0.17 to +0.21 dB and their phase error -0.51 to +0.42 degrees. The samples draw their mismatch per device instance, so they are not the samples of the runs on schematic cells, which read 35.46 dB at worst. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.46 us. The tail servo bench breaks its loop in a copy of the bias schematic, so its rows do not see the drawn bias. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads -69.18, -69.22 and -63.12 dB at tt, slow and fast.
 
-The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit 66e2f79, recorded in Quadrature rejection against winding and LO phase errors):
+The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit 66e2f79, with the quads and LO buffers drawn and the other cells schematics, recorded in Quadrature rejection against winding and LO phase errors):
 
 | Corner | Nominal | Winding 1 % larger | LO lag 91 degrees | LO lag 92 degrees |
 |---|---|---|---|---|
@@ -100,14 +104,14 @@ At ss and ff, 1.08 V, 85 C (`make iq-crossings` on commit 7928d65), the mixer's 
 
 ## Use
 
-Start with `make convert` on a fresh clone. It draws and extracts the quad and the LO buffer, then runs the convert bench at the typical corner and prints its gain, power and transformer transfer. CI runs it first as well. Every target that simulates builds the merged extractions when they are missing or older than their layout scripts.
+Start with `make convert` on a fresh clone. It draws and extracts the six drawn cells, then runs the convert bench at the typical corner and prints its gain, power and transformer transfer. CI runs it first as well. Every target that simulates builds the merged extractions when they are missing or older than their layout scripts.
 
 | Command | What it does |
 |---|---|
 | `make convert` | runs the convert bench at the typical corner |
 | `make test` | what CI runs after `make convert`: the measurement tests, the layouts and their merged extractions, `signoff run` on each configuration in signoff/, then signoff/pending |
-| `make layout` | draws the quad and the LO buffer into build/layout from their scripts in layout/ |
-| `make extract` | extracts the drawn cells and merges their parallel fingers into build/merged, the netlists that the benches simulate |
+| `make layout` | draws the quad, LO buffer, transconductor, IF amplifier, CMFB and both bias cells into build/layout from their scripts in layout/ |
+| `make extract` | extracts the drawn cells into build/merged, the netlists that the benches simulate, with parallel fingers merged, each device named after its schematic device and floating nets folded into their neighbours |
 | `make crossings` | runs the main benches and each block's shortest bench at the five crossings of benches/crossings.toml (outside CI) |
 | `make xfmr-sweep`, `make gate-input`, `make quad-noise`, `make if-bias` | the transformer transfer, the gate over pin ratio, the switch noise and the IF pair headroom at the corners |
 | `make model-sweep` | the model's gain against LO amplitude and RF power at the three corners, with the transistors' gain at five LO amplitudes, into build/model_sweep (outside CI) |
