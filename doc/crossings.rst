@@ -209,6 +209,76 @@ these figures.
   a phase from a DC sweep along the gate offset, and reads 0.18 dB of
   agreement there.
 
+Every block drawn
+-----------------
+
+``make crossings`` on commit 7c3510d ran the same benches on the drawn core,
+with every block but the transformer extracted. Every locked row that it
+measures holds at every crossing, and the two project rows above still miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_low_hot
+     - ff_low_hot
+     - ff_high_cold
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - conversion gain
+     - 10.35 dB
+     - 11.28 dB
+     - 14.51 dB
+     - 13.10 dB
+     - 12.04 dB
+   * - gain drop, 300 to 150 mV LO
+     - 0.92 dB
+     - 1.23 dB
+     - 0.16 dB
+     - 0.29 dB
+     - 0.58 dB
+   * - input 1 dB compression
+     - -10.17 dBm
+     - -12.02 dBm
+     - -13.33 dBm
+     - -12.04 dBm
+     - -12.20 dBm
+   * - DSB noise figure, model estimate
+     - 12.77 dB
+     - 12.32 dB
+     - 8.60 dB
+     - 9.03 dB
+     - 11.89 dB
+   * - model against transistors
+     - 0.61 dB
+     - 0.08 dB
+     - 0.20 dB
+     - 0.17 dB
+     - 0.51 dB
+   * - common-mode loop phase margin, -40 C
+     - 68.4 degrees
+     - 63.9 degrees
+     - 58.5 degrees
+     - 67.8 degrees
+     - 58.6 degrees
+   * - transconductor gm per side
+     - **10.15 mS**
+     - 11.38 mS
+     - **14.26 mS**
+     - **13.92 mS**
+     - **10.75 mS**
+   * - on-switch saturation margin, 300 mV LO, RF -18 dBm
+     - 0.027 V
+     - **-0.030 V**
+     - 0.201 V
+     - 0.208 V
+     - 0.101 V
+
+The LO buffer's margin at the LO trough stays positive (0.023 V at worst, at
+ff_passives_wcs with 1.08 V and 85 C), and so does the IF pair's headroom
+(0.210 V at worst against 0.19 V). The power at ff_high_cold, 14.20 mW, is
+above the 12 mW that the specification sets at the typical corner only.
+
 Quadrature version
 ------------------
 

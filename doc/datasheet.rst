@@ -103,9 +103,8 @@ Each figure names its view:
 
 Unless stated otherwise, figures at the corners come from the CI run of
 commit 7c3510d (``bash .ci/run`` on a clean clone) on the drawn core. The
-figures at the crossings come from ``make crossings`` on commit 3dece62, on
-the extracted core, and the model's linearity at the crossings from model
-bench runs of commit 7cb744e. Tables that name another run give that run's
+figures at the crossings come from ``make crossings`` on the same commit,
+also on the drawn core. Tables that name another run give that run's
 figures.
 
 Electrical characteristics
@@ -113,7 +112,7 @@ Electrical characteristics
 
 The margin is the worst figure at the three corners less the limit, in the
 limit's unit. The crossings column gives the worst figure of the five
-crossings on the extracted core, which no locked row binds.
+crossings on the drawn core, which no locked row binds.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +131,7 @@ crossings on the extracted core, which no locked row binds.
      - 13.04 dB
      - 12.15 dB
      - 12.78 dB
-     - 10.28 dB (ss_low_hot)
+     - 10.35 dB (ss_low_hot)
      - 4.15 dB
    * - gain drop, 300 to 150 mV LO
      - at most 1.5 dB
@@ -164,7 +163,7 @@ crossings on the extracted core, which no locked row binds.
      - -12.19 dBm
      - -12.01 dBm
      - -12.56 dBm
-     - -13.53 dBm (ff_high_cold)
+     - -13.33 dBm (ff_high_cold)
      - 5.44 dB
    * - DSB noise figure at 1 MHz IF
      - at most 15 dB
@@ -172,7 +171,7 @@ crossings on the extracted core, which no locked row binds.
      - 10.32 dB
      - 9.75 dB
      - 11.42 dB
-     - 12.87 dB (ss_low_hot)
+     - 12.77 dB (ss_low_hot)
      - 3.58 dB
    * - power
      - at most 12 mW at tt
@@ -180,7 +179,7 @@ crossings on the extracted core, which no locked row binds.
      - 10.80 mW
      - 7.00 mW
      - 16.05 mW
-     - 14.21 mW (ff_high_cold)
+     - 14.20 mW (ff_high_cold)
      - 1.20 mW
    * - model gain against the transistors
      - at most 1 dB
@@ -188,7 +187,7 @@ crossings on the extracted core, which no locked row binds.
      - 0.18 dB
      - 0.25 dB
      - 0.02 dB
-     - 0.59 dB (ss_low_hot)
+     - 0.61 dB (ss_low_hot)
      - 0.75 dB
    * - IIP3 (stretch)
      - at least -8 dBm
@@ -196,7 +195,7 @@ crossings on the extracted core, which no locked row binds.
      - 1.48 dBm
      - -2.05 dBm
      - 2.76 dBm
-     - -0.35 dBm (ss_passives_bcs)
+     - -0.30 dBm (ss_passives_bcs)
      - 5.95 dB
    * - common-mode loop phase margin, -40 and 85 C
      - at least 45 degrees
@@ -204,7 +203,7 @@ crossings on the extracted core, which no locked row binds.
      - 62.8 degrees
      - 68.4 degrees
      - 58.5 degrees
-     - 61.9 degrees (ff_high_cold)
+     - 58.5 degrees (ff_high_cold)
      - 13.5 degrees
    * - bias start-up, -40 and 85 C
      - 0.98 to 1.02
@@ -224,10 +223,7 @@ earlier runs, whose worst read 44.21 dB at fast. The common-mode loop's
 margin at fast and -40 C fell from 61.9 to 58.5 degrees with the wiring of
 the drawn CMFB and IF amplifier.
 
-The supply rejection rows were not run at the crossings. At the crossing
-ss_passives_bcs the model rows come from the model bench of commit 7cb744e,
-which re-solves a frozen gate phase whose operating point leaves the idle
-bias (doc/crossings.rst).
+The supply rejection rows were not run at the crossings.
 
 Supply rejection with mismatch
 ------------------------------
@@ -833,7 +829,7 @@ Open items
 signoff/pending lists what is not met. At the crossings where the process
 and the resistor case move apart, the transconductor's gm leaves its 10 %
 window (10.15 to 14.26 mS), and the on-switch's saturation margin read from
-node voltages is -0.051 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
--18 dBm (both on commit 3dece62). CI takes 43.4 minutes against its 30, and
+node voltages is -0.030 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
+-18 dBm (both from ``make crossings`` on commit 7c3510d, on the drawn core). CI takes 43.4 minutes against its 30, and
 the CPU of both versions' configurations is above its budget (doc/cpu_time.rst).
 Every locked row holds at every crossing where it was measured.
