@@ -32,6 +32,7 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.name = cell_name
         self.top = self.layout.create_cell(cell_name)
+        self.tracks = {}  # net: list of (y1, y2) of its Metal2 tracks
 
     def layer(self, name, datatype=None):
         number, drawing = LAYERS[name]
@@ -78,6 +79,38 @@ class Drawing:
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layer(name, 2)).insert(box)
         self.top.shapes(self.layer(name, 25)).insert(pya.DText(net, box.center().x, box.center().y))
+
+    def track(self, net, y1, y2, x1, x2):
+        """A horizontal Metal2 track of the net, remembered for the spines that join its tracks."""
+        self.rect("Metal2", x1, y1, x2, y2)
+        self.tracks.setdefault(net, []).append((y1, y2))
+
+    def gate_bar(self, x, fingers, length, pitch, finger, y1, y2, tie=False):
+        """Poly bar over the fingers with one contact each, and a Metal1 stub up to the gate track."""
+        gates = [x + 0.34 + length / 2 + k * pitch for k in range(fingers)]
+        for gx in gates:
+            self.rect("GatPoly", gx - length / 2, finger, gx + length / 2, finger + 0.6)
+            self.rect("Cont", gx - 0.08, finger + 0.37, gx + 0.08, finger + 0.53)
+        self.rect("GatPoly", gates[0] - length / 2, finger + 0.3, gates[-1] + length / 2, finger + 0.6)
+        if tie:
+            self.rect("Metal1", x + 0.045, finger + 0.32, x + 0.3 + fingers * pitch - 0.045, finger + 0.58)
+            return
+        self.rect("Metal1", gates[0] - 0.13, finger + 0.32, gates[-1] + 0.13, finger + 0.58)
+        stub = gates[len(gates) // 2] if fingers % 2 else (gates[0] + gates[-1]) / 2
+        self.rect("Metal1", stub - 0.13, finger + 0.32, stub + 0.13, y2)
+        self.vias("Via1", stub - 0.13, y1, stub + 0.13, y2, inset=0.03)
+
+    def tap_ring(self, tap, left, bottom, right, top, bar, ties):
+        """A ring of tap PCells inside the outer box; each tie track is cut down onto both side bars."""
+        self.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, bottom)
+        self.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, top - bar)
+        for x in (left, right - bar):
+            self.pcell(tap, {"w": f"{bar:g}u", "l": f"{top - bottom - 2 * bar:.2f}u"}, x, bottom + bar)
+            self.rect("Metal1", x, bottom + 0.2, x + bar, top - 0.2)
+        for y1, y2 in ties:
+            for x in (left + bar / 2, right - bar / 2):
+                self.rect("Metal1", x - 0.23, y1, x + 0.23, y2)
+                self.vias("Via1", x - 0.23, y1, x + 0.23, y2, inset=0.03)
 
     def write(self, output):
         """Write the GDS, making its folder, and say what was written."""

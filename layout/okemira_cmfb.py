@@ -15,32 +15,11 @@ MIRROR = {"A": (3, "15u", "mirror", "vdd", "mirror"), "B": (3, "15u", "mirror", 
 SPINES = {"bias": -3.0, "cms": 0.0, "mirror": 3.0, "cmc": 6.0, "outp": -9.0, "outn": 9.0}
 
 draw = Drawing("okemira_cmfb")
-tracks = {}  # net: list of (y1, y2) of its Metal2 tracks
+tracks = draw.tracks
 
 
 def um(text):
     return float(text.rstrip("u"))
-
-
-def add_track(net, y1, y2, x1, x2):
-    draw.rect("Metal2", x1, y1, x2, y2)
-    tracks.setdefault(net, []).append((y1, y2))
-
-
-def gate_bar(x, fingers, length, pitch, finger, y1, y2, tie=False):
-    """Poly bar over the fingers with one contact each, and a Metal1 stub up to the gate track."""
-    gates = [x + 0.34 + length / 2 + k * pitch for k in range(fingers)]
-    for gx in gates:
-        draw.rect("GatPoly", gx - length / 2, finger, gx + length / 2, finger + 0.6)
-        draw.rect("Cont", gx - 0.08, finger + 0.37, gx + 0.08, finger + 0.53)
-    draw.rect("GatPoly", gates[0] - length / 2, finger + 0.3, gates[-1] + length / 2, finger + 0.6)
-    if tie:
-        draw.rect("Metal1", x + 0.045, finger + 0.32, x + 0.3 + fingers * pitch - 0.045, finger + 0.58)
-        return
-    draw.rect("Metal1", gates[0] - 0.13, finger + 0.32, gates[-1] + 0.13, finger + 0.58)
-    stub = gates[len(gates) // 2] if fingers % 2 else (gates[0] + gates[-1]) / 2
-    draw.rect("Metal1", stub - 0.13, finger + 0.32, stub + 0.13, y2)
-    draw.vias("Via1", stub - 0.13, y1, stub + 0.13, y2, inset=0.03)
 
 
 def row(y0, kind, length, order, devices, bottom, gates, tie, dummy_w, edge):
@@ -53,7 +32,7 @@ def row(y0, kind, length, order, devices, bottom, gates, tie, dummy_w, edge):
     above = {net: (y0 + finger + 0.9 + TRACK_PITCH * j, y0 + finger + 0.9 + TRACK_PITCH * j + TRACK_H)
              for j, net in enumerate(gates)}
     for net, (y1, y2) in list(below.items()) + list(above.items()):
-        add_track(net, y1, y2, -edge, edge)
+        draw.track(net, y1, y2, -edge, edge)
 
     # place dummies and segments centred on x = 0
     widths = [0.3 + item[0] * pitch for item in items]
@@ -72,9 +51,9 @@ def row(y0, kind, length, order, devices, bottom, gates, tie, dummy_w, edge):
             draw.rect("Metal1", cx - 0.105, y1, cx + 0.105, top)
             draw.vias("Via1", cx - 0.105, y1, cx + 0.105, y2, inset=0.01)
         if item is dummy:
-            gate_bar(x, 1, length, pitch, y0 + height, 0, 0, tie=True)
+            draw.gate_bar(x, 1, length, pitch, y0 + height, 0, 0, tie=True)
         else:
-            gate_bar(x, fingers, length, pitch, y0 + height, *above[gate])
+            draw.gate_bar(x, fingers, length, pitch, y0 + height, *above[gate])
         x += width + GAP
     lowest = y0 - TRACK_PITCH * len(bottom)
     highest = y0 + finger + 0.9 + TRACK_PITCH * (len(gates) - 1) + TRACK_H
@@ -85,19 +64,6 @@ def row_half(order, devices, length, dummy_ng=1):
     pitch = length + 0.38
     widths = [0.3 + devices[k][0] * pitch for k in order] + [0.3 + dummy_ng * pitch] * 2
     return (sum(widths) + GAP * (len(widths) - 1)) / 2
-
-
-def ring(tap, left, bottom, right, top, bar, ties):
-    """A tap ring inside the given outer box; each tie track is cut down onto both side bars."""
-    draw.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, bottom)
-    draw.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, top - bar)
-    for x in (left, right - bar):
-        draw.pcell(tap, {"w": f"{bar:g}u", "l": f"{top - bottom - 2 * bar:.2f}u"}, x, bottom + bar)
-        draw.rect("Metal1", x, bottom + 0.2, x + bar, top - 0.2)
-    for y1, y2 in ties:
-        for x in (left + bar / 2, right - bar / 2):
-            draw.rect("Metal1", x - 0.23, y1, x + 0.23, y2)
-            draw.vias("Via1", x - 0.23, y1, x + 0.23, y2, inset=0.03)
 
 
 def spine(net, extra=()):
@@ -121,7 +87,7 @@ nmos_edge = row_half(NMOS_ORDER, TAIL, 1.0) + 1.2 + 0.78
 low, high, tie = row(y0, "nmos", 1.0, NMOS_ORDER, TAIL, nmos_bottom_nets, ["bias", "cms", "cmref"],
                            "vss", "2u", nmos_edge)
 nmos_bottom, nmos_top = low - 0.6 - 0.78, high + 0.6 + 0.78
-ring("ptap1", -nmos_edge, nmos_bottom, nmos_edge, nmos_top, 0.78, [tie])
+draw.tap_ring("ptap1", -nmos_edge, nmos_bottom, nmos_edge, nmos_top, 0.78, [tie])
 draw.pin("vss", "Metal1", -nmos_edge + 0.1, nmos_bottom + 0.14, -nmos_edge + 1.1, nmos_bottom + 0.64)
 y1, y2 = tracks["cmref"][0]
 draw.pin("cmref", "Metal2", -nmos_edge, y1, -nmos_edge + 1.0, y2)
@@ -141,7 +107,7 @@ band_tracks = {}
 for j, net in enumerate(band):
     y1 = y_res - 1.0 - TRACK_PITCH * j - TRACK_H
     band_tracks[net] = (y1, y1 + TRACK_H)
-    add_track(net, y1, y1 + TRACK_H, -band_edge, band_edge)
+    draw.track(net, y1, y1 + TRACK_H, -band_edge, band_edge)
 y_rail = y_res + SENSE_L + 2.2
 
 
@@ -185,7 +151,7 @@ y0 = y_rail + 2.0 + TRACK_PITCH * len(pmos_bottom_nets)
 low, high, tie = row(y0, "pmos", 0.5, ["A", "B", "B", "A"], MIRROR, pmos_bottom_nets, ["mirror"],
                            "vdd", "5u", pmos_edge)
 pmos_top = high + 1.0 + 1.0
-ring("ntap1", -pmos_edge, y_rail, pmos_edge, pmos_top, 1.0, [tie])
+draw.tap_ring("ntap1", -pmos_edge, y_rail, pmos_edge, pmos_top, 1.0, [tie])
 draw.rect("NWell", -pmos_edge - 0.3, y_rail - 0.3, pmos_edge + 0.3, pmos_top + 0.3)
 draw.rect("Metal1", -band_edge, y_rail + 0.03, band_edge, y_rail + 0.97)
 draw.pin("vdd", "Metal1", -pmos_edge + 0.2, y_rail + 0.2, -pmos_edge + 1.2, y_rail + 0.8)

@@ -16,33 +16,12 @@ SPINES = {"srcp": -3.0, "srcn": 3.0, "inp": -7.0, "inn": 7.0,
           "outp": -11.0, "outn": 11.0, "degenp": -15.0, "degenn": 15.0}
 
 draw = Drawing("okemira_ifamp")
-tracks = {}  # net: list of (y1, y2) of its Metal2 tracks
-
-
-def add_track(net, y1, y2, x1, x2):
-    draw.rect("Metal2", x1, y1, x2, y2)
-    tracks.setdefault(net, []).append((y1, y2))
+tracks = draw.tracks
 
 
 def row_width(order, devices, dummy_ng, pitch):
     widths = [0.3 + devices[k][0] * pitch for k in order]
     return sum(widths) + GAP * (len(order) + 1) + 2 * (0.3 + dummy_ng * pitch)
-
-
-def gate_bar(x, fingers, length, pitch, finger, y1, y2, tie=False):
-    """Poly bar over the fingers with one contact each, and a Metal1 stub up to the gate track."""
-    gates = [x + 0.34 + length / 2 + k * pitch for k in range(fingers)]
-    for gx in gates:
-        draw.rect("GatPoly", gx - length / 2, finger, gx + length / 2, finger + 0.6)
-        draw.rect("Cont", gx - 0.08, finger + 0.37, gx + 0.08, finger + 0.53)
-    draw.rect("GatPoly", gates[0] - length / 2, finger + 0.3, gates[-1] + length / 2, finger + 0.6)
-    if tie:
-        draw.rect("Metal1", x + 0.045, finger + 0.32, x + 0.3 + fingers * pitch - 0.045, finger + 0.58)
-        return
-    draw.rect("Metal1", gates[0] - 0.13, finger + 0.32, gates[-1] + 0.13, finger + 0.58)
-    stub = gates[len(gates) // 2] if fingers % 2 else (gates[0] + gates[-1]) / 2
-    draw.rect("Metal1", stub - 0.13, finger + 0.32, stub + 0.13, y2)
-    draw.vias("Via1", stub - 0.13, y1, stub + 0.13, y2, inset=0.03)
 
 
 def row(y0, kind, length, finger, order, devices, bottom, gates, tie, dummy_w, edge):
@@ -52,7 +31,7 @@ def row(y0, kind, length, finger, order, devices, bottom, gates, tie, dummy_w, e
     above = {net: (y0 + finger + 0.9 + TRACK_PITCH * j, y0 + finger + 0.9 + TRACK_PITCH * j + TRACK_H)
              for j, net in enumerate(gates)}
     for net, (y1, y2) in list(below.items()) + list(above.items()):
-        add_track(net, y1, y2, -edge, edge)
+        draw.track(net, y1, y2, -edge, edge)
 
     # place dummies and segments centred on x = 0
     dummy = (1, dummy_w, tie, tie, tie)
@@ -72,9 +51,9 @@ def row(y0, kind, length, finger, order, devices, bottom, gates, tie, dummy_w, e
             draw.rect("Metal1", cx - 0.105, y1, cx + 0.105, top)
             draw.vias("Via1", cx - 0.105, y1, cx + 0.105, y2, inset=0.01)
         if item is dummy:
-            gate_bar(x, 1, length, pitch, y0 + finger, 0, 0, tie=True)
+            draw.gate_bar(x, 1, length, pitch, y0 + finger, 0, 0, tie=True)
         else:
-            gate_bar(x, fingers, length, pitch, y0 + finger, *above[gate])
+            draw.gate_bar(x, fingers, length, pitch, y0 + finger, *above[gate])
         x += width + GAP
     lowest = y0 - TRACK_PITCH * len(bottom)
     highest = y0 + finger + 0.9 + TRACK_PITCH * (len(gates) - 1) + TRACK_H
@@ -84,19 +63,6 @@ def row(y0, kind, length, finger, order, devices, bottom, gates, tie, dummy_w, e
 def ordered(nets, index):
     """Track order of a row, reversed on every other row so that the strips of both sides cross as many tracks."""
     return nets if index % 2 == 0 else nets[::-1]
-
-
-def ring(tap, left, bottom, right, top, bar, ties):
-    """A tap ring inside the given outer box; each tie track is cut down onto both side bars."""
-    draw.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, bottom)
-    draw.pcell(tap, {"w": f"{right - left:.2f}u", "l": f"{bar:g}u"}, left, top - bar)
-    for x in (left, right - bar):
-        draw.pcell(tap, {"w": f"{bar:g}u", "l": f"{top - bottom - 2 * bar:.2f}u"}, x, bottom + bar)
-        draw.rect("Metal1", x, bottom + 0.2, x + bar, top - 0.2)
-    for y1, y2 in ties:
-        for x in (left + bar / 2, right - bar / 2):
-            draw.rect("Metal1", x - 0.23, y1, x + 0.23, y2)
-            draw.vias("Via1", x - 0.23, y1, x + 0.23, y2, inset=0.03)
 
 
 # draw the NMOS block
@@ -126,7 +92,7 @@ for index, order in enumerate(PAIR_ROWS):
 
 # tie the substrate to vss
 nmos_bottom, nmos_top = spans[0][0] - 0.6 - 0.78, spans[-1][1] + 0.6 + 0.78
-ring("ptap1", -nmos_edge, nmos_bottom, nmos_edge, nmos_top, 0.78, ties)
+draw.tap_ring("ptap1", -nmos_edge, nmos_bottom, nmos_edge, nmos_top, 0.78, ties)
 draw.pin("vss", "Metal1", -nmos_edge + 0.16, nmos_bottom + 0.14, -nmos_edge + 1.16, nmos_bottom + 0.64)
 
 # join the sink gates on a centre spine
@@ -153,7 +119,7 @@ band_tracks = {}
 for j, net in enumerate(band):
     y1 = y_res - 1.0 - TRACK_PITCH * j - TRACK_H
     band_tracks[net] = (y1, y1 + TRACK_H)
-    add_track(net, y1, y1 + TRACK_H, -band_edge, band_edge)
+    draw.track(net, y1, y1 + TRACK_H, -band_edge, band_edge)
 y_rail = y_res + max(length for _, length, _ in RESISTORS.values()) + 2.2
 
 
@@ -207,7 +173,7 @@ for index, order in enumerate(SOURCE_ROWS):
 
 # tie the well to vdd through an ntap ring whose lower bar is the resistor rail
 pmos_top = spans[-1][1] + 1.0 + 1.0
-ring("ntap1", -pmos_edge, y_rail, pmos_edge, pmos_top, 1.0, ties)
+draw.tap_ring("ntap1", -pmos_edge, y_rail, pmos_edge, pmos_top, 1.0, ties)
 for bar in well_bars:
     draw.pcell("ntap1", {"w": f"{2 * pmos_edge - 2.0:.2f}u", "l": "1u"}, -pmos_edge + 1.0, bar)
     draw.rect("Metal1", -pmos_edge + 0.5, bar + 0.03, pmos_edge - 0.5, bar + 0.97)
