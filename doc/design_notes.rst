@@ -643,6 +643,12 @@ Drawn transconductor lowered the slow transfer
    MIM is now 21.1 um square instead of 21.3 um, which gives back the
    transfer (0.616 at slow) while the fast peak stays at 2.60 GHz. A 21.0 um
    MIM read 0.626 at slow but put the fast peak at 2.61 GHz, past its row.
+   Read at slow on the drawn core with the 21.1 um MIM, from 0.1 to 0.6 us
+   of a copy of the convert bench: the quad gates swing 0.54 to 1.02 V
+   (0.473 V differential peak), the switch nodes sit at 0.27 to 0.34 V and
+   the quad drains at 0.85 to 0.95 V. The IF output is a 56.0 mV tone at
+   2 MHz with its second and third harmonics at most 0.03 mV and an offset of
+   0.1 mV.
 
 Rows that moved with the drawn blocks
    Against the extracted core of the sign-off run of commit 3dece62, the CI
