@@ -49,14 +49,18 @@ unit:
 
 # run every configuration, whole, side by side
 # The configurations run together, because each ends on a few long runs or on
-# its planted faults one at a time, which leave most cores idle. Each log is
-# printed whole once every run has ended, and any run that fails fails the target.
+# its planted faults, which leave most cores idle. The mixer's six faults get
+# one core each and its model fault runs its three corners one after another,
+# so the mixer's rows run at a higher priority than the other configurations,
+# which fill the cores that its faults leave idle. Each log is printed whole
+# once every run has ended, and any run that fails fails the target.
 # Each run has a temporary folder of its own, for the reason given at layout.
 signoff: $(MERGED)
 	@mkdir -p build/signoff_logs && rm -f build/signoff_logs/*.status build/signoff_logs/*.log
 	@for config in $(RUN_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( TMPDIR=$$(mktemp -d) $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
+		case $$config in $(CONFIG)) niceness=0 ;; *) niceness=5 ;; esac; \
+		( TMPDIR=$$(mktemp -d) nice -n $$niceness $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(RUN_CONFIGS); do \
 		name=$$(basename $$config .toml); \

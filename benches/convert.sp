@@ -26,7 +26,9 @@ cload ifp ifn 1p
 .save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.sp) v(xdut.sn)
 .save l.xdut.xxfmr.ls1#branch l.xdut.xxfmr.ls2#branch
 .save @n.xdut.xgm.xmp.nsg13_lv_nmos[ids] @n.xdut.xgm.xmn.nsg13_lv_nmos[ids]
-.tran 10p 0.6u 0 10p
+* 0.1 us of settling, four times the slowest coupling constant (the LO output
+* MIM into 10 kohm, 26 ns), then a window of half an IF period
+.tran 10p 0.35u 0 10p
 
 .control
 run

@@ -25,7 +25,8 @@ cload ifp ifn 1p
 
 .option method=gear reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
-.tran 10p 0.6u 0 10p
+* each run as convert: 0.1 us of settling, then half an IF period
+.tran 10p 0.35u 0 10p
 
 .control
 * run at 300 mV LO

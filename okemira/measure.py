@@ -13,6 +13,15 @@ import numpy as np
 SETTLE_S = 0.1e-6
 IF_PERIOD_S = 0.5e-6
 
+# The mixer's gain benches read each level over half an IF period (0.25 us),
+# the IF by a least-squares fit of the tone, its odd harmonics and an offset,
+# the RF tones by a DFT over their whole periods inside it. On the CI run of
+# commit 8a9e2b1, readings over 0.1 to 0.35 us differed from those over a whole
+# IF period by at most 0.017 dB in gain, 0.02 % in transformer transfer and
+# 0.0013 mW in power at tt, slow and fast.
+HALF_IF_S = 0.25e-6
+IF_HARMONICS = (1, 3, 5, 7)
+
 
 class MeasureError(Exception):
     pass
@@ -148,6 +157,61 @@ def fitted_tone(time, value, frequency, start, length):
     if rank < basis.shape[1]:
         raise MeasureError("the window is too short to tell the tone from its offset")
     return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def fitted_phasor(time, value, frequency, start, length, beside=()):
+    """Complex peak amplitude of a tone, by a least-squares fit over a window
+    resampled evenly, with the listed nearby tones and an offset beside it.
+
+    A DFT over a window that holds whole periods of the tone but not of a
+    tone one bin away leaks part of the latter into its reading.
+    """
+    if frequency in beside:
+        raise MeasureError("a tone cannot be fitted beside itself")
+    samples = int(np.count_nonzero(window(time, start, length)))
+    if samples < 16:
+        raise MeasureError("too few samples in the window")
+    grid, v = resample(time, value, start, length, max(samples, int(math.ceil(length * frequency * 16))))
+    columns = [np.ones_like(grid)]
+    for tone_hz in (frequency, *beside):
+        phase = 2 * math.pi * tone_hz * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the window is too short to tell the tone from the tones beside it")
+    # a cos(w t) + b sin(w t) is the phasor a - j b of exp(j w t)
+    return complex(coefficients[1], -coefficients[2])
+
+
+def harmonic_tone(time, value, frequency, start=SETTLE_S, length=HALF_IF_S, orders=IF_HARMONICS):
+    """Peak amplitude of a tone over part of its period, by a least-squares fit
+    of the tone, the listed harmonics and an offset.
+
+    Over half a period, a compressed output's third harmonic moves a fit of
+    the tone alone by tenths of a dB; its odd harmonics up to the seventh
+    hold it within 0.033 dB of a DFT over the whole period.
+    """
+    if orders[0] != 1:
+        raise MeasureError("the fitted orders must start with the tone itself")
+    return harmonic_amplitudes(time, value, frequency, start, length, orders)[0]
+
+
+def harmonic_amplitudes(time, value, frequency, start, length, orders):
+    """Peak amplitude of each listed multiple of a frequency, fitted together with an offset over part of a period."""
+    if len(set(orders)) != len(orders) or min(orders) < 1:
+        raise MeasureError("the fitted orders must be positive and must not repeat")
+    samples = fitted_window(time, frequency, start, length)
+    grid, v = resample(time, value, start, length, samples)
+    columns = [np.ones_like(grid)]
+    for order in orders:
+        phase = 2 * math.pi * frequency * order * grid
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the window is too short to tell the tone from its harmonics")
+    return [float(math.hypot(coefficients[1 + 2 * k], coefficients[2 + 2 * k])) for k in range(len(orders))]
 
 
 def fitted_sidebands(time, in_phase, quadrature, frequency, start, length, harmonics=(3, 5)):

@@ -107,6 +107,49 @@ def test_fitted_tone_needs_the_window():
         measure.fitted_tone(time, np.zeros_like(time), 1e6, start=0.1e-6, length=0.2e-6)
 
 
+def test_harmonic_tone_reads_a_compressed_tone():
+    # a tone with 20 % third and 5 % fifth harmonic and an offset, over half its period
+    time = grid(stop=0.35e-6)
+    phase = 2 * math.pi * 2e6 * time + 0.7
+    value = 0.1 * np.sin(phase) - 0.02 * np.sin(3 * phase) + 0.005 * np.sin(5 * phase + 0.4) + 0.3
+    assert measure.harmonic_tone(time, value, 2e6) == pytest.approx(0.1, rel=1e-4)
+    assert measure.harmonic_tone(time, 2 * value, 2e6) == pytest.approx(0.2, rel=1e-4)
+    # the tone alone misreads it
+    assert measure.harmonic_tone(time, value, 2e6, orders=(1,)) != pytest.approx(0.1, rel=1e-2)
+
+
+def test_harmonic_tone_refuses_bad_orders_and_windows():
+    time = grid(stop=0.35e-6)
+    value = np.sin(2 * math.pi * 2e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_tone(time, value, 2e6, orders=(3, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_tone(time, value, 2e6, start=0.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_tone(time, value, 2e6, start=0.0, length=0.6e-6)
+
+
+def test_fitted_phasor_reads_beside_a_tone_one_bin_away():
+    # the RF with an image 4 MHz below at a tenth of its size, over 0.24 us
+    time = grid(stop=0.35e-6)
+    value = (0.2 * np.cos(2 * math.pi * 2.45e9 * time + 0.5) + 0.02 * np.cos(2 * math.pi * 2.446e9 * time)
+             + 0.01 * np.cos(2 * math.pi * 2.448e9 * time + 1.0))
+    found = measure.fitted_phasor(time, value, 2.45e9, 0.1e-6, 0.24e-6, beside=(2.448e9, 2.446e9))
+    assert abs(found) == pytest.approx(0.2, rel=1e-4)
+    assert np.angle(found) == pytest.approx(0.5, abs=1e-3)
+    assert abs(measure.fitted_phasor(time, 2 * value, 2.45e9, 0.1e-6, 0.24e-6, beside=(2.448e9, 2.446e9))) \
+        == pytest.approx(0.4, rel=1e-4)
+
+
+def test_fitted_phasor_refuses_its_own_tone_and_a_short_waveform():
+    time = grid(stop=0.35e-6)
+    value = np.cos(2 * math.pi * 2.45e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_phasor(time, value, 2.45e9, 0.1e-6, 0.24e-6, beside=(2.45e9,))
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_phasor(time, value, 2.45e9, 0.2e-6, 0.24e-6)
+
+
 def test_period_average_keeps_a_slow_tone():
     time = grid(stop=0.6e-6)
     value = np.sin(2 * math.pi * 1e6 * time) + np.cos(2 * math.pi * 2 * 2.448e9 * time)

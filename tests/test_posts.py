@@ -43,6 +43,14 @@ def test_convert_reads_gain_power_and_ratio(tmp_path):
     assert figure(result.stdout, "rf_dbm") == pytest.approx(-30.0, abs=0.01)
 
 
+def test_convert_reads_beside_a_harmonic_and_the_image(tmp_path):
+    waveforms.conversion(tmp_path / "convert.txt", gain_db=11.9, ratio=0.75, third=0.1, image=0.1)
+    result = run_post("convert", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "gain_db") == pytest.approx(11.9, abs=0.01)
+    assert figure(result.stdout, "xfmr_ratio") == pytest.approx(0.75, abs=0.002)
+
+
 def test_convert_catches_halved_gain(tmp_path):
     waveforms.conversion(tmp_path / "convert.txt", gain_db=11.9 - 20 * math.log10(2))
     result = run_post("convert", tmp_path)

@@ -2,15 +2,14 @@
 
 import os
 
+from benches.post import convert
 from okemira import measure
-
-RF_HZ = 2.45e9
-IF_HZ = 2e6
 
 
 def gain_db(path):
+    """Gain of one run, over the convert bench's window."""
     time, (rf, intermediate) = measure.read_waveform(path, 2)
-    return measure.ratio_db(measure.tone(time, intermediate, IF_HZ), measure.tone(time, rf, RF_HZ))
+    return convert.gain_db(time, rf, intermediate)
 
 
 def main():

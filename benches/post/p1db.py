@@ -5,14 +5,16 @@ import sys
 
 import numpy as np
 
+from benches.post import convert
 from okemira import measure
 
-RF_HZ = 2.45e9
-IF_HZ = 2e6
 LEVELS_DBM = [-30, -16, -13, -10]
-FIRST_WINDOW_S = 0.1e-6
-STEP_START_S = 0.6e-6
-STEP_S = 0.55e-6
+# the steps of the deck's timeline: the first window opens after the LO's
+# settling, each later one after a hold that outlasts the input MIMs into the
+# gate bias (16 ns) three times; every window is half an IF period
+FIRST_WINDOW_S = convert.START_S
+STEP_START_S = 0.35e-6
+STEP_S = 0.30e-6
 HOLD_S = 0.05e-6
 LEVEL_TOLERANCE_DB = 1.5
 
@@ -30,13 +32,11 @@ def curve(path):
     time, (rf, intermediate) = measure.read_waveform(path, 2)
     powers, gains = [], []
     for level, start in zip(LEVELS_DBM, windows()):
-        rf_amplitude = measure.tone(time, rf, RF_HZ, start=start)
-        if_amplitude = measure.tone(time, intermediate, IF_HZ, start=start)
-        power = measure.dbm(rf_amplitude)
+        power = measure.dbm(abs(convert.rf_phasor(time, rf, start)))
         if abs(power - level) > LEVEL_TOLERANCE_DB:
             raise measure.MeasureError(f"step {level} dBm reads {power:.2f} dBm at the pins")
         powers.append(power)
-        gains.append(measure.ratio_db(if_amplitude, rf_amplitude))
+        gains.append(convert.gain_db(time, rf, intermediate, start))
     return np.array(powers), np.array(gains)
 
 

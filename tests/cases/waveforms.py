@@ -25,22 +25,27 @@ def soft_compression_db(power_dbm, knee_dbm):
     return 10 * np.log10(1 + 10 ** ((np.asarray(power_dbm) - knee_dbm) / 10))
 
 
-def conversion(path, gain_db, rf_dbm=-30.0, supply_ma=6.5, ratio=0.75, stop=0.8e-6, step=10e-12):
+def conversion(path, gain_db, rf_dbm=-30.0, supply_ma=6.5, ratio=0.75, stop=0.8e-6, step=10e-12,
+               third=0.0, image=0.0):
     """Convert bench waveforms: RF tone, IF tone, supply current, transconductor current, switch-node voltage and secondary current.
 
     The secondary current holds the quad's share in phase with the switch-node
-    voltage and a larger quadrature share, as the tuning MIM draws it.
+    voltage and a larger quadrature share, as the tuning MIM draws it. third
+    adds an IF third harmonic and an offset, and image a tone at 2 LO - RF on
+    the switch nodes, both as fractions of their tones.
     """
     time = np.arange(0, stop + step / 2, step)
     rf_amplitude = amplitude_of_dbm(rf_dbm)
     if_amplitude = rf_amplitude * 10 ** (gain_db / 20)
     rf = rf_amplitude * np.sin(2 * math.pi * RF_HZ * time)
-    intermediate = if_amplitude * np.sin(2 * math.pi * IF_HZ * time + 0.7)
+    if_phase = 2 * math.pi * IF_HZ * time + 0.7
+    intermediate = if_amplitude * (np.sin(if_phase) - third * np.sin(3 * if_phase) + third)
     supply = supply_ma * 1e-3 + 0.2e-3 * np.sin(2 * math.pi * LO_HZ * 2 * time)
     gm_current = 2e-3 * np.sin(2 * math.pi * RF_HZ * time)
-    secondary_v = 0.3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
+    image_phase = 2 * math.pi * (2 * LO_HZ - RF_HZ) * time
+    secondary_v = 0.3 * (np.sin(2 * math.pi * RF_HZ * time + 0.4) + image * np.sin(image_phase))
     secondary_i = (ratio * 2e-3 * np.sin(2 * math.pi * RF_HZ * time + 0.4)
-                   + 3e-3 * np.cos(2 * math.pi * RF_HZ * time + 0.4))
+                   + 3e-3 * np.cos(2 * math.pi * RF_HZ * time + 0.4) + image * 3e-3 * np.cos(image_phase))
     write_wrdata(path, time, [rf, intermediate, supply, gm_current, secondary_v, secondary_i])
 
 
