@@ -332,10 +332,9 @@ def convert(corner):
 
         # split the gain at the quad current, which the model also computes
         time, (rf, intermediate, _, _, secondary_v, secondary_i) = measure.read_waveform(path, 6)
-        quad = measure.in_phase(measure.phasor(time, secondary_i, convert_post.RF_HZ),
-                                measure.phasor(time, secondary_v, convert_post.RF_HZ))
-        figures["upstream_ms"] = quad / measure.tone(time, rf, convert_post.RF_HZ) * 1e3
-        figures["downstream_ohm"] = measure.tone(time, intermediate, convert_post.IF_HZ) / quad
+        quad = measure.in_phase(convert_post.rf_phasor(time, secondary_i), convert_post.rf_phasor(time, secondary_v))
+        figures["upstream_ms"] = quad / abs(convert_post.rf_phasor(time, rf)) * 1e3
+        figures["downstream_ohm"] = convert_post.if_amplitude(time, intermediate) / quad
     except measure.MeasureError as error:
         raise ModelError(f"convert: {error}") from error
     return figures
