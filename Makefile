@@ -157,19 +157,19 @@ iq-sensitivity: $(MERGED)
 	@mkdir -p build/iq_extra
 	$(SIGNOFF) sim benches/iq_extra.toml iq_winding --corner tt --out build/iq_extra/winding > build/iq_extra/winding.log
 	@cat build/iq_extra/winding.log; ! grep -q missed build/iq_extra/winding.log
-	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast -j 2 --out build/iq_extra/nominal
-	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at winding=1.01 -j 2 --out build/iq_extra/winding_1pct
-	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at qlag=91,92 -j 2 --out build/iq_extra/lo_phase
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast -j $(JOBS) --out build/iq_extra/nominal
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at winding=1.01 -j $(JOBS) --out build/iq_extra/winding_1pct
+	$(SIGNOFF) sim benches/iq_extra.toml iq_skew --corner tt,slow,fast --at qlag=91,92 -j $(JOBS) --out build/iq_extra/lo_phase
 
 # run the quadrature bias benches at the crossings, and the stepped bench at the hot low-supply ones
 iq-crossings: $(MERGED)
 	@mkdir -p build/iq_extra
-	$(SIGNOFF) sim benches/iq_extra.toml iq_startup iq_tailloop --corner $(CROSSINGS) -j 2 --out build/iq_extra/crossings_bias
-	$(SIGNOFF) sim benches/iq_extra.toml iq_convert --corner ss_low_hot,ff_low_hot -j 2 --out build/iq_extra/crossings_convert
+	$(SIGNOFF) sim benches/iq_extra.toml iq_startup iq_tailloop --corner $(CROSSINGS) -j $(JOBS) --out build/iq_extra/crossings_bias
+	$(SIGNOFF) sim benches/iq_extra.toml iq_convert --corner ss_low_hot,ff_low_hot -j $(JOBS) --out build/iq_extra/crossings_convert
 
 
 # compare the rejection of each tone's run with the image response measured directly, and the stepped figures with separate runs
 iq-checks: $(MERGED)
 	@mkdir -p build/make
-	$(SIGNOFF) sim benches/iq_checks.toml iq_image --corner tt,slow,fast --samples 4 -j 2 --out build/make/iq_image
+	$(SIGNOFF) sim benches/iq_checks.toml iq_image --corner tt,slow,fast --samples 4 -j $(JOBS) --out build/make/iq_image
 	$(SIGNOFF) sim benches/iq_checks.toml iq_plain --corner tt --out build/make/iq_plain

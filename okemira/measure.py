@@ -15,10 +15,11 @@ IF_PERIOD_S = 0.5e-6
 
 # The mixer's gain benches read each level over half an IF period (0.25 us),
 # the IF by a least-squares fit of the tone, its odd harmonics and an offset,
-# the RF tones by a DFT over their whole periods inside it. On the CI run of
-# commit 8a9e2b1, readings over 0.1 to 0.35 us differed from those over a whole
-# IF period by at most 0.017 dB in gain, 0.02 % in transformer transfer and
-# 0.0013 mW in power at tt, slow and fast.
+# the RF tones by a fit over their whole periods inside it with the LO and the
+# image beside them. On the waveforms of the CI run of commit 8a9e2b1, readings
+# over 0.1 to 0.35 us differed from those over a whole IF period by at most
+# 0.017 dB in gain, 0.12 % in transformer transfer and 0.0013 mW in power at
+# tt, slow and fast.
 HALF_IF_S = 0.25e-6
 IF_HARMONICS = (1, 3, 5, 7)
 
