@@ -253,8 +253,10 @@ run times of their simulations, summed, were 13,376 s for the mixer and
 Shared out by these sums, the mixer's configuration took about 10,000 s of
 the CPU and the quadrature one about 4,800 s, above their 8,000 and 4,000 s.
 That split is an estimate, because the runs shared the cores and the sums
-hold their waiting. CI stays above its 30 minutes, and signoff/pending keeps
-the three runs as the record of the CI time.
+hold their waiting: run alone later, each on its own cores, the
+configurations took 7,890 and 2,967 s (next section). The CI run of commit
+8a9e2b1, with the same netlists and benches, took 13,051 s of CPU and 37.9
+minutes. CI stayed above its 30 minutes until the shorter gain windows below.
 
 Shorter gain windows
 --------------------
@@ -279,8 +281,8 @@ lodrop gain by at most 0.017 dB. On the p1db waveforms, half-period windows
 after a 0.05 us hold read every step within 0.008 dB of the whole-period DFT,
 where a fit of the tone alone missed the -10 dBm step by up to 0.57 dB. The new
 benches, run once at the three corners (``signoff sim signoff/okemira.toml
-convert lodrop p1db model --corner tt,slow,fast``, commit f8a4e32 and the
-model's window in the commit after it), read:
+convert lodrop p1db model --corner tt,slow,fast`` on the benches of commit
+f8a4e32 and the model's window of commit 0a2ad24), read:
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +331,8 @@ sample by more than 0.02 dB, so the spread is the response itself, still
 settling after the ripple starts, and not the solver's noise.
 
 Each configuration was then run alone on the 8-core machine, with nothing
-else running, under ``/usr/bin/time`` (``signoff run``, after ``make extract``):
+else running, under ``/usr/bin/time`` (``signoff run`` on commit 0a2ad24,
+after ``make extract``):
 
 .. list-table::
    :header-rows: 1
@@ -404,3 +407,28 @@ In ``make signoff`` the mixer's configuration now runs at a higher priority
 (nice 0) than the others (nice 5), so that its rows end first and its faults,
 which leave most cores idle, overlap the quadrature version's rows.
 
+
+The CI run of commit f52465a (``bash .ci/run`` on a clean clone with an empty
+HOME, the configurations side by side) ended SIGNOFF PASS on all nine
+configurations, with every planted fault caught, and every figure equal to
+the runs of each configuration alone above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Configurations
+     - CPU
+     - Wall time on 8 cores
+   * - CI run of commit f52465a
+     - side by side, the mixer's at a higher priority
+     - 10,976 s
+     - 27.8 min
+
+In that run ``make convert``, the tests and the second drawing took the
+first 2.2 minutes. The seven configurations of the drawn cells ended within
+the next 3.4 minutes, the mixer's rows took 19.7 minutes (1,182 s) and its
+faults 5.9 minutes (352 s), and the quadrature configuration, sharing the
+cores at its lower priority, ended 1.5 minutes before the mixer's. CI is
+within its 30 minutes, and each configuration within its CPU budget, as
+measured alone above.

@@ -79,7 +79,10 @@ Operating conditions
 
 Unless a row says otherwise, the RF input is -30 dBm at 2.45 GHz, the LO is
 200 mV differential peak at 2.448 GHz from 100 ohm differential, and the IF
-is read over one 2 MHz period after 0.1 us of settling. Power levels are
+is read over half a 2 MHz period after 0.1 us of settling (0.1 to 0.35 us),
+the tone fitted with its odd harmonics. Runs before commit f8a4e32
+read a whole period, and their gain, drop and compression figures differ by
+at most 0.022 dB (CPU time of the sign-off, section Shorter gain windows). Power levels are
 referred to 100 ohm differential (the pin amplitude squared over 200 ohm).
 The crossings of the ranges (doc/crossings.rst) add five more cases: ss and
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, and each process with its
@@ -102,10 +105,10 @@ Each figure names its view:
   simulations at the same corner.
 
 Unless stated otherwise, figures at the corners come from the CI run of
-commit 7c3510d (``bash .ci/run`` on a clean clone) on the drawn core. The
-figures at the crossings come from ``make crossings`` on the same commit,
-also on the drawn core. Tables that name another run give that run's
-figures.
+commit f52465a (``bash .ci/run`` on a clean clone) on the drawn core. The
+figures at the crossings come from ``make crossings`` on commit 7c3510d,
+also on the drawn core, whose gain benches read a whole IF period. Tables
+that name another run give that run's figures.
 
 Electrical characteristics
 --------------------------
@@ -129,18 +132,18 @@ crossings on the drawn core, which no locked row binds.
      - at least 8 dB
      - drawn core
      - 13.04 dB
-     - 12.15 dB
+     - 12.16 dB
      - 12.78 dB
      - 10.35 dB (ss_low_hot)
-     - 4.15 dB
+     - 4.16 dB
    * - gain drop, 300 to 150 mV LO
      - at most 1.5 dB
      - drawn core
-     - 0.44 dB
-     - 0.31 dB
-     - 0.86 dB
+     - 0.45 dB
+     - 0.32 dB
+     - 0.85 dB
      - 1.23 dB (ff_low_hot)
-     - 0.64 dB
+     - 0.65 dB
    * - supply rejection at 1 MHz, nominal
      - at least 40 dB
      - drawn core
@@ -160,8 +163,8 @@ crossings on the drawn core, which no locked row binds.
    * - input 1 dB compression
      - at least -18 dBm
      - drawn core
-     - -12.19 dBm
-     - -12.01 dBm
+     - -12.20 dBm
+     - -12.03 dBm
      - -12.56 dBm
      - -13.33 dBm (ff_high_cold)
      - 5.44 dB
@@ -185,10 +188,10 @@ crossings on the drawn core, which no locked row binds.
      - at most 1 dB
      - model
      - 0.18 dB
-     - 0.25 dB
+     - 0.24 dB
      - 0.02 dB
      - 0.61 dB (ss_low_hot)
-     - 0.75 dB
+     - 0.76 dB
    * - IIP3 (stretch)
      - at least -8 dBm
      - model
@@ -229,10 +232,8 @@ Supply rejection with mismatch
 ------------------------------
 
 Ripple reaches the differential output only through mismatch, so the psrr
-bench runs 16 fixed-seed mismatch samples at each corner. The supply
-rejection rows come from the CI run of commit 9da9b8a, whose psrr window
-(0.1 to 0.26 us) is shorter than that of the run of 3dece62; the circuit is
-the same. The spread of its 48 samples was:
+bench runs 16 fixed-seed mismatch samples at each corner. The spread of the
+48 samples of the CI run of commit f52465a, on the drawn core, was:
 
 .. list-table::
    :header-rows: 1
@@ -242,17 +243,21 @@ the same. The spread of its 48 samples was:
      - Median
      - Greatest
    * - tt
-     - 45.21 dB
-     - 53.07 dB
-     - 73.32 dB
+     - 48.59 dB
+     - 55.32 dB
+     - 72.70 dB
    * - slow
-     - 47.31 dB
-     - 52.67 dB
-     - 63.38 dB
+     - 46.42 dB
+     - 56.67 dB
+     - 66.45 dB
    * - fast
-     - 44.21 dB
-     - 52.25 dB
-     - 66.67 dB
+     - 48.52 dB
+     - 56.00 dB
+     - 73.65 dB
+
+On the extracted core, the CI run of commit 9da9b8a read 45.21, 47.31 and
+44.21 dB at least (medians 53.07, 52.67 and 52.25 dB); the drawn cells'
+devices draw other samples.
 
 Power
 -----
@@ -447,9 +452,7 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise figure is an estimate. The model adds noise-factor
 terms from .noise runs of the blocks with the quad frozen at one LO phase,
 each relative to the 100 ohm source seen from both sidebands. The terms below come
-from the sign-off run of commit 3dece62, on the extracted core. On the drawn
-core the noise figure reads 10.32, 9.75 and 11.42 dB at tt, slow and fast
-(CI run of commit 7c3510d).
+from the CI run of commit f52465a, on the drawn core.
 
 .. image:: plots/noise_terms.png
 
@@ -466,40 +469,45 @@ core the noise figure reads 10.32, 9.75 and 11.42 dB at tt, slow and fast
      - 2.07
    * - winding loss
      - 0.39
-     - 0.31
+     - 0.30
      - 0.42
    * - bias and tail sinks at RF
-     - 0.002
+     - 0.003
      - 0.001
-     - 0.006
+     - 0.007
    * - switches at RF, on-state
-     - 0.077
-     - 0.187
-     - 0.145
+     - 0.075
+     - 0.170
+     - 0.152
    * - switches during overlap
-     - 0.174
-     - 0.155
-     - 0.291
+     - 0.171
+     - 0.148
+     - 0.292
    * - switches on-state at 1 MHz, through the tap
-     - 0.071
-     - 0.053
+     - 0.070
+     - 0.051
      - 0.115
    * - R_L and IF amplifier
-     - 7.26
-     - 6.72
-     - 9.42
+     - 7.20
+     - 6.46
+     - 9.49
    * - switch flicker
-     - 0.130
-     - 0.088
-     - 0.333
+     - 0.128
+     - 0.084
+     - 0.332
    * - total noise factor
-     - 10.83
-     - 9.74
-     - 13.80
+     - 10.76
+     - 9.45
+     - 13.87
    * - DSB noise figure
-     - 10.35 dB
-     - 9.89 dB
-     - 11.40 dB
+     - 10.32 dB
+     - 9.75 dB
+     - 11.42 dB
+
+The plot is made by doc/plots/plot_datasheet.py from the same run. Against
+the extracted core of the sign-off run of commit 3dece62, the IF amplifier's
+term moved by 0.26 at slow and the total by 0.29, and every other term by at
+most 0.02.
 
 The split centre tap keeps the switches' on-state noise 20.4 to 20.7 dB below
 what one shared tail would pass. The IF amplifier sets the noise figure.
@@ -516,7 +524,7 @@ Design checks of the project
 ----------------------------
 
 The sign-off also holds rows of the project's own, each met in the CI run of
-commit 7c3510d on the drawn core:
+commit f52465a on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +540,7 @@ commit 7c3510d on the drawn core:
      - 0.972
    * - transformer transfer, .ac and transient
      - at least 0.6
-     - 0.690 and 0.616 at slow
+     - 0.690 and 0.617 at slow
    * - transfer peak, one from 1.5 to 5 GHz
      - 2.3 to 2.6 GHz
      - 2.37 to 2.60 GHz
@@ -612,7 +620,7 @@ between blocks stay estimated, because no top-level assembly is drawn.
 
 Each drawn cell has a configuration of kind analog that checks its DRC, LVS
 and extraction and holds one row on the cell alone. In the CI run of commit
-58ec8c9 all seven end SIGNOFF PASS with zero DRC errors and an LVS match:
+f52465a all seven end SIGNOFF PASS with zero DRC errors and an LVS match:
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +740,7 @@ it by up to 1.9 dB. A circuit that selects the image reads a negative figure.
 The rows are the project's own, judged by ``signoff run
 signoff/okemira_iq.toml`` at the mixer's three corners with every drawn cell
 extracted, okemira_iq_bias included. The figures come from the CI run of
-commit 58ec8c9.
+commit f52465a.
 
 .. list-table:: Quadrature version at the corners
    :header-rows: 1
@@ -781,13 +789,14 @@ samples of the runs on schematic cells, whose worst read 35.46 dB. The tail
 servo bench breaks its loop in a copy of the bias schematic.
 The floorplan is symmetric but for the LO pin routes, so the nominal row
 checks the sideband and the I/Q wiring rather than matching. The stepped
-bench's readings lay within 0.01 dB of separate runs at tt on schematic
-cells (``make iq-checks`` on commit 7928d65).
+bench's readings lie within 0.02 dB of separate runs at tt on the drawn core
+(``make iq-checks`` on commit f52465a), and within 0.01 dB on schematic cells
+(commit 7928d65).
 
 The transformers are ideal lumped models with no mismatch of their own, so
 the rejection was also run with chain Q's secondary 1 % larger and with Q's
 LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
-66e2f79, with the quads and LO buffers drawn and the other cells schematics).
+f52465a, on the drawn core).
 
 .. list-table:: Image rejection against winding and LO phase errors
    :header-rows: 1
@@ -798,24 +807,24 @@ LO lagging I's by 91 and 92 degrees (``make iq-sensitivity`` on commit
      - LO lag 91 degrees
      - LO lag 92 degrees
    * - tt
-     - 65.18 dB
-     - 41.50 dB
+     - 68.33 dB
      - 41.32 dB
-     - 35.33 dB
+     - 41.34 dB
+     - 35.38 dB
    * - slow
-     - 67.77 dB
-     - 42.44 dB
-     - 41.53 dB
-     - 35.37 dB
+     - 69.09 dB
+     - 42.07 dB
+     - 41.56 dB
+     - 35.42 dB
    * - fast
-     - 63.42 dB
-     - 44.42 dB
-     - 41.00 dB
-     - 35.15 dB
+     - 62.78 dB
+     - 44.30 dB
+     - 40.71 dB
+     - 35.11 dB
 
 The planted fault, the Q LO pins swapped at the Q LO buffer, selects the
 image, and the nominal rejection reads -69.18, -69.22 and -63.12 dB at tt,
-slow and fast (CI run of commit 58ec8c9).
+slow and fast (CI run of commit f52465a).
 
 With 2 degrees of LO phase error alone the rejection falls below 40 dB, so
 the quadrature source must hold its phase within about 1 degree. At ss and
@@ -830,6 +839,8 @@ signoff/pending lists what is not met. At the crossings where the process
 and the resistor case move apart, the transconductor's gm leaves its 10 %
 window (10.15 to 14.26 mS), and the on-switch's saturation margin read from
 node voltages is -0.030 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
--18 dBm (both from ``make crossings`` on commit 7c3510d, on the drawn core). CI takes 43.4 minutes against its 30, and
-the CPU of both versions' configurations is above its budget (doc/cpu_time.rst).
+-18 dBm (both from ``make crossings`` on commit 7c3510d, on the drawn core).
+CI takes 27.8 minutes against its 30 (CI run of commit f52465a), and the
+configurations take 7,890 and 2,967 s of CPU run alone, against 8,000 and
+4,000 s (CPU time of the sign-off).
 Every locked row holds at every crossing where it was measured.

@@ -312,6 +312,129 @@ benches/iq_checks.toml holds both agreements as rows over samples 1 to 4. The
 one on the image run binds, and the one on the wanted tone is a stretch row,
 so that ``make iq-checks`` passes while it prints the miss.
 
+On the drawn core
+-----------------
+
+``make iq-checks`` on commit f52465a repeated both checks with every block
+but the transformer simulated from its merged extraction, both bias cells
+included (the drawn core of the CI runs).
+
+.. list-table:: Rejection from the wanted tone, the image measured directly and the image run alone, drawn core
+   :header-rows: 1
+
+   * - Corner, sample
+     - Wanted tone
+     - Direct
+     - Image run
+     - Image run less direct
+   * - tt, 1
+     - 48.88 dB
+     - 49.39 dB
+     - 49.39 dB
+     - -0.006 dB
+   * - tt, 2
+     - 47.55 dB
+     - 47.01 dB
+     - 47.00 dB
+     - -0.011 dB
+   * - tt, 3
+     - 41.89 dB
+     - 44.07 dB
+     - 44.08 dB
+     - 0.010 dB
+   * - tt, 4
+     - 39.99 dB
+     - 40.50 dB
+     - 40.51 dB
+     - 0.009 dB
+   * - slow, 1
+     - 49.67 dB
+     - 49.78 dB
+     - 49.86 dB
+     - 0.072 dB
+   * - slow, 2
+     - 50.69 dB
+     - 46.58 dB
+     - 46.64 dB
+     - 0.064 dB
+   * - slow, 3
+     - 43.22 dB
+     - 42.92 dB
+     - 42.98 dB
+     - 0.065 dB
+   * - slow, 4
+     - 39.63 dB
+     - 38.35 dB
+     - 38.43 dB
+     - 0.077 dB
+   * - fast, 1
+     - 49.79 dB
+     - 49.69 dB
+     - 49.65 dB
+     - -0.040 dB
+   * - fast, 2
+     - 48.35 dB
+     - 49.58 dB
+     - 49.54 dB
+     - -0.040 dB
+   * - fast, 3
+     - 41.81 dB
+     - 42.20 dB
+     - 42.18 dB
+     - -0.015 dB
+   * - fast, 4
+     - 41.96 dB
+     - 42.16 dB
+     - 42.12 dB
+     - -0.031 dB
+
+The samples are other draws than on the extracted core, because the drawn
+cells hold other devices. Those that read 35 to 45 dB measured directly are
+samples 3 and 4 at every corner, and in all twelve the image run agrees with
+the direct figure within 0.08 dB, against the 1 dB of the binding row. The
+wanted tone alone misses by up to 4.11 dB (slow, sample 2), and its stretch
+row prints the miss, as before.
+
+.. list-table:: Stepped and separate runs at tt, drawn core
+   :header-rows: 1
+
+   * - Figure
+     - Stepped, I and Q (sign-off run of commit 0a2ad24)
+     - Separate, I and Q
+     - Largest difference
+   * - gain at 200 mV LO
+     - 13.048, 13.046 dB
+     - 13.044, 13.045 dB
+     - 0.004 dB
+   * - gain at 300 mV LO
+     - 13.130, 13.130 dB
+     - 13.131, 13.130 dB
+     - 0.002 dB
+   * - gain at 150 mV LO
+     - 12.691, 12.692 dB
+     - 12.693, 12.695 dB
+     - 0.003 dB
+   * - gain at -13 dBm
+     - 12.440, 12.444 dB
+     - 12.442, 12.443 dB
+     - 0.002 dB
+   * - gain at -10 dBm
+     - 11.342, 11.329 dB
+     - 11.344, 11.346 dB
+     - 0.017 dB
+   * - input 1 dB compression
+     - -12.28, -12.28 dBm
+     - -12.26, -12.26 dBm
+     - 0.016 dB
+   * - power
+     - 20.933 mW
+     - 20.932 mW
+     -
+
+Every stepped reading of the drawn core lies within 0.02 dB of its separate
+run (iq_plain at tt), inside the 0.05 dB
+allowed.
+
 Planted fault
 -------------
 

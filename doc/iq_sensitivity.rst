@@ -155,6 +155,72 @@ and 35.12 to 35.48 dB at 92 degrees. With 2 degrees of LO phase error alone,
 the rejection is below the 40 dB of the nominal row at every corner, though
 above the 30 dB that the mismatch row asks of each sample.
 
+On the drawn core
+-----------------
+
+``make iq-sensitivity`` on commit f52465a ran the same settings with every
+block but the transformer simulated from its merged extraction, both bias
+cells included (the drawn core of the CI runs). The alter check holds
+(tran_error 7.0e-14, ac_error 1.7e-15, the coupling kept at 0.0053). The
+nominal column reads the rejection bench's own figures of the CI run of
+commit 8a9e2b1 to the second decimal.
+
+.. list-table:: Image rejection on the drawn core (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Winding 1 % larger
+     - LO lag 91 degrees
+     - LO lag 92 degrees
+   * - tt
+     - 68.33
+     - 41.32
+     - 41.34
+     - 35.38
+   * - slow
+     - 69.09
+     - 42.07
+     - 41.56
+     - 35.42
+   * - fast
+     - 62.78
+     - 44.30
+     - 40.71
+     - 35.11
+
+.. list-table:: Q over I gain (dB) and phase error (degrees) of the image tone, drawn core
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Winding 1 % larger
+     - LO lag 91 degrees
+     - LO lag 92 degrees
+   * - tt
+     - -0.007, -0.009
+     - -0.028, 0.967
+     - -0.005, -0.982
+     - -0.001, -1.950
+   * - slow
+     - 0.004, 0.029
+     - -0.045, 0.853
+     - 0.003, -0.957
+     - 0.002, -1.942
+   * - fast
+     - 0.000, -0.083
+     - 0.011, 0.695
+     - 0.004, -1.056
+     - 0.008, -2.011
+
+Against the extracted core of commit 66e2f79, the skewed figures moved by at
+most 0.37 dB (the winding at slow), and each phase error by at most 0.05
+degrees. The nominal figures, which read the drawn cells' small asymmetries
+near the solver's floor, rose by 3.2 and 1.3 dB at tt and slow and fell by
+0.6 dB at fast. The winding
+1 % larger still leaves 41.3 dB or more, and 1 degree of LO phase 40.7 dB or
+more, at every corner.
+
 Reading the waveforms
 ---------------------
 

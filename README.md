@@ -11,19 +11,19 @@ Okemira is a 2.45 GHz double-balanced active downconversion mixer on IHP SG13G2 
 
 ## Results
 
-Unless the text names another run, every figure below comes from the CI run of commit 7c3510d (`bash .ci/run` on a clean clone, `signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The view is the drawn core: every block but the transformer, a lumped model by the specification, is simulated from its extracted netlist (capacitance only, by `make extract`), with estimated wire loads between blocks. signoff prints these rows as "met on the schematic" because of the transformer. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
+Unless the text names another run, every figure below comes from the CI run of commit f52465a (`bash .ci/run` on a clean clone, `signoff run` on each configuration), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The view is the drawn core: every block but the transformer, a lumped model by the specification, is simulated from its extracted netlist (capacitance only, by `make extract`), with estimated wire loads between blocks. signoff prints these rows as "met on the schematic" because of the transformer. The model rows come from the Python model, which takes its parameters from block simulations at the same corner. The margin is the worst figure less the limit, in the limit's unit. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at each corner and at the crossings of the ranges, with its plots.
 
 | Row | Limit | View | Worst figure | Margin |
 |---|---|---|---|---|
 | conversion gain, typical | at least 8 dB | drawn core | 13.04 dB at tt | 5.04 dB |
-| conversion gain, every corner | at least 8 dB | drawn core | 12.15 dB at slow (12.78 at fast) | 4.15 dB |
-| gain drop, 300 to 150 mV LO | at most 1.5 dB | drawn core | 0.86 dB at fast | 0.64 dB |
+| conversion gain, every corner | at least 8 dB | drawn core | 12.16 dB at slow (12.78 at fast) | 4.16 dB |
+| gain drop, 300 to 150 mV LO | at most 1.5 dB | drawn core | 0.85 dB at fast | 0.65 dB |
 | supply rejection at 1 MHz, nominal | at least 40 dB | drawn core | 72.9 dB at slow | 32.9 dB |
 | supply rejection at 1 MHz, 16 mismatch seeds per corner | at least 40 dB | drawn core | 46.42 dB at slow | 6.42 dB |
 | input 1 dB compression | at least -18 dBm | drawn core | -12.56 dBm at fast | 5.44 dB |
 | DSB noise figure at 1 MHz | at most 15 dB | model estimate | 11.42 dB at fast | 3.58 dB |
 | power, typical | at most 12 mW | drawn core | 10.80 mW | 1.20 mW |
-| model against transistors | within 1 dB | model | 0.25 dB at slow | 0.75 dB |
+| model against transistors | within 1 dB | model | 0.24 dB at slow | 0.76 dB |
 | IIP3 (stretch) | at least -8 dBm | model | -2.05 dBm at slow | 5.95 dB |
 | CMFB phase margin, -40 and 85 C | at least 45 degrees | drawn core | 58.5 degrees at fast, -40 C | 13.5 degrees |
 | bias start-up, -40 and 85 C | 0.98 to 1.02 | drawn core | 1.000 | 0.02 |
@@ -34,9 +34,9 @@ The specification bounds power at the typical corner only. At fast the mixer dra
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis: the model adds the .noise of each block with the quad frozen at one LO phase. The model's IIP3 comes from the third-order terms of the transconductor, the quad and the IF amplifier, measured at the same corner. Its 1 dB compression point agrees with the transistors' within 0.3 dB (see the datasheet).
 
-The project adds rows of its own, all met in the same run: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (worst 0.032 V at fast, 1.08 V, 85 C), the transient transformer transfer (at least 0.6, 0.616 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.972), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.225 V), and the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Six planted faults are caught, each drawn in the layout as well where it touches a drawn cell: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg, a swapped CMFB sense and a swapped gate bias resistor of the transconductor, which the model's noise estimate catches.
+The project adds rows of its own, all met in the same run: the transconductor's gm within 10 % of 12 mS (12.00 to 12.35 mS), the LO buffer's saturation margin at the LO trough with a 300 mV LO (worst 0.032 V at fast, 1.08 V, 85 C), the transient transformer transfer (at least 0.6, 0.617 at slow) and the .ac transfer with its single peak within 2.3 to 2.6 GHz, the gate over pin ratio (worst 0.972), the switch noise with the LO frozen (worst 2.18 nV per root Hz against 3.4), the IF pair's headroom (worst 0.225 V), and the loop gain, sign and phase margin of the common-mode loop, the quad tail servo and the threshold current loop, and the start-up of the reference, the gm loop and the threshold loop. Six planted faults are caught, each drawn in the layout as well where it touches a drawn cell: the quad LO swap, a stuck and an open start-up leg, an open gm-loop start-up leg, a swapped CMFB sense and a swapped gate bias resistor of the transconductor, which the model's noise estimate catches.
 
-Each drawn cell passes its own configuration of kind analog, with zero DRC errors, an LVS match and one row on the cell alone met at every corner (CI run of commit 58ec8c9): the quad's switching factor (0.543 at fast against at least 0.5), the LO buffer's gain into the quad gates (2.54 at slow against 2.5), the transconductor's gate over pin ratio (0.971 at fast against 0.95), the IF amplifier's gain (1.82 at fast against 1.75), the common-mode loop's phase margin with the drawn IF amplifier (69.2 degrees at slow against 45) and the start-up of both bias cells (1.000 against 0.98 to 1.02). The quad's planted layout fault is caught by LVS. The datasheet's Layout section gives sizes, matching and every corner.
+Each drawn cell passes its own configuration of kind analog, with zero DRC errors, an LVS match and one row on the cell alone met at every corner (CI run of commit f52465a): the quad's switching factor (0.543 at fast against at least 0.5), the LO buffer's gain into the quad gates (2.54 at slow against 2.5), the transconductor's gate over pin ratio (0.971 at fast against 0.95), the IF amplifier's gain (1.82 at fast against 1.75), the common-mode loop's phase margin with the drawn IF amplifier (69.2 degrees at slow against 45) and the start-up of both bias cells (1.000 against 0.98 to 1.02). The quad's planted layout fault is caught by LVS. The datasheet's Layout section gives sizes, matching and every corner.
 
 | Quad (28.6 by 31.5 um) | LO buffer (111.2 by 132.7 um) | Transconductor (99.2 by 84.4 um) |
 |---|---|---|
@@ -48,7 +48,7 @@ Each drawn cell passes its own configuration of kind analog, with zero DRC error
 
 The plot is made by doc/plots/plot_datasheet.py (`make plots`) from `make model-sweep` on commit 3dece62: the model's gain against LO amplitude at the three corners, with the transistors' gain at five LO amplitudes.
 
-The CI run of commit 7c3510d (`bash .ci/run` on a clean clone with an empty HOME) ends SIGNOFF PASS on all nine configurations, with every planted fault caught. It took 14,845 s of CPU and 43.4 minutes, past the 30 minutes that CI aims at, and the mixer's and the quadrature version's shares of the CPU are above their 8,000 and 4,000 s (doc/cpu_time.rst). signoff/pending lists the CI time with its three recorded runs.
+The CI run of commit f52465a (`bash .ci/run` on a clean clone with an empty HOME) ends SIGNOFF PASS on all nine configurations, with every planted fault caught. It took 10,976 s of CPU and 27.8 minutes, within the 30 minutes that CI aims at. Run alone, the mixer's configuration took 7,890 s of CPU and the quadrature version's 2,967 s, within their 8,000 and 4,000 s (doc/cpu_time.rst). The gain benches read half an IF period, the IF tone fitted with its odd harmonics, which moved every gain, drop and compression figure by at most 0.022 dB against whole-period readings of the same waveforms.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
@@ -76,7 +76,7 @@ The quadrature version, okemira_iq, gives I and Q outputs for an image-reject re
 
 With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degrees for the wanted tone and lags it for the image. The image rejection is the one that an ideal 90 degree combination of the two outputs gives, IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2) from the Q over I amplitude ratio g and the phase error theta of the tone. The rejection bench drives the image tone (2.446 GHz) and takes theta against Q lagging by 90 degrees, because errors in the RF and LO paths change sign between the sidebands. Read on the wanted tone, the figure missed the directly measured image response by up to 1.9 dB, and read on the image tone it agrees within 0.09 dB (Quadrature benches and their checks, section Image response measured directly). A circuit that selects the image reads a negative figure.
 
-`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with every drawn cell extracted, its bias okemira_iq_bias included. The figures come from the CI run of commit 58ec8c9.
+`signoff run signoff/okemira_iq.toml` judges the quadrature version with rows of the project's own at the mixer's three corners, with every drawn cell extracted, its bias okemira_iq_bias included. The figures come from the CI run of commit f52465a.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -90,13 +90,13 @@ With the RF above the LO and Q's LO lagging I's, Q's output leads I's by 90 degr
 
 The 16 mismatch samples at tt read 38.00 to 50.94 dB, with a standard deviation of 4.2 dB. Their Q over I gain spans -0.17 to +0.21 dB and their phase error -0.51 to +0.42 degrees. The samples draw their mismatch per device instance, so they are not the samples of the runs on schematic cells, which read 35.46 dB at worst. The tail servo's loop gain at 10 Hz is at least 47.1 dB, and the bias starts at -40 and 85 C at every corner within 0.46 us. The tail servo bench breaks its loop in a copy of the bias schematic, so its rows do not see the drawn bias. The nominal rejection is high because the floorplan is symmetric but for the LO pin routes, so that row checks the sideband and the I/Q wiring rather than matching. The planted fault swaps the Q LO pins at the Q LO buffer, and its outputs select the image: the nominal rejection then reads -69.18, -69.22 and -63.12 dB at tt, slow and fast.
 
-The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit 66e2f79, with the quads and LO buffers drawn and the other cells schematics, recorded in Quadrature rejection against winding and LO phase errors):
+The transformers are ideal lumped models with no mismatch of their own, so the rejection was also run with one winding of chain Q's secondary 1 % larger and with Q's LO lagging I's by 91 and 92 degrees (`make iq-sensitivity` on commit f52465a, on the drawn core, recorded in Quadrature rejection against winding and LO phase errors):
 
 | Corner | Nominal | Winding 1 % larger | LO lag 91 degrees | LO lag 92 degrees |
 |---|---|---|---|---|
-| tt | 65.18 dB | 41.50 dB | 41.32 dB | 35.33 dB |
-| slow | 67.77 dB | 42.44 dB | 41.53 dB | 35.37 dB |
-| fast | 63.42 dB | 44.42 dB | 41.00 dB | 35.15 dB |
+| tt | 68.33 dB | 41.32 dB | 41.34 dB | 35.38 dB |
+| slow | 69.09 dB | 42.07 dB | 41.56 dB | 35.42 dB |
+| fast | 62.78 dB | 44.30 dB | 40.71 dB | 35.11 dB |
 
 A 1 % winding error is worth a little less than 1 degree of LO phase error. With 2 degrees of LO phase error alone the rejection falls below 40 dB at every corner, so the quadrature source must hold its phase within about 1 degree.
 
