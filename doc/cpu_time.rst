@@ -432,3 +432,9 @@ faults 5.9 minutes (352 s), and the quadrature configuration, sharing the
 cores at its lower priority, ended 1.5 minutes before the mixer's. CI is
 within its 30 minutes, and each configuration within its CPU budget, as
 measured alone above.
+
+A second CI run, of commit 71d262b, which changed only documents and
+signoff/pending after f52465a, ended SIGNOFF PASS on all nine configurations
+with every figure the same, in 10,532 s of CPU and 26.9 minutes (mixer's
+faults 321 s). Two runs of the same netlists thus differ by about 4 % in CPU
+and 3 % in wall time.
