@@ -150,14 +150,20 @@ def fitted_window(time, frequency, start, length):
 
 def fitted_tone(time, value, frequency, start, length):
     """Peak amplitude of a tone of known frequency, by a least-squares fit of the tone and an offset over part of its period."""
-    samples = fitted_window(time, frequency, start, length)
-    grid, v = resample(time, value, start, length, samples)
-    phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    return harmonic_amplitudes(time, value, frequency, start, length, (1,))[0]
+
+
+def _tone_fit(grid, v, frequencies, refusal):
+    """Least-squares coefficients of an offset and a cosine and a sine at each frequency, in that order."""
+    columns = [np.ones_like(grid)]
+    for tone_hz in frequencies:
+        phase = 2 * math.pi * tone_hz * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from its offset")
-    return float(math.hypot(coefficients[0], coefficients[1]))
+        raise MeasureError(refusal)
+    return coefficients
 
 
 def fitted_phasor(time, value, frequency, start, length, beside=()):
@@ -173,14 +179,7 @@ def fitted_phasor(time, value, frequency, start, length, beside=()):
     if samples < 16:
         raise MeasureError("too few samples in the window")
     grid, v = resample(time, value, start, length, max(samples, int(math.ceil(length * frequency * 16))))
-    columns = [np.ones_like(grid)]
-    for tone_hz in (frequency, *beside):
-        phase = 2 * math.pi * tone_hz * grid
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
-    if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from the tones beside it")
+    coefficients = _tone_fit(grid, v, (frequency, *beside), "the window is too short to tell the tone from the tones beside it")
     # a cos(w t) + b sin(w t) is the phasor a - j b of exp(j w t)
     return complex(coefficients[1], -coefficients[2])
 
@@ -204,14 +203,8 @@ def harmonic_amplitudes(time, value, frequency, start, length, orders):
         raise MeasureError("the fitted orders must be positive and must not repeat")
     samples = fitted_window(time, frequency, start, length)
     grid, v = resample(time, value, start, length, samples)
-    columns = [np.ones_like(grid)]
-    for order in orders:
-        phase = 2 * math.pi * frequency * order * grid
-        columns += [np.sin(phase), np.cos(phase)]
-    basis = np.column_stack(columns)
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
-    if rank < basis.shape[1]:
-        raise MeasureError("the window is too short to tell the tone from its harmonics")
+    coefficients = _tone_fit(grid, v, [frequency * order for order in orders],
+                             "the window is too short to tell the tone from its offset and harmonics")
     return [float(math.hypot(coefficients[1 + 2 * k], coefficients[2 + 2 * k])) for k in range(len(orders))]
 
 

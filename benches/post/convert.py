@@ -5,19 +5,18 @@ import os
 from okemira import measure
 
 RF_HZ = 2.45e9
+LO_HZ = 2.448e9
+IMAGE_HZ = 2 * LO_HZ - RF_HZ
 IF_HZ = 2e6
 
 # The deck runs 0.35 us: 0.1 us of settling, about four times the slowest
 # coupling constant (the 2.6 pF LO output MIM into 10 kohm, 26 ns), then a
-# window of half an IF period. The RF tones are read by a DFT over 0.24 us
-# of it, 588 RF periods and a whole number of 10 ps steps.
+# window of half an IF period. The RF-frequency tones are fitted over 0.24 us
+# of it, 588 RF periods and a whole number of 10 ps steps, with the LO and the
+# image beside them.
 START_S = measure.SETTLE_S
 WINDOW_S = measure.HALF_IF_S
 RF_WINDOW_S = 0.24e-6
-
-
-LO_HZ = 2.448e9
-IMAGE_HZ = 2 * LO_HZ - RF_HZ
 
 
 def rf_phasor(time, value, start=START_S):
