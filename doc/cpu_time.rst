@@ -429,8 +429,8 @@ In that run ``make convert``, the tests and the second drawing took the
 first 2.2 minutes. The seven configurations of the drawn cells ended within
 the next 3.4 minutes, the mixer's rows took 19.7 minutes (1,182 s) and its
 faults 5.9 minutes (352 s), and the quadrature configuration, sharing the
-cores at its lower priority, ended 1.5 minutes before the mixer's. CI is
-within its 30 minutes, and each configuration within its CPU budget, as
+cores at its lower priority, ended 1.5 minutes before the mixer's. That run
+is within its 30 minutes, and each configuration within its CPU budget, as
 measured alone above.
 
 A second CI run, of commit 71d262b, which changed only documents and
@@ -438,3 +438,32 @@ signoff/pending after f52465a, ended SIGNOFF PASS on all nine configurations
 with every figure the same, in 10,532 s of CPU and 26.9 minutes (mixer's
 faults 321 s). Two runs of the same netlists thus differ by about 4 % in CPU
 and 3 % in wall time.
+
+A third CI run, of commit 9589598, which only joined the least-squares fits
+of okemira/measure.py into one helper (every figure of every configuration
+the same to the last printed digit), took 11,928 s of CPU and 30.3 minutes,
+past the 30 minutes. Nothing else ran on the machine, and every bench was
+slower alike: a psrr run took 141 s on average against 131 s in the run of
+71d262b, the mixer's rows 1,255 s against 1,182 s and its faults 425 s
+against 321 s. The same netlists and benches thus take 26.9 to 30.3 minutes
+and 10,532 to 11,928 s of CPU from run to run, 13 % apart. The 7,890 s that
+the mixer's configuration took alone leaves 1.4 % of its 8,000 s, so a run as
+slow as that of 9589598 would very likely pass its budget as well. The CI time
+stays on signoff/pending with these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - CPU
+     - Wall time on 8 cores
+   * - commit f52465a
+     - 10,976 s
+     - 27.8 min
+   * - commit 71d262b
+     - 10,532 s
+     - 26.9 min
+   * - commit 9589598
+     - 11,928 s
+     - 30.3 min
+

@@ -840,7 +840,8 @@ and the resistor case move apart, the transconductor's gm leaves its 10 %
 window (10.15 to 14.26 mS), and the on-switch's saturation margin read from
 node voltages is -0.030 V at ff, 1.08 V, 85 C with a 300 mV LO and RF at
 -18 dBm (both from ``make crossings`` on commit 7c3510d, on the drawn core).
-CI takes 27.8 minutes against its 30 (CI run of commit f52465a), and the
+CI took 26.9 to 30.3 minutes in three runs of the same netlists and benches
+against its 30 (27.8 minutes in the CI run of commit f52465a), and the
 configurations take 7,890 and 2,967 s of CPU run alone, against 8,000 and
-4,000 s (CPU time of the sign-off).
+4,000 s (CPU time of the sign-off); signoff/pending keeps the CI time.
 Every locked row holds at every crossing where it was measured.

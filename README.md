@@ -48,7 +48,7 @@ Each drawn cell passes its own configuration of kind analog, with zero DRC error
 
 The plot is made by doc/plots/plot_datasheet.py (`make plots`) from `make model-sweep` on commit 3dece62: the model's gain against LO amplitude at the three corners, with the transistors' gain at five LO amplitudes.
 
-The CI run of commit f52465a (`bash .ci/run` on a clean clone with an empty HOME) ends SIGNOFF PASS on all nine configurations, with every planted fault caught. It took 10,976 s of CPU and 27.8 minutes, within the 30 minutes that CI aims at. Run alone, the mixer's configuration took 7,890 s of CPU and the quadrature version's 2,967 s, within their 8,000 and 4,000 s (doc/cpu_time.rst). The gain benches read half an IF period, the IF tone fitted with its odd harmonics, which moved every gain, drop and compression figure by at most 0.022 dB against the whole-period benches of the CI run of commit 8a9e2b1.
+The CI run of commit f52465a (`bash .ci/run` on a clean clone with an empty HOME) ends SIGNOFF PASS on all nine configurations, with every planted fault caught. It took 10,976 s of CPU and 27.8 minutes, within the 30 minutes that CI aims at, but the same netlists and benches took 26.9 to 30.3 minutes in three CI runs, as the machine's speed varied by 13 %, and the last run, of commit 9589598, was 0.3 minutes over. Run alone, the mixer's configuration took 7,890 s of CPU and the quadrature version's 2,967 s, against their 8,000 and 4,000 s, so the mixer's share has 1.4 % to spare (doc/cpu_time.rst). signoff/pending keeps the CI time with its runs. The gain benches read half an IF period, the IF tone fitted with its odd harmonics, which moved every gain, drop and compression figure by at most 0.022 dB against the whole-period benches of the CI run of commit 8a9e2b1.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The figures at the crossings of the ranges are in doc/crossings.rst, and the CPU time of the sign-off in doc/cpu_time.rst.
 
