@@ -323,6 +323,15 @@ f8a4e32 and the model's window of commit 0a2ad24), read:
      - 0.019
      - 0.18 / 0.25 / 0.02
 
+A copy of the convert bench that also saves the quad gates and drains
+(commit 9589598, tt and slow) was read over the new window, 0.1 to 0.35 us.
+The quad gates swing 0.520 to 1.049 V at tt (523 mV differential peak) and
+0.527 to 1.015 V at slow (474 mV), the switch nodes sit at 0.317 to 0.407 V
+and 0.264 to 0.339 V, and the quad drains at 0.858 to 0.996 V and 0.847 to
+0.953 V. The IF tone is 62.47 and 56.01 mV, with its fitted third, fifth and
+seventh harmonics at 0.068 mV or less. These agree with the reading of the
+slow corner over 0.1 to 0.6 us in the design notes.
+
 Every figure moved by at most 0.022 dB. The psrr window was not shortened:
 refitted over 0.1 or 0.08 us instead of 0.16 us, the 51 runs of the same CI
 run moved by up to 2.0 and 2.7 dB among the samples that read under 55 dB.
